@@ -1,0 +1,421 @@
+# ----------------------------------------------------------------------
+# loop_bench.py    Locked transistor loop from preset codes
+# ----------------------------------------------------------------------
+"""Ring measurement, preset, settling run and lock window of the BUNDL core.
+
+Run by sign-off as the command of the loop bench, one corner at a time. The
+decks include the corner's header and the cells' netlist that sign-off
+writes, so every figure is this corner's and this circuit's.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from bundl.edges import crossings
+from bundl.jitter import dj_pp, spur_dbc, tie
+from bundl.phase import lock_wander, phase_errors
+from bundl.power import mean_power
+from bundl.raw import read_raw
+from bundl.ripple import predicted_jitter, ripple_amplitude
+
+# ----------------------------------------------------------------------
+# Loop constants
+# ----------------------------------------------------------------------
+F_REF = 50e6
+T_REF = 1 / F_REF
+DIVIDE = 16
+F_OUT = DIVIDE * F_REF
+PHASE_STEP = 1e-9
+RELEASE = 12e-9
+RING_START = 2e-9
+SETTLE_TIME = 3e-6
+LOCK_CYCLES = 30
+FREQUENCY_STEPS = 50
+JITTER_STEPS = 200
+PROBE_VOLTS = (0.7, 0.9, 1.1)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.root = Path.cwd()
+        self.header = Path(setting("SIGNOFF_HEADER"))
+        self.netlist = Path(setting("SIGNOFF_NETLIST"))
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.name = setting("SIGNOFF_CORNER")
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        for path in (self.header, self.netlist, self.root / "spice" / "bundl_core.spice"):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+
+# ----------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------
+def source(name, node, text):
+    return f"{name:<8} {node:<10} 0  {text}"
+
+
+def pwl_step(start, end, when, vdd):
+    """A control level that moves from start to end at `when`, with a 100 ps edge."""
+    if when is None:
+        return f"DC {start * vdd:g}"
+    return f"PWL(0 {start * vdd:g} {when:.6e} {start * vdd:g} {when + 100e-12:.6e} {end * vdd:g})"
+
+
+def core_deck(corner, title, band, controls, reference_delay, extra):
+    """The core with its stated load, the reference from 500 ohm and the control levels."""
+    vdd = corner.vdd
+    bits = [(band >> index) & 1 for index in range(3)]
+    lines = [
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{corner.root / "spice" / "bundl_core.spice"}"',
+        "",
+        "* Supplies",
+        source("vsup", "vdd", "DC {vdd}"),
+        source("vload", "vdd_load", "DC {vdd}"),
+        "",
+        "* Reference from 500 ohm with 200 ps edges",
+        source("vrefs", "ref_src", f"PULSE(0 {vdd:g} {reference_delay:.6e} 200p 200p {T_REF / 2 - 200e-12:.6e} {T_REF:.6e})"),
+        "rref     ref_src    ref_in  500",
+        "",
+        "* Logic levels through 200 ohm",
+    ]
+    for name, level in controls.items():
+        lines.append(source(f"v{name}", f"{name}_drv", level))
+        lines.append(f"r{name:<7} {name}_drv  {name}  200")
+    for index, bit in enumerate(bits):
+        lines.append(source(f"vband{index}", f"band{index}_drv", f"DC {bit * vdd:g}"))
+        lines.append(f"rband{index}   band{index}_drv  band{index}  200")
+    lines += [
+        "",
+        "* Core",
+        "xcore    vdd 0 ref_in bias_en vmid_en ring_en div_rst pump_en hold pre",
+        "+        band0 band1 band2 clk_out div_i q2 q3 vctrl  bundl_core",
+        "",
+        "* Stated load: four clkbuf_16 inputs and 200 fF of wire",
+    ]
+    for index in range(4):
+        lines.append(f"xload{index}   clk_out 0 0 vdd_load vdd_load load_out{index}  sky130_fd_sc_hd__clkbuf_16")
+    lines += ["cload    clk_out    0  200f", ""]
+    lines += extra
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def preset_lines(vctrl):
+    nodes = ("xcore.vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1")
+    return [".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in nodes)]
+
+
+# ----------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                     r"could not find|unknown subckt|no such", re.I | re.M)
+
+
+def simulate(corner, name, deck):
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(deck)
+    started = time.process_time()
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    children = os.times()
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or FAILURE.search(text):
+        found = FAILURE.search(text)
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}"
+                         + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log}")
+    return text, children.children_user + children.children_system
+
+
+def measured(text, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise BenchError(f"the measure {name} failed or was not printed")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------
+# Ring measurement
+# ----------------------------------------------------------------------
+def ring_deck(corner, points, band_first):
+    """One ngspice session that measures clk_out's frequency at each (band, vctrl) point."""
+    vdd = corner.vdd
+    controls = {
+        "bias_en": f"DC {vdd:g}",
+        "vmid_en": "DC 0",
+        "ring_en": pwl_step(0, 1, RING_START, vdd),
+        "div_rst": pwl_step(1, 0, RELEASE, vdd),
+        "pump_en": "DC 0",
+        "hold": f"DC {vdd:g}",
+        "pre": "DC 0",
+    }
+    control = [".control", "set noaskquit"]
+    for index, (band, volts) in enumerate(points):
+        for bit in range(3):
+            control.append(f"alter vband{bit} dc = {((band >> bit) & 1) * vdd:g}")
+        control.append(f"alter vctl dc = {volts:g}")
+        control.append(f"tran 10p 45n 0 {1 / (2.0e9 * FREQUENCY_STEPS):.4e}")
+        control.append(f"meas tran span{index} trig v(clk_out) val={vdd / 2:g} rise=2 td=15n "
+                       f"targ v(clk_out) val={vdd / 2:g} rise=10 td=15n")
+        control.append(f"print span{index}")
+        control.append("destroy all")
+    control.append(".endc")
+    extra = [source("vctl", "vctrl", f"DC {points[0][1]:g}"), ""] + control
+    return core_deck(corner, "ring measurement", band_first, controls, 0.0, extra)
+
+
+def measure_ring(corner, points, name):
+    text, _ = simulate(corner, name, ring_deck(corner, points, points[0][0]))
+    return [8 / measured(text, f"span{index}") for index in range(len(points))]
+
+
+def choose_band(corner):
+    """Band whose ring is nearest 800 MHz at vmid, and the vctrl and gain for 800 MHz there."""
+    middle = corner.vdd / 2
+    frequencies = measure_ring(corner, [(band, middle) for band in range(8)], "ring_bands")
+    for band, frequency in enumerate(frequencies):
+        print(f"ring_band{band}_mhz = {frequency / 1e6:.2f}")
+    band = int(np.argmin([abs(frequency - F_OUT) for frequency in frequencies]))
+    volts = np.array([middle - 0.2, middle, middle + 0.2])
+    curve = np.array(measure_ring(corner, [(band, float(v)) for v in volts], "ring_curve"))
+    fit = np.polyfit(volts, curve, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_OUT])) if abs(r.imag) < 1e-9 and 0.3 < r.real < 1.5]
+    if not roots:
+        raise BenchError(f"band {band} does not reach 800 MHz between 0.3 and 1.5 V ({curve / 1e6} MHz)")
+    vctrl = min(roots, key=lambda r: abs(r - middle))
+    kvco = float(np.polyval(np.polyder(fit), vctrl))
+    if kvco <= 0:
+        raise BenchError(f"the ring's gain is not positive at {vctrl:.3f} V in band {band}")
+    return band, vctrl, kvco
+
+
+# ----------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------
+def loop_controls(vdd, pumps):
+    release = RELEASE if pumps else None
+    return {
+        "bias_en": f"DC {vdd:g}",
+        "vmid_en": "DC 0",
+        "ring_en": pwl_step(0, 1, RING_START, vdd),
+        "div_rst": pwl_step(1, 0, RELEASE, vdd),
+        "pump_en": pwl_step(0, 1, release, vdd),
+        "hold": pwl_step(1, 0, release, vdd),
+        "pre": "DC 0",
+    }
+
+
+def first_divided_edge(corner, band, vctrl):
+    """Open-loop run from the preset: the first div_i rise after the release, and the ring's frequency."""
+    vdd = corner.vdd
+    extra = preset_lines(vctrl) + [
+        f".tran 10p 60n 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        ".control", "set noaskquit", "run",
+        f"meas tran first_edge when v(div_i)={vdd / 2:g} rise=1 td={RELEASE:.4e}",
+        f"meas tran span when v(clk_out)={vdd / 2:g} rise=2 td=30n",
+        f"meas tran span_end when v(clk_out)={vdd / 2:g} rise=18 td=30n",
+        "print first_edge span span_end", ".endc",
+    ]
+    text, _ = simulate(corner, "preset", core_deck(corner, "preset check", band, loop_controls(vdd, False), 0.0, extra))
+    frequency = 16 / (measured(text, "span_end") - measured(text, "span"))
+    return measured(text, "first_edge"), frequency
+
+
+def settle(corner, band, vctrl, reference_delay):
+    vdd = corner.vdd
+    extra = preset_lines(vctrl) + [
+        f".tran 1u {SETTLE_TIME:.4e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        ".control", "set noaskquit", "run",
+        "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
+        "linearize",
+        "write settle_end.raw",
+        ".endc",
+    ]
+    deck = core_deck(corner, "settling run", band, loop_controls(vdd, True), reference_delay, extra)
+    _, seconds = simulate(corner, "settle", deck)
+    return seconds
+
+
+def restart_lines(path, at):
+    """Initial conditions for every node, from the end of the settling run."""
+    data = read_raw(path)
+    if "time" not in data or abs(data["time"][-1] - at) > 1e-12:
+        raise BenchError(f"{path} does not end at {at:g} s")
+    values = {}
+    for key, vector in data.items():
+        match = re.fullmatch(r"v\((.+)\)", key)
+        name = match.group(1) if match else key
+        if key == "time" or name.startswith("i(") or "#" in name or name in values:
+            continue
+        values[name] = float(vector[-1])
+    if len(values) < 20:
+        raise BenchError(f"{path} holds only {len(values)} node voltages")
+    lines, line = [], ".ic"
+    for name, volts in sorted(values.items()):
+        word = f" v({name})={volts:.9g}"
+        if len(line) + len(word) > 200:
+            lines.append(line)
+            line = ".ic"
+        line += word
+    lines.append(line)
+    return lines
+
+
+def lock_window(corner, band, reference_delay, restart):
+    vdd = corner.vdd
+    start = SETTLE_TIME
+    controls = {name: f"DC {level:g}" for name, level in {
+        "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
+    delay = (reference_delay - start) % T_REF
+    length = (LOCK_CYCLES + 2) * T_REF
+    extra = restart + [
+        f".tran 10p {length:.4e} 0 {1 / (F_OUT * JITTER_STEPS):.4e} uic",
+        ".control", "set noaskquit", "run",
+        "write lock.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out) i(vsup)",
+        ".endc",
+    ]
+    deck = core_deck(corner, "lock window", band, controls, delay, extra)
+    _, seconds = simulate(corner, "lock", deck)
+    return seconds
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+def vector(data, name):
+    for key in (f"v({name})", name, name.lower()):
+        if key in data:
+            return data[key]
+    raise BenchError(f"{name} is not in the raw file")
+
+
+def step_figures(times, errors, band=0.05):
+    """Peak and settling time of the feedback phase after the phase step."""
+    start, final = errors[0], np.mean(errors[-10:])
+    if abs(final - start) < 0.2 * PHASE_STEP:
+        raise BenchError(f"the phase moved by only {abs(final - start) * 1e12:.0f} ps after a 1 ns step")
+    response = (errors - start) / (final - start)
+    outside = np.nonzero(np.abs(response - 1) > band)[0]
+    settled = times[outside[-1] + 1] if len(outside) else times[0]
+    if len(outside) and outside[-1] + 1 >= len(times) - 10:
+        raise BenchError("the phase had not settled within 5% before the last 10 reference cycles")
+    return float(np.max(response)), float(settled - times[0])
+
+
+def figures(corner, band, vctrl, kvco):
+    vdd = corner.vdd
+    settle_data = read_raw(corner.folder / "settle.raw")
+    t = settle_data["time"]
+    references = crossings(t, vector(settle_data, "ref_in"), vdd / 2, "rise")
+    divided = crossings(t, vector(settle_data, "div_i"), vdd / 2, "rise")
+    references = references[(references > RELEASE) & (references < t[-1] - T_REF / 2)]
+    errors = phase_errors(references, divided, T_REF)
+    wander = lock_wander(errors, last=10)
+    peak, settling = step_figures(references, errors)
+
+    lock = read_raw(corner.folder / "lock.raw")
+    t = lock["time"]
+    begin, end = T_REF, T_REF * (LOCK_CYCLES + 1)
+    clock = vector(lock, "clk_out")
+    rises = crossings(t, clock, vdd / 2, "rise")
+    falls = crossings(t, clock, vdd / 2, "fall")
+    rises = rises[(rises >= begin) & (rises <= end)]
+    falls = falls[(falls > rises[0]) & (falls <= end)]
+    count = min(len(rises) - 1, len(falls))
+    duty = float(np.mean(falls[:count] - rises[:count]) / np.mean(np.diff(rises)))
+    q2_falls = crossings(t, vector(lock, "q2"), vdd / 2, "fall")
+    fd_pulses = int(np.sum((q2_falls >= begin) & (q2_falls <= end)))
+    window = (t >= begin) & (t <= end)
+    vctrl_lock = vector(lock, "vctrl")
+    ripple = ripple_amplitude(t[window], vctrl_lock[window], F_REF)
+    predicted = predicted_jitter(kvco, ripple, F_REF, DIVIDE)
+    current = lock.get("i(vsup)")
+    if current is None:
+        raise BenchError("the supply current i(vsup) is not in lock.raw")
+    power = mean_power(t, np.full_like(t, vdd), current, begin, end)
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0])
+    return {
+        "lock_wander_ps": wander * 1e12,
+        "static_error_ps": float(np.mean(errors[-10:])) * 1e12,
+        "step_peak": peak,
+        "settle_us": settling * 1e6,
+        "spur_dbc": spur_dbc(rises, F_REF, F_OUT),
+        "dj_pp_ps": dj_pp(rises) * 1e12,
+        "fd_pulses": fd_pulses,
+        "power_mw": power * 1e3,
+        "duty_pct": duty * 100,
+        "f_lock_mhz": frequency / 1e6,
+        "vctrl_lock_v": float(np.mean(vctrl_lock[window])),
+        "ripple_mv": ripple * 1e3,
+        "spur_pred_dbc": predicted["spur_dbc"],
+        "dj_pp_pred_ps": predicted["pp_s"] * 1e12,
+        "dj_rms_pred_ps": predicted["rms_s"] * 1e12,
+        "band": band,
+        "vctrl_preset_v": vctrl,
+        "kvco_mhz_per_v": kvco / 1e6,
+    }
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def main():
+    corner = Corner()
+    band, vctrl, kvco = choose_band(corner)
+
+    # Preset check
+    # The preset is trimmed once by the measured gain, because the filter's
+    # nodes start at vctrl while the ring's load differs a little from the
+    # ring measurement.
+    first_edge, frequency = first_divided_edge(corner, band, vctrl)
+    for _ in range(2):
+        if abs(frequency / F_OUT - 1) < 0.003:
+            break
+        vctrl += (F_OUT - frequency) / kvco
+        first_edge, frequency = first_divided_edge(corner, band, vctrl)
+    print(f"preset_f_mhz = {frequency / 1e6:.3f}")
+
+    # Reference one phase step late
+    reference_delay = (first_edge + PHASE_STEP - 100e-12) % T_REF
+    settle_seconds = settle(corner, band, vctrl, reference_delay)
+    restart = restart_lines(corner.folder / "settle_end.raw", SETTLE_TIME)
+    lock_seconds = lock_window(corner, band, reference_delay, restart)
+
+    for name, value in figures(corner, band, vctrl, kvco).items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_settle_s = {settle_seconds:.1f}")
+    print(f"cpu_total_s = {lock_seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

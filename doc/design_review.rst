@@ -1,0 +1,184 @@
+..
+   ----------------------------------------------------------------------
+   design_review.rst    Review findings and where each is covered
+   ----------------------------------------------------------------------
+
+BUNDL design review
+===================
+
+1 Findings on the architecture
+------------------------------
+
+The architecture was reviewed before design work began, by hand calculation
+and without simulation. Each finding below keeps its failing case, its
+severity, the fix taken and the test or run that covers it. A finding whose
+part is not built yet points at its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pump current scaled with the band code, or taken from the beta
+       multiplier, spreads Icp·R1·Kvco beyond the 1.2 to 3 MHz window
+       (band 7 gives ×1.73, temperature ×0.66 to ×1.58).
+     - serious
+     - Icp does not depend on the band. The pump reference is a voltage
+       across a poly resistor of R1's type, so Icp·R1 is a ratio.
+     - ``phase_margin`` and ``loop_bw`` (model bench, pending). The bias
+       cell's own run of ib_pump·R1 over corners is in the block notes.
+   * - R2
+     - The gain window ignored half a reference period of sampling delay,
+       and ×0.66 gave 1.18 MHz.
+     - serious
+     - R1 is 16 kΩ. Worked with the delay, the window is ×0.70 to ×1.58.
+     - ``agree_peak`` and ``agree_settle`` (pending). The transistor loop
+       prints its step peak and settling time now.
+   * - R3
+     - Half the ring current from ``vctrl`` gives 870 MHz/V and ×2.5 per
+       band.
+     - serious
+     - 10 to 20% of the current comes from ``vctrl`` through a degenerated
+       device. The bank unit is 0.15 C0.
+     - ``band_cover`` and ``band_overlap``. The ring bench prints Kvco at
+       ``vmid`` for each band.
+   * - R4
+     - 80 µA of FD pump across R1 clips ``cp`` and kicks the phase across the
+       PD's window.
+     - serious
+     - The FD pump feeds the top plate of C1 through the filter port ``fd``.
+     - ``spice/bundl_core.spice`` wires ``fd`` to the filter's C1 node, and
+       ``fd_silent`` counts FD pulses in the locked transistor run. Model
+       cold starts are pending.
+   * - R5
+     - A band search on the FD's sign locks to a harmonic and reads a dead
+       ring as success.
+     - serious
+     - A Gray counter on ``div_i`` decides each trial, and lock needs the
+       count too.
+     - Logic bench (pending, ``bundl:spec:logic_bench``).
+   * - R6
+     - Standby and reset cut ``clk_out`` pulses, and the post-divider loses
+       state in standby.
+     - serious
+     - The post-divider parks the output at a low phase and keeps its state
+       in static flops.
+     - ``glitch_free`` (pending, post-divider not built).
+   * - R7
+     - At 45% duty the 800 MHz pulse is 0.90 of the half period, before any
+       switch skew.
+     - serious
+     - The 800 MHz path holds 48 to 52% duty, and the row is 0.95.
+     - The loop bench prints ``duty_pct`` of ``clk_out`` at 800 MHz at every
+       corner. ``glitch_free`` is pending.
+   * - R8
+     - The static phase budget had no margin and no leakage term.
+     - serious
+     - 120 ps random, 60 ps systematic, 40 ps skew and 30 ps leakage. Long
+       or HVT devices on ``cp`` and ``fd``.
+     - ``static_phase`` (pending, detector-pump bench not built).
+   * - R9
+     - The jitter budget integrated L, not S_φ = 2L, and came to 12.2 ps.
+     - serious
+     - The ring is budgeted at −96 dBc/Hz at 1 MHz.
+     - ``rand_jitter`` (pending, noise bench not built).
+   * - R10
+     - A divider reset with ``div_q`` low sets ``lol`` and starts a
+       recalibration in standby.
+     - minor
+     - The divider resets to ``div_i`` = ``div_q`` = 1.
+     - The loop bench starts every run from that reset state, and the
+       divider's own block run checks it. The logic's assertion is pending.
+   * - R11
+     - ``q2`` and ``q3`` captured on the edge that launches them.
+     - minor
+     - The logic samples them on the falling reference edge.
+     - Logic bench (pending).
+   * - R12
+     - Relock starts with 1 to 3.5 ns of phase error.
+     - minor
+     - The divider release is retimed on the ring clock, and the OTA holds
+       ``cp`` at the filter voltage in standby.
+     - ``relock`` (pending, model bench not built).
+   * - R13
+     - The filter had no ``vdd`` for the wells of its transmission gates.
+     - minor
+     - ``vdd`` is a port of ``filter``.
+     - The netlist of ``bundl_core``.
+   * - R14
+     - One sign-off run needed 45 minutes.
+     - minor
+     - Runs are spread over the cores, the loop bench states its minutes,
+       and mismatch runs at the typical corner only.
+     - The wall time of each CI run, recorded in the README.
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan and the specification gave the cases below. They
+were found by reading, not by simulation. Each is kept with the rule it adds
+to the part it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - A recalibration or band override while ``clk_out`` is live runs the
+       ring at up to 1280 MHz, which gives 488 ps pulses against 625 ps.
+     - serious
+     - The logic parks ``clk_out`` and waits for the park to complete before
+       any recalibration or band change, and releases it only once lock is
+       qualified again.
+     - Pending: logic and post-divider not built (``case_recal_park``).
+   * - S2
+     - OUTSEL from 1 to 2 changes both select bits, and a ring edge between
+       them selects 800 MHz for one cycle.
+     - serious
+     - The select bits are held stable and loaded by a single retimed
+       request one reference cycle later. The post-divider bench skews the
+       select bits.
+     - Pending: post-divider not built (``case_select_skew``).
+   * - S3
+     - At the fast corner band 7 counts 67 and sets ``cal_fail`` although
+       0.11 V of ``vctrl`` would reach 800 MHz.
+     - serious
+     - An end band fails only when its count shows 800 MHz outside its 0.5
+       to 1.3 V range (below about 54 or above about 74). Otherwise the
+       pumps are enabled. Both ends are tested.
+     - Pending: logic not built (``case_end_band``).
+   * - S4
+     - Lock stays high through standby, and a relock that cannot succeed
+       leaves ``lock`` = 1, ``lol`` = 0 and the output parked for ever.
+     - serious
+     - Lock is cleared on standby entry. A relock timer starts on exit, and
+       on time-out ``lol`` is set and automatic recalibration is enabled
+       again. The logic bench has a relock that cannot succeed.
+     - Pending: logic not built (``case_failed_relock``).
+   * - S5
+     - In standby the OTA had no copy of the held filter voltage, so ``cp``
+       and ``fd`` drift to a rail and the open hold switches leak.
+     - serious
+     - The detector has a high-impedance sense port ``vsense`` on the
+       filter's ``vctrl``, and holds ``cp`` and ``fd`` at it while the pumps
+       are disabled. Hold leakage is measured with the real detector.
+     - ``vsense`` is wired in ``spice/bundl_core.spice``. The standby run
+       with the real detector is pending (``case_standby_sense``).
+   * - S6
+     - A 16.67 MHz reference wraps the 7-bit count to 64 and gives a false
+       lock at three ring cycles per reference cycle.
+     - serious
+     - The Gray counter's difference is added up every reference cycle in a
+       wider, saturating count, used for search and lock. The logic bench
+       has the 16.67 MHz case.
+     - Pending: logic not built (``case_count_wrap``).
