@@ -2,7 +2,6 @@
 # test_power.py    Tests of mean supply power
 # ----------------------------------------------------------------------
 
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -55,8 +54,8 @@ def test_window_between_samples():
     assert mean_power(t, 1.0, i, t0=5e-9) == pytest.approx(1.5e-3, rel=1e-12)
 
 
-def test_ngspice_supply():
-    vectors = read_raw(Path(__file__).parent / "cases" / "rc_probe.raw")
+def test_ngspice_supply(probe):
+    vectors = read_raw(probe / "rc_probe.raw")
     assert mean_power(vectors["time"], 1.8, vectors["i(vdd)"]) == pytest.approx(1.8e-3, rel=1e-9)
 
 

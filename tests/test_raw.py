@@ -2,9 +2,6 @@
 # test_raw.py    Tests of the ngspice raw and wrdata readers
 # ----------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,7 +9,6 @@ import pytest
 from bundl.edges import crossings
 from bundl.raw import read_raw, read_table
 
-CASES = Path(__file__).parent / "cases"
 
 
 # ----------------------------------------------------------------------
@@ -151,16 +147,16 @@ def test_not_a_raw_file(tmp_path):
 # Files written by ngspice
 # ----------------------------------------------------------------------
 
-def test_ngspice_ascii_and_binary_agree():
-    ascii_vectors = read_raw(CASES / "rc_probe.raw")
-    binary_vectors = read_raw(CASES / "rc_probe_binary.raw")
+def test_ngspice_ascii_and_binary_agree(probe):
+    ascii_vectors = read_raw(probe / "rc_probe.raw")
+    binary_vectors = read_raw(probe / "rc_probe_binary.raw")
     assert set(ascii_vectors) == set(binary_vectors)
     for name, values in binary_vectors.items():
         assert np.allclose(ascii_vectors[name], values, rtol=1e-14, atol=1e-30), name
 
 
-def test_ngspice_edges_and_supply():
-    vectors = read_raw(CASES / "rc_probe.raw")
+def test_ngspice_edges_and_supply(probe):
+    vectors = read_raw(probe / "rc_probe.raw")
     assert "v(xcore.div_i)" in vectors and "xcore.div_i" in vectors
     t = vectors["time"]
 
@@ -174,16 +170,9 @@ def test_ngspice_edges_and_supply():
     assert len(rise) == 2 and 1.1e-9 < rise[0] < 3e-9 and 11.1e-9 < rise[1] < 13e-9
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_fresh_ngspice_run(tmp_path):
-    shutil.copy(CASES / "rc_probe.spice", tmp_path)
-    subprocess.run(["ngspice", "-b", "rc_probe.spice"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=60)
-    binary_vectors = read_raw(tmp_path / "rc_probe_binary.raw")
-    ascii_vectors = read_raw(tmp_path / "rc_probe.raw")
-    for name, values in binary_vectors.items():
-        assert np.allclose(ascii_vectors[name], values, rtol=1e-14, atol=1e-30), name
-    table = read_table(tmp_path / "rc_probe_pairs.txt", ["v(xcore.div_i)", "i(vdd)"])
+def test_ngspice_table_against_raw(probe):
+    binary_vectors = read_raw(probe / "rc_probe_binary.raw")
+    table = read_table(probe / "rc_probe_pairs.txt", ["v(xcore.div_i)", "i(vdd)"])
     assert np.allclose(table["xcore.div_i"], binary_vectors["xcore.div_i"], rtol=1e-7, atol=1e-12)
 
 
@@ -192,9 +181,9 @@ def test_fresh_ngspice_run(tmp_path):
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["rc_probe_pairs.txt", "rc_probe_single.txt"])
-def test_table_layouts(name):
-    table = read_table(CASES / name, ["v(xcore.div_i)", "i(vdd)"])
-    vectors = read_raw(CASES / "rc_probe_binary.raw")
+def test_table_layouts(name, probe):
+    table = read_table(probe / name, ["v(xcore.div_i)", "i(vdd)"])
+    vectors = read_raw(probe / "rc_probe_binary.raw")
     assert set(table) == {"time", "v(xcore.div_i)", "xcore.div_i", "i(vdd)"}
     assert np.allclose(table["time"], vectors["time"], rtol=1e-7, atol=0)
     assert np.allclose(table["xcore.div_i"], vectors["xcore.div_i"], rtol=1e-7, atol=1e-12)
