@@ -39,7 +39,11 @@ SETTLE_TIME = 3e-6
 LOCK_CYCLES = 30
 FREQUENCY_STEPS = 50
 JITTER_STEPS = 200
-PROBE_VOLTS = (0.7, 0.9, 1.1)
+RING_TOP = 1.6e9
+SEGMENT_START = 4e-9
+SEGMENT = 18e-9
+SEGMENT_SETTLE = 6e-9
+SEGMENT_PERIODS = 4
 
 
 class BenchError(RuntimeError):
@@ -83,10 +87,13 @@ def pwl_step(start, end, when, vdd):
     return f"PWL(0 {start * vdd:g} {when:.6e} {start * vdd:g} {when + 100e-12:.6e} {end * vdd:g})"
 
 
-def core_deck(corner, title, band, controls, reference_delay, extra):
+def band_levels(band, vdd):
+    return [f"DC {((band >> bit) & 1) * vdd:g}" for bit in range(3)]
+
+
+def core_deck(corner, title, bands, controls, reference_delay, extra):
     """The core with its stated load, the reference from 500 ohm and the control levels."""
     vdd = corner.vdd
-    bits = [(band >> index) & 1 for index in range(3)]
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
@@ -106,9 +113,9 @@ def core_deck(corner, title, band, controls, reference_delay, extra):
     for name, level in controls.items():
         lines.append(source(f"v{name}", f"{name}_drv", level))
         lines.append(f"r{name:<7} {name}_drv  {name}  200")
-    for index, bit in enumerate(bits):
-        lines.append(source(f"vband{index}", f"band{index}_drv", f"DC {bit * vdd:g}"))
-        lines.append(f"rband{index}   band{index}_drv  band{index}  200")
+    for bit, level in enumerate(bands):
+        lines.append(source(f"vband{bit}", f"band{bit}_drv", level))
+        lines.append(f"rband{bit}   band{bit}_drv  band{bit}  200")
     lines += [
         "",
         "* Core",
@@ -163,8 +170,8 @@ def measured(text, name):
 # ----------------------------------------------------------------------
 # Ring measurement
 # ----------------------------------------------------------------------
-def ring_deck(corner, points, band_first):
-    """One ngspice session that measures clk_out's frequency at each (band, vctrl) point."""
+def ring_deck(corner, points):
+    """One transient that steps the band code and vctrl through the points and measures clk_out in each."""
     vdd = corner.vdd
     controls = {
         "bias_en": f"DC {vdd:g}",
@@ -175,24 +182,31 @@ def ring_deck(corner, points, band_first):
         "hold": f"DC {vdd:g}",
         "pre": "DC 0",
     }
-    control = [".control", "set noaskquit"]
-    for index, (band, volts) in enumerate(points):
-        for bit in range(3):
-            control.append(f"alter vband{bit} dc = {((band >> bit) & 1) * vdd:g}")
-        control.append(f"alter vctl dc = {volts:g}")
-        control.append(f"tran 10p 45n 0 {1 / (2.0e9 * FREQUENCY_STEPS):.4e}")
-        control.append(f"meas tran span{index} trig v(clk_out) val={vdd / 2:g} rise=2 td=15n "
-                       f"targ v(clk_out) val={vdd / 2:g} rise=10 td=15n")
-        control.append(f"print span{index}")
-        control.append("destroy all")
-    control.append(".endc")
-    extra = [source("vctl", "vctrl", f"DC {points[0][1]:g}"), ""] + control
-    return core_deck(corner, "ring measurement", band_first, controls, 0.0, extra)
+
+    # Band bits and vctrl as steps, one segment a point
+    def steps(levels):
+        words, level = [f"0 {levels[0]:g}"], levels[0]
+        for index, value in enumerate(levels[1:], 1):
+            edge = SEGMENT_START + index * SEGMENT
+            words += [f"{edge:.4e} {level:g}", f"{edge + 100e-12:.4e} {value:g}"]
+            level = value
+        return "PWL(" + " ".join(words) + ")"
+
+    bands = [steps([((band >> bit) & 1) * vdd for band, _ in points]) for bit in range(3)]
+    extra = [source("vctl", "vctrl", steps([volts for _, volts in points]))]
+    stop = SEGMENT_START + len(points) * SEGMENT
+    extra += [f".tran 10p {stop:.4e} 0 {1 / (RING_TOP * FREQUENCY_STEPS):.4e}", ".control", "set noaskquit", "run"]
+    for index in range(len(points)):
+        begin = SEGMENT_START + index * SEGMENT + SEGMENT_SETTLE
+        extra.append(f"meas tran span{index} trig v(clk_out) val={vdd / 2:g} rise=1 td={begin:.4e} "
+                     f"targ v(clk_out) val={vdd / 2:g} rise={1 + SEGMENT_PERIODS} td={begin:.4e}")
+    extra += ["print " + " ".join(f"span{index}" for index in range(len(points))), ".endc"]
+    return core_deck(corner, "ring measurement", bands, controls, 0.0, extra)
 
 
 def measure_ring(corner, points, name):
-    text, _ = simulate(corner, name, ring_deck(corner, points, points[0][0]))
-    return [8 / measured(text, f"span{index}") for index in range(len(points))]
+    text, _ = simulate(corner, name, ring_deck(corner, points))
+    return [SEGMENT_PERIODS / measured(text, f"span{index}") for index in range(len(points))]
 
 
 def choose_band(corner):
@@ -235,29 +249,34 @@ def first_divided_edge(corner, band, vctrl):
     """Open-loop run from the preset: the first div_i rise after the release, and the ring's frequency."""
     vdd = corner.vdd
     extra = preset_lines(vctrl) + [
-        f".tran 10p 60n 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        f".tran 10p 42n 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
         ".control", "set noaskquit", "run",
         f"meas tran first_edge when v(div_i)={vdd / 2:g} rise=1 td={RELEASE:.4e}",
-        f"meas tran span when v(clk_out)={vdd / 2:g} rise=2 td=30n",
-        f"meas tran span_end when v(clk_out)={vdd / 2:g} rise=18 td=30n",
+        f"meas tran span when v(clk_out)={vdd / 2:g} rise=2 td=20n",
+        f"meas tran span_end when v(clk_out)={vdd / 2:g} rise=14 td=20n",
         "print first_edge span span_end", ".endc",
     ]
-    text, _ = simulate(corner, "preset", core_deck(corner, "preset check", band, loop_controls(vdd, False), 0.0, extra))
-    frequency = 16 / (measured(text, "span_end") - measured(text, "span"))
+    text, _ = simulate(corner, "preset", core_deck(corner, "preset check", band_levels(band, vdd), loop_controls(vdd, False), 0.0, extra))
+    frequency = 12 / (measured(text, "span_end") - measured(text, "span"))
     return measured(text, "first_edge"), frequency
+
+
+def settle_end(reference_delay):
+    """End of the settling run, 3 ns before a reference edge, so the reference is low and quiet at the restart."""
+    return reference_delay + round(SETTLE_TIME / T_REF) * T_REF - 3e-9
 
 
 def settle(corner, band, vctrl, reference_delay):
     vdd = corner.vdd
     extra = preset_lines(vctrl) + [
-        f".tran 1u {SETTLE_TIME:.4e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        f".tran 1u {settle_end(reference_delay):.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
         ".control", "set noaskquit", "run",
         "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
         "linearize",
         "write settle_end.raw",
         ".endc",
     ]
-    deck = core_deck(corner, "settling run", band, loop_controls(vdd, True), reference_delay, extra)
+    deck = core_deck(corner, "settling run", band_levels(band, vdd), loop_controls(vdd, True), reference_delay, extra)
     _, seconds = simulate(corner, "settle", deck)
     return seconds
 
@@ -271,7 +290,9 @@ def restart_lines(path, at):
     for key, vector in data.items():
         match = re.fullmatch(r"v\((.+)\)", key)
         name = match.group(1) if match else key
-        if key == "time" or name.startswith("i(") or "#" in name or name in values:
+        # BSIM body nodes (#body, #dbody, #sbody) can't be named in .ic, and the
+        # operating point below the .ic card sets them from their terminals.
+        if key == "time" or name.startswith("i(") or re.search(r"#[ds]?body$", name) or name in values:
             continue
         values[name] = float(vector[-1])
     if len(values) < 20:
@@ -289,18 +310,18 @@ def restart_lines(path, at):
 
 def lock_window(corner, band, reference_delay, restart):
     vdd = corner.vdd
-    start = SETTLE_TIME
+    start = settle_end(reference_delay)
     controls = {name: f"DC {level:g}" for name, level in {
         "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
     delay = (reference_delay - start) % T_REF
     length = (LOCK_CYCLES + 2) * T_REF
     extra = restart + [
-        f".tran 10p {length:.4e} 0 {1 / (F_OUT * JITTER_STEPS):.4e} uic",
+        f".tran 10p {length:.4e} 0 {1 / (F_OUT * JITTER_STEPS):.4e}",
         ".control", "set noaskquit", "run",
         "write lock.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out) i(vsup)",
         ".endc",
     ]
-    deck = core_deck(corner, "lock window", band, controls, delay, extra)
+    deck = core_deck(corner, "lock window", band_levels(band, vdd), controls, delay, extra)
     _, seconds = simulate(corner, "lock", deck)
     return seconds
 
@@ -404,7 +425,7 @@ def main():
     # Reference one phase step late
     reference_delay = (first_edge + PHASE_STEP - 100e-12) % T_REF
     settle_seconds = settle(corner, band, vctrl, reference_delay)
-    restart = restart_lines(corner.folder / "settle_end.raw", SETTLE_TIME)
+    restart = restart_lines(corner.folder / "settle_end.raw", settle_end(reference_delay))
     lock_seconds = lock_window(corner, band, reference_delay, restart)
 
     for name, value in figures(corner, band, vctrl, kvco).items():

@@ -1,0 +1,114 @@
+..
+   ----------------------------------------------------------------------
+   design_notes.rst    Design failures met, with cause and fix
+   ----------------------------------------------------------------------
+
+BUNDL design notes
+==================
+
+Each note records one failure met while designing a block or closing the
+loop, what caused it and how it was fixed. The runs named are the block
+benches that were used while designing, which are not part of CI unless
+stated.
+
+1 Bias
+------
+
+1.1 PMOS headroom
+   A standard ``pfet_01v8`` needs 1.2 to 1.44 V of source-gate voltage at
+   10 µA, which leaves no headroom at 1.71 V. Every mirror, the OTA load and
+   the follower use LVT devices.
+
+1.2 Core current three times too high
+   RS at L = 20 µm (4.9 kΩ) gave 30 µA a branch. It was lengthened to
+   L = 38 µm for 10 µA.
+
+1.3 Start-up overshoot
+   The first injector (W 1, L 1) pushed ``ib_ring`` to 4.4 times its final
+   value for about 30 ns at the fast corner. It was cut to W 0.42, L 4, which
+   keeps the overshoot at 1.4 times or less.
+
+1.4 Current creep in a trapezoidal run
+   With trap integration the current in a 0 V series probe crept 2% over
+   10 µs after the devices had settled, and a Gear run showed no creep.
+   Start-up is measured from the load device's own current instead.
+
+1.5 vmid 16 mV low
+   The LVT PMOS switch of the divider was about 220 Ω stronger than its
+   NMOS. It was replaced by a standard ``pfet_01v8`` sized against the NMOS.
+
+2 Filter
+--------
+
+2.1 Hold switch gap
+   A standard-VT transmission gate nearly stops conducting near 1.1 V at the
+   slow process and −40 °C (78 kΩ). The hold switches use LVT devices.
+
+2.2 Leakage of the precharge switch
+   An LVT PMOS leaks 30 to 40 nA/µm at 125 °C with one terminal at VDD, and
+   ``vmid`` floats to VDD while its divider is off. The precharge switch pairs
+   a standard-VT PMOS with a wide LVT NMOS.
+
+2.3 Transimpedance at 50 MHz too low
+   A 16 µm ``cp`` switch cut |Z| at 50 MHz by 11%, because its ``cp``-side
+   capacitance sits behind its on-resistance. It was reduced to 8 µm.
+
+3 Divider and output buffer
+---------------------------
+
+3.1 Reset release too slow
+   A synchronizer of TSPC flops clocked two inverters late reached the clock
+   gate about one ring period after its sampling edge at 3 GHz, so the first
+   divided edge moved by two periods between release phases. The clock gate
+   is now driven by a lightly loaded ``run`` signal timed into the ``ck``-high
+   phase.
+
+3.2 TSPC output dip
+   A 9-transistor TSPC flop whose output stays high dips at every rising
+   clock edge, and in the synchronizer that dip reached the reset gate. The
+   synchronizer uses static clocked-inverter flops.
+
+3.3 Skew inside the synchronizer flops
+   Clocked by ``ckb`` and a re-inverted copy, the master's open window shrank
+   to about 90 ps at 3 GHz, and ``rst`` never passed. The flops are clocked
+   from ``ck`` and one lightly loaded inverter.
+
+3.4 Weak reset direction
+   The fast slave could not pull its node up against its keeper at the slow
+   corner and 3.4 GHz, so the divider was released without retiming. Both
+   synchronizer flops are now cleared by ``rst`` through NOR gates, which
+   asserts at once and releases on the ring clock.
+
+3.5 Slow divider outputs
+   Outputs taken from the latch NOR gates had 250 ps edges. They are now
+   buffered from the latch nodes by two inverters, for 73 to 90 ps edges.
+
+3.6 Buffer duty cycle spread over corners
+   A three-stage buffer gave −1.6%, −0.04% and −2.4% of duty shift at the
+   typical, slow and fast corners. With four stages each output edge passes
+   two PMOS and two NMOS transitions, and the shift is within ±0.15%.
+
+4 Behavioural loop
+------------------
+
+4.1 Divider edges sampled on accepted time points
+   ``adc_bridge`` sees ``ck`` only at accepted time points, which gave up to
+   21 ps of phase error. Steep ``ck`` edges through a 1 pF RC make the step
+   control shrink the step at every edge.
+
+4.2 No operating point for the phase integrator
+   The oscillator's phase integrator has no DC solution. The phase is forced
+   to −0.25 cycle at time zero and while ``en`` is low.
+
+4.3 Spurious frequency-detector charge at start
+   Q2 starting low pumped 80 µA for about 9 ns before the first reference
+   edge. Q2 now starts high, as it is in lock.
+
+4.4 Pump driving ``cp`` far beyond the rails
+   With the hold switch open and the pumps on, the ideal pump drove ``cp``
+   to 20 V. The behavioural pumps fold back within 50 mV of the rails.
+
+4.5 Extra ring period at reset release
+   Resetting the behavioural divider's stages to 0 gave the first ``div_i``
+   edge 17 ring periods after release. Setting them to 1 matches the
+   transistor divider's reset state.
