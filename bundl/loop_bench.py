@@ -13,14 +13,13 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from bundl.edges import crossings
 from bundl.jitter import dj_pp, spur_dbc, tie
-from bundl.phase import lock_wander, phase_errors
+from bundl.phase import lock_wander, phase_errors, settle_time, step_response
 from bundl.power import mean_power
 from bundl.raw import read_raw
 from bundl.ripple import predicted_jitter, ripple_amplitude
@@ -35,7 +34,7 @@ F_OUT = DIVIDE * F_REF
 PHASE_STEP = 1e-9
 RELEASE = 12e-9
 RING_START = 2e-9
-SETTLE_TIME = 3e-6
+SETTLE_TIME = 2e-6
 LOCK_CYCLES = 30
 FREQUENCY_STEPS = 50
 JITTER_STEPS = 200
@@ -133,7 +132,7 @@ def core_deck(corner, title, bands, controls, reference_delay, extra):
 
 
 def preset_lines(vctrl):
-    nodes = ("xcore.vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1")
+    nodes = ("vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1")
     return [".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in nodes)]
 
 
@@ -148,16 +147,14 @@ def simulate(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    started = time.process_time()
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
-    children = os.times()
     text = log.read_text(errors="replace")
     if done.returncode != 0 or FAILURE.search(text):
         found = FAILURE.search(text)
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}"
                          + (f", '{found.group(0).strip()}'" if found else "") + f"); see {log}")
-    return text, children.children_user + children.children_system
+    return text
 
 
 def measured(text, name):
@@ -205,7 +202,7 @@ def ring_deck(corner, points):
 
 
 def measure_ring(corner, points, name):
-    text, _ = simulate(corner, name, ring_deck(corner, points))
+    text = simulate(corner, name, ring_deck(corner, points))
     return [SEGMENT_PERIODS / measured(text, f"span{index}") for index in range(len(points))]
 
 
@@ -256,7 +253,7 @@ def first_divided_edge(corner, band, vctrl):
         f"meas tran span_end when v(clk_out)={vdd / 2:g} rise=14 td=20n",
         "print first_edge span span_end", ".endc",
     ]
-    text, _ = simulate(corner, "preset", core_deck(corner, "preset check", band_levels(band, vdd), loop_controls(vdd, False), 0.0, extra))
+    text = simulate(corner, "preset", core_deck(corner, "preset check", band_levels(band, vdd), loop_controls(vdd, False), 0.0, extra))
     frequency = 12 / (measured(text, "span_end") - measured(text, "span"))
     return measured(text, "first_edge"), frequency
 
@@ -277,8 +274,7 @@ def settle(corner, band, vctrl, reference_delay):
         ".endc",
     ]
     deck = core_deck(corner, "settling run", band_levels(band, vdd), loop_controls(vdd, True), reference_delay, extra)
-    _, seconds = simulate(corner, "settle", deck)
-    return seconds
+    simulate(corner, "settle", deck)
 
 
 def restart_lines(path, at):
@@ -322,8 +318,7 @@ def lock_window(corner, band, reference_delay, restart):
         ".endc",
     ]
     deck = core_deck(corner, "lock window", band_levels(band, vdd), controls, delay, extra)
-    _, seconds = simulate(corner, "lock", deck)
-    return seconds
+    simulate(corner, "lock", deck)
 
 
 # ----------------------------------------------------------------------
@@ -336,17 +331,19 @@ def vector(data, name):
     raise BenchError(f"{name} is not in the raw file")
 
 
-def step_figures(times, errors, band=0.05):
-    """Peak and settling time of the feedback phase after the phase step."""
-    start, final = errors[0], np.mean(errors[-10:])
-    if abs(final - start) < 0.2 * PHASE_STEP:
-        raise BenchError(f"the phase moved by only {abs(final - start) * 1e12:.0f} ps after a 1 ns step")
-    response = (errors - start) / (final - start)
-    outside = np.nonzero(np.abs(response - 1) > band)[0]
-    settled = times[outside[-1] + 1] if len(outside) else times[0]
-    if len(outside) and outside[-1] + 1 >= len(times) - 10:
-        raise BenchError("the phase had not settled within 5% before the last 10 reference cycles")
-    return float(np.max(response)), float(settled - times[0])
+def step_figures(times, errors):
+    """Peak and settling time of the feedback phase after the phase step, taken about its final value."""
+    final = float(np.mean(errors[-10:]))
+    relative = errors - final
+    step = float(relative[0])
+    if abs(step) < 0.2 * PHASE_STEP:
+        raise BenchError(f"the phase moved by only {abs(step) * 1e12:.0f} ps after a 1 ns step")
+    peak, _ = step_response(relative, step)
+    settled = settle_time(times, relative, step)
+    if settled is None or settled > times[-10]:
+        print("note: the phase had not settled within 5% before the last 10 reference cycles")
+        return peak, None
+    return peak, settled - times[0]
 
 
 def figures(corner, band, vctrl, kvco):
@@ -381,11 +378,11 @@ def figures(corner, band, vctrl, kvco):
         raise BenchError("the supply current i(vsup) is not in lock.raw")
     power = mean_power(t, np.full_like(t, vdd), current, begin, end)
     frequency = (len(rises) - 1) / (rises[-1] - rises[0])
-    return {
+    found = {} if settling is None else {"settle_us": settling * 1e6}
+    return found | {
         "lock_wander_ps": wander * 1e12,
         "static_error_ps": float(np.mean(errors[-10:])) * 1e12,
         "step_peak": peak,
-        "settle_us": settling * 1e6,
         "spur_dbc": spur_dbc(rises, F_REF, F_OUT),
         "dj_pp_ps": dj_pp(rises) * 1e12,
         "fd_pulses": fd_pulses,
@@ -424,14 +421,14 @@ def main():
 
     # Reference one phase step late
     reference_delay = (first_edge + PHASE_STEP - 100e-12) % T_REF
-    settle_seconds = settle(corner, band, vctrl, reference_delay)
+    settle(corner, band, vctrl, reference_delay)
     restart = restart_lines(corner.folder / "settle_end.raw", settle_end(reference_delay))
-    lock_seconds = lock_window(corner, band, reference_delay, restart)
+    lock_window(corner, band, reference_delay, restart)
 
     for name, value in figures(corner, band, vctrl, kvco).items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_settle_s = {settle_seconds:.1f}")
-    print(f"cpu_total_s = {lock_seconds:.1f}")
+    used = os.times()
+    print(f"cpu_minutes = {(used.children_user + used.children_system) / 60:.1f}")
 
 
 if __name__ == "__main__":

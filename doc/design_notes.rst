@@ -88,27 +88,73 @@ stated.
    typical, slow and fast corners. With four stages each output edge passes
    two PMOS and two NMOS transitions, and the shift is within ±0.15%.
 
-4 Behavioural loop
+4 Ring oscillator
+-----------------
+
+4.1 Frequency drift after enable
+   The 0.8 pF of starving gates on the PMOS bias line recovered slowly from
+   the start-up kick, and the frequency drifted by 13% over 20 ns. The bias
+   branches were raised to three and five times the summed current, which
+   leaves about 0.1% in the measurement window.
+
+4.2 Gain too low for the control share
+   The ring is lightly starved, so its frequency goes roughly as the current
+   to the power 0.6, and the control device's drain sat on a 0.52 V PMOS
+   diode and went into triode. The control device now feeds its own wide
+   summing diode at about 0.74 V, followed by a mirror chain.
+
+4.3 Output duty cycle of 47%
+   The ring nodes cross away from mid-supply. The output inverters have a
+   P/N ratio of 2.7 and a weak cross-coupled latch between ``ck`` and ``ckb``.
+   A latch of twice the driver's strength locked up and stopped ``ck``, so it
+   is 0.7 times.
+
+4.4 Stopped state not unique
+   The operating point found ``r1`` at 0.72 V drawing 1.1 mA, because the
+   first stage's cross-couplers held the wrong state against the hold
+   devices. The couplers now pass through the ``en`` series devices, and the
+   stopped state is the same from either start at every corner.
+
+4.5 Series enable devices at the ring nodes
+   Placing the enable devices next to ``r1`` and ``r1b`` cut the frequency by
+   25% through their drain capacitance, and they were moved back.
+
+5 Detector in the loop
+----------------------
+
+5.1 Replica amplifier destabilising the loop
+   The first closed-loop runs on transistors oscillated with a growing
+   amplitude, while the same loop with the behavioural detector settled. The
+   replica amplifier compared the replica node with ``cp`` and later with
+   ``vsense``, and both move with the loop. To follow them the replica node's
+   4 pF is slewed by an imbalance of the replica currents, and the main UP
+   source, which shares the replica's gate, copies that imbalance into the
+   filter. This adds a fast path with its own delay to the loop. With the
+   amplifier's input held at a fixed voltage the loop settled. The amplifier
+   now senses ``fd``, which is the top plate of C1 through the closed hold
+   switch and moves only with the integral of the error.
+
+6 Behavioural loop
 ------------------
 
-4.1 Divider edges sampled on accepted time points
+6.1 Divider edges sampled on accepted time points
    ``adc_bridge`` sees ``ck`` only at accepted time points, which gave up to
    21 ps of phase error. Steep ``ck`` edges through a 1 pF RC make the step
    control shrink the step at every edge.
 
-4.2 No operating point for the phase integrator
+6.2 No operating point for the phase integrator
    The oscillator's phase integrator has no DC solution. The phase is forced
    to −0.25 cycle at time zero and while ``en`` is low.
 
-4.3 Spurious frequency-detector charge at start
+6.3 Spurious frequency-detector charge at start
    Q2 starting low pumped 80 µA for about 9 ns before the first reference
    edge. Q2 now starts high, as it is in lock.
 
-4.4 Pump driving ``cp`` far beyond the rails
+6.4 Pump driving ``cp`` far beyond the rails
    With the hold switch open and the pumps on, the ideal pump drove ``cp``
    to 20 V. The behavioural pumps fold back within 50 mV of the rails.
 
-4.5 Extra ring period at reset release
+6.5 Extra ring period at reset release
    Resetting the behavioural divider's stages to 0 gave the first ``div_i``
    edge 17 ring periods after release. Setting them to 1 matches the
    transistor divider's reset state.
