@@ -266,9 +266,10 @@ def settle_end(reference_delay):
 def settle(corner, band, vctrl, reference_delay):
     vdd = corner.vdd
     extra = preset_lines(vctrl) + [
-        f".tran 1u {settle_end(reference_delay):.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        f".tran {settle_end(reference_delay) / 2:.9e} {settle_end(reference_delay):.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
         ".control", "set noaskquit", "run",
         "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
+        "* Every node at the end, for the restart; linearize keeps the start, the middle and the end",
         "linearize",
         "write settle_end.raw",
         ".endc",

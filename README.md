@@ -14,7 +14,8 @@ the frequency detector's pump, four times stronger, feeds the top plate of C1
 directly. The filter's output tunes a three-stage current-starved ring with a
 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. A post-divider selecting 800, 400 or
-200 MHz and the control logic are planned but not built yet.
+200 MHz, the control logic and the layout are not built yet, and
+`signoff/pending` lists them with every other open item.
 
 ```
 ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬─ C1 ──┬── C2, R2 C3 ──> vctrl ──> ring ──┬──> outbuf ──> clk_out
