@@ -353,7 +353,8 @@ def figures(corner, band, vctrl, kvco):
     t = settle_data["time"]
     references = crossings(t, vector(settle_data, "ref_in"), vdd / 2, "rise")
     divided = crossings(t, vector(settle_data, "div_i"), vdd / 2, "rise")
-    references = references[(references > RELEASE) & (references < t[-1] - T_REF / 2)]
+    # Pairs start at the first divided edge after the release, and end half a period before the run does
+    references = references[(references > divided[0] - T_REF / 2) & (references < t[-1] - T_REF / 2)]
     errors = phase_errors(references, divided, T_REF)
     wander = lock_wander(errors, last=10)
     peak, settling = step_figures(references, errors)

@@ -36,7 +36,7 @@ def lock(folder, out):
     vdd = float(np.max(_vector(data, "ref_in")))
     references = crossings(t, _vector(data, "ref_in"), vdd / 2, "rise")
     divided = crossings(t, _vector(data, "div_i"), vdd / 2, "rise")
-    references = references[references > 12e-9]
+    references = references[(references > divided[0] - T_REF / 2) & (references < t[-1] - T_REF / 2)]
     errors = phase_errors(references, divided, T_REF)
     pyplot = _pyplot()
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
