@@ -11,7 +11,7 @@ import numpy as np
 
 from bundl.edges import crossings
 from bundl.phase import phase_errors
-from bundl.raw import read_raw, read_table
+from bundl.raw import read_raw
 
 T_REF = 20e-9
 
@@ -53,7 +53,13 @@ def lock(folder, out):
 
 
 def ring(folder, out):
-    table = read_table(Path(folder) / "ring_table.txt", 3)
+    path = Path(folder) / "ring_table.txt"
+    try:
+        table = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.shape[1] != 3:
+        raise ValueError(f"{path}: expected band, vctrl and frequency columns")
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 4.8), dpi=100)
     for band in sorted(set(table[:, 0].astype(int))):

@@ -134,6 +134,14 @@ stated.
    now senses ``fd``, which is the top plate of C1 through the closed hold
    switch and moves only with the integral of the error.
 
+5.2 Phase ramp after the restart of the lock window
+   The lock window restarts from every node voltage at the end of the
+   settling run. At the slow corner the phase error then ramped from 33 ps to
+   −158 ps over 15 reference cycles and came back, and the ring ran 0.12%
+   fast just after the restart. The time interval error of that window reads
+   128 ps peak-to-peak, so ``det_jitter`` is open until the restart is made
+   faithful or the window is taken in one transient with the settling run.
+
 6 Behavioural loop
 ------------------
 

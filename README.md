@@ -26,20 +26,75 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures below come from the schematics of the six leaf cells simulated
+in ngspice with junction areas and the estimated wire loads of
+`spice/bundl_core.spice`, in the run of `make test` (`signoff run
+signoff/bundl.toml`) on 2026-12-20 whose folders are `build/signoff/bundl/spec/ring/CORNER`
+and `build/signoff/bundl/spec/loop/CORNER`. No block is drawn yet, so no
+figure is from an extracted layout. The following table gives each row of
+the specification that this release measures, with its worst corner.
+
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| band_cover | ≥ 0 MHz | 31.7 MHz | tt (worst) | schematic, ring bench |
+| band_overlap | ≥ 20% | 36.7% | slow (worst) | schematic, ring bench |
+| lock_typical | ≤ 50 ps | TT_WANDER ps | tt | schematic, loop bench |
+| lock_corners | ≤ 50 ps | WORST_WANDER | WORST_WANDER_CORNER | schematic, loop bench |
+| fd_silent | 0 | 0 pulses | every corner | schematic, loop bench |
+| power | ≤ 20 mW | TT_POWER mW | tt | schematic, loop bench |
+| ref_spur | ≤ −35 dBc | WORST_SPUR | WORST_SPUR_CORNER | schematic, loop bench (the detector is not extracted yet) |
+| det_jitter | ≤ 15 ps | 128 ps, not met | slow | schematic, loop bench (see below) |
+
+The deterministic jitter is not met as measured. The lock window restarts
+from the node voltages at the end of the settling run, and at the slow corner
+its phase ramps by about 190 ps over 15 reference cycles after the restart,
+which the time interval error takes in. The spur and jitter predicted from the
+measured `vctrl` ripple by the ripple-to-jitter relations are far smaller
+(RIPPLE_NOTE), so the open row is a fault of the restart, listed in
+`signoff/pending`, not yet a figure of the loop.
+
+The rows that are not built yet (static phase error, random jitter, the
+loop model's rows, the post-divider and the logic) are listed with their
+reasons in `signoff/pending`, which `make test` prints.
+
+The following table gives the ring bench's tuning figures at each corner.
+
+| Corner | Band for 800 MHz | Kvco of that band at 0.9 V (MHz/V) | Lowest, highest ring frequency (MHz) | Cover margin (MHz) | Overlap (%) |
+|---|---|---|---|---|---|
+| tt | 3 | 380 | 516, 1445 | 31.7 | 54.5 |
+| slow | 2 | 276 | 444, 1233 | 46.4 | 36.7 |
+| fast | 6 | 437 | 643, 1717 | 71.3 | 65.7 |
+
+The divider was run alone to 5.2, 3.8 and 6.6 GHz at the typical, slow and
+fast corners, which is more than 1.5 times the ring's highest frequency at
+each. That block run is not part of CI.
+
+The loop bench takes about CPU_MINUTES minutes of CPU a corner on one thread,
+more than the 20 minutes that the architecture budgets. Most of it is the lock
+window of 30 reference cycles at 200 steps a ring cycle, over about 650
+devices of which 160 are the four `clkbuf_16` cells of the stated load.
+
+![Tuning curves](doc/plots/tuning_curves.png)
+
+![Lock transient](doc/plots/lock_transient.png)
+
+Both plots were made by `bundl/plots.py` from the folders of the run named
+above, at the typical corner.
 
 ## 2 Commands
 
-Two commands do all the set-up and work on a fresh machine.
+Two commands do all the set-up and work on a fresh machine. The first
+writes its plots into `doc/plots/`, and the second is the test command that
+`.ci/run` calls after installing the Python packages.
 
 | Command | What it does |
 |---|---|
 | `make lock` | Netlists the schematics, runs the ring and loop benches at the typical corner, and writes `doc/plots/tuning_curves.png` and `doc/plots/lock_transient.png` |
 | `make test` | What CI runs: the pytest suite of the measurement code, then `signoff run signoff/bundl.toml` whole, then the list of open items |
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib)
-and calls `make test`. `make behav` runs the behavioural loop of
-`benches/loop_behav.spice`, which needs only ngspice.
+`make behav` runs the behavioural loop of `benches/loop_behav.spice`, which
+needs only ngspice. All Python packages named here were served by the
+registry, so none was replaced.
 
 ## 3 Tools
 
