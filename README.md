@@ -38,19 +38,26 @@ the specification that this release measures, with its worst corner.
 |---|---|---|---|---|
 | band_cover | ≥ 0 MHz | 31.7 MHz | tt (worst) | schematic, ring bench |
 | band_overlap | ≥ 20% | 36.7% | slow (worst) | schematic, ring bench |
-| lock_typical | ≤ 50 ps | TT_WANDER ps | tt | schematic, loop bench |
-| lock_corners | ≤ 50 ps | WORST_WANDER | WORST_WANDER_CORNER | schematic, loop bench |
+| lock_typical | ≤ 50 ps | 41.2 ps | tt | schematic, loop bench |
+| lock_corners | ≤ 50 ps | 41.2 ps (10.3 slow, 19.3 fast) | tt (worst) | schematic, loop bench |
 | fd_silent | 0 | 0 pulses | every corner | schematic, loop bench |
-| power | ≤ 20 mW | TT_POWER mW | tt | schematic, loop bench |
-| ref_spur | ≤ −35 dBc | WORST_SPUR | WORST_SPUR_CORNER | schematic, loop bench (the detector is not extracted yet) |
-| det_jitter | ≤ 15 ps | 128 ps, not met | slow | schematic, loop bench (see below) |
+| power | ≤ 20 mW | 4.96 mW | tt | schematic, loop bench |
+| ref_spur | ≤ −35 dBc | −56.0 dBc (−60.2 tt, −57.8 slow) | fast (worst) | schematic, loop bench (the detector is not extracted yet) |
+| det_jitter | ≤ 15 ps | 128 ps, not met (89 tt, 115 fast) | slow | schematic, loop bench (see below) |
+
+The loop figures were computed by the committed bench code
+(`bundl.loop_bench.figures`) from the waveforms of that run, because the run
+itself stopped in its figure step on an edge-pairing fault that is now fixed.
+At the typical corner the phase-step response peaks at 1.43 times the step
+and settles within 5% in 1.37 µs, and `clk_out` has a 50.1% duty cycle
+(49.7% at the slow corner).
 
 The deterministic jitter is not met as measured. The lock window restarts
 from the node voltages at the end of the settling run, and at the slow corner
 its phase ramps by about 190 ps over 15 reference cycles after the restart,
 which the time interval error takes in. The spur and jitter predicted from the
 measured `vctrl` ripple by the ripple-to-jitter relations are far smaller
-(RIPPLE_NOTE), so the open row is a fault of the restart, listed in
+(0.07 mV of ripple at 50 MHz at the typical corner predicts −72 dBc and 0.2 ps peak-to-peak, where the edges give −60 dBc and 89 ps), so the open row is a fault of the restart, listed in
 `signoff/pending`, not yet a figure of the loop.
 
 The rows that are not built yet (static phase error, random jitter, the
@@ -69,7 +76,9 @@ The divider was run alone to 5.2, 3.8 and 6.6 GHz at the typical, slow and
 fast corners, which is more than 1.5 times the ring's highest frequency at
 each. That block run is not part of CI.
 
-The loop bench takes about CPU_MINUTES minutes of CPU a corner on one thread,
+The loop bench took about 45 to 50 minutes of CPU a corner on one thread in that run
+(about 20 for the settling run, 21 to 23 for the lock window and 5 for the ring
+measurement and preset),
 more than the 20 minutes that the architecture budgets. Most of it is the lock
 window of 30 reference cycles at 200 steps a ring cycle, over about 650
 devices of which 160 are the four `clkbuf_16` cells of the stated load.
