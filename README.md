@@ -48,6 +48,8 @@ the specification that this release measures, with its worst corner.
 The loop figures were computed by the committed bench code
 (`bundl.loop_bench.figures`) from the waveforms of that run, because the run
 itself stopped in its figure step on an edge-pairing fault that is now fixed.
+A second run of `make test` on the fixed code printed the same loop figures
+at every corner.
 At the typical corner the phase-step response peaks at 1.43 times the step
 and settles within 5% in 1.37 µs, and `clk_out` has a 50.1% duty cycle
 (49.7% at the slow corner).
