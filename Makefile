@@ -6,11 +6,13 @@ PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias vco divider detector filter outbuf
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
 CONFIG     := signoff/bundl.toml
-LOCK_RUN   := build/signoff/bundl.sim.loop/spec/loop/tt
-RING_RUN   := build/signoff/bundl.sim.ring/spec/ring/tt
+CROSSINGS  := benches/crossings.toml
+SIM        := build/signoff/bundl.sim
+PLOTS      := doc/plots
 
-.PHONY: all netlists test lock ring behav clean
+.PHONY: all netlists test lock lock-ring lock-loop ring crossings behav clean
 
 all: netlists
 
@@ -28,22 +30,44 @@ build/xschem/%.spice: xschem/%.sch
 # ----------------------------------------------------------------------
 # Checks run by CI
 # ----------------------------------------------------------------------
+# Every configuration is run whole, and the open items are printed even
+# when one of them fails.
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------
+# Main job: tuning curves, lock transient and a summary at tt
+# ----------------------------------------------------------------------
+# signoff sim exits non-zero while any row at the corner is missed, so its
+# status is ignored here. A run that printed no figures still fails at
+# the plot step, which reads its waveforms.
+lock: netlists
+	$(MAKE) -j2 lock-ring lock-loop
+	$(PYTHON) -m bundl.plots ring $(SIM).ring/spec/ring/tt $(PLOTS)/tuning_curves.png
+	$(PYTHON) -m bundl.plots lock $(SIM).loop/spec/loop/tt $(PLOTS)/lock_transient.png
+	@echo; echo "Ring bench at tt"; cat $(SIM).ring/spec/table.md
+	@echo; echo "Loop bench at tt"; cat $(SIM).loop/spec/table.md
+
+lock-ring:
+	-signoff sim $(CONFIG) ring --corner tt > build/lock-ring.log 2>&1
+
+lock-loop:
+	-signoff sim $(CONFIG) loop --corner tt > build/lock-loop.log 2>&1
 
 # ----------------------------------------------------------------------
 # Benches while designing
 # ----------------------------------------------------------------------
-lock: netlists
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m bundl.plots lock $(LOCK_RUN) doc/plots/lock_transient.png
-
 ring: netlists
 	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) -m bundl.plots ring $(RING_RUN) doc/plots/tuning_curves.png
+
+# Shortest block benches at the crossings of the ranges, outside CI
+crossings: netlists
+	-signoff sim $(CROSSINGS) ring pdcp --corner ss_low_rc,ff_high_rc,ff_hot --out build/crossings
+	@echo; cat build/crossings/spec/table.md
 
 behav:
 	cd benches && ngspice -b loop_behav.spice

@@ -110,3 +110,16 @@ def crossings(t, v, level, direction="rise", hysteresis=0.0):
     m = np.sort(np.concatenate(found))
 
     return t[m] + (level - v[m]) * (t[m + 1] - t[m]) / (v[m + 1] - v[m])
+
+
+def count_low_samples(t, v, sample_times, level):
+    """How many of the sample times find v below level, v linearly interpolated."""
+    t, v = check_waveform(t, v)
+    samples = check_edges(sample_times, "sample times")
+    level = float(level)
+    if not np.isfinite(level):
+        raise ValueError(f"level must be finite, got {level}")
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise ValueError(f"sample times [{samples[0]:.6g}, {samples[-1]:.6g}] s lie outside the data "
+                         f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    return int(np.sum(np.interp(samples, t, v) < level))

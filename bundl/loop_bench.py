@@ -17,9 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bundl.edges import crossings
-from bundl.jitter import dj_pp, spur_dbc, tie
-from bundl.phase import lock_wander, phase_errors, settle_time, step_response
+from bundl.edges import count_low_samples, crossings
+from bundl.jitter import dj_pp, spur_dbc
+from bundl.phase import lock_wander, phase_errors, phase_slope, settle_time, step_response
 from bundl.power import mean_power
 from bundl.raw import read_raw
 from bundl.ripple import predicted_jitter, ripple_amplitude
@@ -34,14 +34,23 @@ F_OUT = DIVIDE * F_REF
 PHASE_STEP = 1e-9
 RELEASE = 12e-9
 RING_START = 2e-9
+FLOP_EDGE = 1e-9
 SETTLE_TIME = 2e-6
-LOCK_CYCLES = 30
+SETTLE_STEP = 100e-12
+LEAD_ERROR = -50e-12
+LEAD_CYCLES = 6
+LOCK_CYCLES = 10
+SLOPE_CYCLES = 3
 FREQUENCY_STEPS = 50
 JITTER_STEPS = 200
-RING_TOP = 1.6e9
+PRESET_BEGIN = 20e-9
+PRESET_PERIODS = 32
+STEP_PERIODS = 16
+PRESET_TOLERANCE = 1e-4
+PRESET_ATTEMPTS = 4
 SEGMENT_START = 4e-9
-SEGMENT = 18e-9
-SEGMENT_SETTLE = 6e-9
+SEGMENT = 16e-9
+SEGMENT_SETTLE = 5e-9
 SEGMENT_PERIODS = 4
 
 
@@ -90,8 +99,12 @@ def band_levels(band, vdd):
     return [f"DC {((band >> bit) & 1) * vdd:g}" for bit in range(3)]
 
 
-def core_deck(corner, title, bands, controls, reference_delay, extra):
-    """The core with its stated load, the reference from 500 ohm and the control levels."""
+def core_deck(corner, title, bands, controls, reference, extra):
+    """The core with its stated load, the reference from 500 ohm and the control levels.
+
+    `reference` is the delay of a plain 50 MHz PULSE source, or the text of
+    a source of its own (see reference_edges).
+    """
     vdd = corner.vdd
     lines = [
         f"* {title}",
@@ -104,7 +117,8 @@ def core_deck(corner, title, bands, controls, reference_delay, extra):
         source("vload", "vdd_load", "DC {vdd}"),
         "",
         "* Reference from 500 ohm with 200 ps edges",
-        source("vrefs", "ref_src", f"PULSE(0 {vdd:g} {reference_delay:.6e} 200p 200p {T_REF / 2 - 200e-12:.6e} {T_REF:.6e})"),
+        source("vrefs", "ref_src", reference if isinstance(reference, str) else
+               f"PULSE(0 {vdd:g} {reference:.6e} 200p 200p {T_REF / 2 - 200e-12:.6e} {T_REF:.6e})"),
         "rref     ref_src    ref_in  500",
         "",
         "* Logic levels through 200 ohm",
@@ -192,7 +206,8 @@ def ring_deck(corner, points):
     bands = [steps([((band >> bit) & 1) * vdd for band, _ in points]) for bit in range(3)]
     extra = [source("vctl", "vctrl", steps([volts for _, volts in points]))]
     stop = SEGMENT_START + len(points) * SEGMENT
-    extra += [f".tran 10p {stop:.4e} 0 {1 / (RING_TOP * FREQUENCY_STEPS):.4e}", ".control", "set noaskquit", "run"]
+    # The preset's own step, so that the first preset starts close to 800 MHz
+    extra += [f".tran 10p {stop:.4e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}", ".control", "set noaskquit", "run"]
     for index in range(len(points)):
         begin = SEGMENT_START + index * SEGMENT + SEGMENT_SETTLE
         extra.append(f"meas tran span{index} trig v(clk_out) val={vdd / 2:g} rise=1 td={begin:.4e} "
@@ -223,66 +238,177 @@ def choose_band(corner):
     kvco = float(np.polyval(np.polyder(fit), vctrl))
     if kvco <= 0:
         raise BenchError(f"the ring's gain is not positive at {vctrl:.3f} V in band {band}")
-    return band, vctrl, kvco
+    return band, vctrl, kvco, fit
 
 
 # ----------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------
-def loop_controls(vdd, pumps):
-    release = RELEASE if pumps else None
+def loop_controls(vdd, pump_release):
+    """Ring on at RING_START, divider released at RELEASE, pumps and hold switch at pump_release."""
     return {
         "bias_en": f"DC {vdd:g}",
         "vmid_en": "DC 0",
         "ring_en": pwl_step(0, 1, RING_START, vdd),
         "div_rst": pwl_step(1, 0, RELEASE, vdd),
-        "pump_en": pwl_step(0, 1, release, vdd),
-        "hold": pwl_step(1, 0, release, vdd),
+        "pump_en": pwl_step(0, 1, pump_release, vdd),
+        "hold": pwl_step(1, 0, pump_release, vdd),
         "pre": "DC 0",
     }
 
 
-def first_divided_edge(corner, band, vctrl):
-    """Open-loop run from the preset: the first div_i rise after the release, and the ring's frequency."""
+def reference_edges(rises, vdd):
+    """PWL text of a reference whose rising edges start at `rises`, high for half a period, 200 ps edges."""
+    edge, high = 200e-12, T_REF / 2 - 200e-12
+    words = ["0 0"]
+    for rise in rises:
+        for time, level in ((rise, 0), (rise + edge, vdd), (rise + edge + high, vdd), (rise + 2 * edge + high, 0)):
+            words.append(f"{time:.6e} {level:g}")
+    return "PWL(" + " ".join(words) + ")"
+
+
+def open_loop(corner, band, vctrl, steps, name, periods=PRESET_PERIODS):
+    """Open-loop run from the preset: the first div_i rise after the release, and clk_out's frequency.
+
+    The frequency is taken over `periods` ring periods from PRESET_BEGIN, and
+    over the first STEP_PERIODS of them as well, so that runs at two steps can
+    be compared over the same stretch of the ring's start.
+    """
     vdd = corner.vdd
+    stop = PRESET_BEGIN + (periods + 2) / F_OUT
+    spans = {"span": periods, "short_span": STEP_PERIODS}
     extra = preset_lines(vctrl) + [
-        f".tran 10p 42n 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        f".tran 10p {stop:.6e} 0 {1 / (F_OUT * steps):.4e}",
         ".control", "set noaskquit", "run",
         f"meas tran first_edge when v(div_i)={vdd / 2:g} rise=1 td={RELEASE:.4e}",
-        f"meas tran span when v(clk_out)={vdd / 2:g} rise=2 td=20n",
-        f"meas tran span_end when v(clk_out)={vdd / 2:g} rise=14 td=20n",
-        "print first_edge span span_end", ".endc",
     ]
-    text = simulate(corner, "preset", core_deck(corner, "preset check", band_levels(band, vdd), loop_controls(vdd, False), 0.0, extra))
-    frequency = 12 / (measured(text, "span_end") - measured(text, "span"))
-    return measured(text, "first_edge"), frequency
+    for span, count in spans.items():
+        extra.append(f"meas tran {span} trig v(clk_out) val={vdd / 2:g} rise=1 td={PRESET_BEGIN:.4e} "
+                     f"targ v(clk_out) val={vdd / 2:g} rise={1 + count} td={PRESET_BEGIN:.4e}")
+    extra += ["print first_edge " + " ".join(spans), ".endc"]
+    reference = reference_edges([FLOP_EDGE] + list(np.arange(RELEASE - 100e-12, stop, T_REF)), vdd)
+    text = simulate(corner, name, core_deck(corner, "preset check", band_levels(band, vdd),
+                                            loop_controls(vdd, None), reference, extra))
+    frequencies = {span: count / measured(text, span) for span, count in spans.items()}
+    return measured(text, "first_edge"), frequencies["span"], frequencies["short_span"]
 
 
-def settle_end(reference_delay):
-    """End of the settling run, 3 ns before a reference edge, so the reference is low and quiet at the restart."""
-    return reference_delay + round(SETTLE_TIME / T_REF) * T_REF - 3e-9
+def trim_preset(corner, band, vctrl, kvco):
+    """vctrl that puts the open-loop ring within PRESET_TOLERANCE of 800 MHz at 50 steps a cycle."""
+    for attempt in range(PRESET_ATTEMPTS):
+        first_edge, frequency, short = open_loop(corner, band, vctrl, FREQUENCY_STEPS, f"preset{attempt}")
+        if abs(frequency / F_OUT - 1) < PRESET_TOLERANCE:
+            return vctrl, first_edge, frequency, short
+        vctrl += (F_OUT - frequency) / kvco
+    raise BenchError(f"the preset is still {(frequency / F_OUT - 1) * 1e6:.0f} ppm off 800 MHz "
+                     f"after {PRESET_ATTEMPTS} trims")
 
 
-def settle(corner, band, vctrl, reference_delay):
+class Timing:
+    """Reference edges of a closed-loop run, from the open-loop first div_i edge.
+
+    The divider, the pumps and the hold switch are released together on a
+    reference edge at RELEASE, when div_i and div_q are both high from reset,
+    so UP and DN start together as they do in lock. One earlier reference
+    edge clocks the FD's flops into their locked state. The next reference
+    edge, and every one after it, comes `step` after its div_i edge, so the
+    reference's first cycle after the release carries the phase step. Each
+    source edge starts 100 ps, half its 200 ps edge, before its crossing.
+    """
+
+    def __init__(self, first_edge, step, cycles):
+        self.first_edge = first_edge
+        self.first_rise = first_edge + step - 100e-12
+        if self.first_rise < RELEASE + T_REF / 2 + 1e-9:
+            raise BenchError(f"the first div_i edge at {first_edge * 1e9:.2f} ns comes too soon after the release")
+        # Ends 3 ns before a reference edge, so the reference is low and quiet at the end
+        self.end = self.first_rise + cycles * T_REF - 3e-9
+
+    def reference(self, vdd):
+        rises = [FLOP_EDGE, RELEASE - 100e-12]
+        rises += list(np.arange(self.first_rise, self.end + T_REF, T_REF))
+        return reference_edges(rises, vdd)
+
+
+def ring_fit_parameters(fit, vctrl, frequency, first_edge):
+    """Parameters of ring_divider_behav: the ring's quadratic about vctrl, through the preset's frequency."""
+    slope = float(np.polyval(np.polyder(fit), vctrl))
+    curve = float(fit[0])
+    # Phase runs from 1/8 divided cycle, so 7/8 of a cycle before the first div_i rise
+    start = first_edge - 0.875 * DIVIDE / frequency
+    if start <= RELEASE:
+        raise BenchError(f"the first div_i edge at {first_edge * 1e9:.2f} ns leaves no retiming delay to fit")
+    return {"f_fit": frequency, "k1_fit": slope, "k2_fit": curve, "v_fit": vctrl, "t_start": start}
+
+
+def settle(corner, vctrl, timing, ring):
+    """Settling run: transistor bias, detector and filter around the fitted ring and divider."""
+    vdd = corner.vdd
+    controls = loop_controls(vdd, RELEASE)
+    lines = [
+        "* settling run",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{corner.root / "spice" / "ring_divider_behav.spice"}"',
+        f'.include "{corner.root / "spice" / "bundl_settle_core.spice"}"',
+        "",
+        "* Supply",
+        source("vsup", "vdd", "DC {vdd}"),
+        "",
+        "* Reference from 500 ohm with 200 ps edges",
+        source("vrefs", "ref_src", timing.reference(vdd)),
+        "rref     ref_src    ref_in  500",
+        "",
+        "* Logic levels through 200 ohm",
+    ]
+    for name in ("bias_en", "vmid_en", "div_rst", "pump_en", "hold", "pre"):
+        lines.append(source(f"v{name}", f"{name}_drv", controls[name]))
+        lines.append(f"r{name:<7} {name}_drv  {name}  200")
+    fitted = " ".join(f"{name}={value:.9g}" for name, value in ring.items())
+    lines += [
+        "",
+        "* Core with the fitted ring",
+        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en hold pre div_i q2 q3 vctrl",
+        f"+        bundl_settle_core {fitted}",
+        "",
+        preset_lines(vctrl)[0],
+        f".tran 10p {timing.end:.9e} 0 {SETTLE_STEP:.4e}",
+        ".control", "set noaskquit", "run",
+        "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2)",
+        ".endc",
+        ".end",
+    ]
+    simulate(corner, "settle", "\n".join(lines) + "\n")
+
+
+def lead_in(corner, band, vctrl, timing):
+    """First stretch of the transistor run at 50 steps a cycle, saved whole for the restart."""
     vdd = corner.vdd
     extra = preset_lines(vctrl) + [
-        f".tran {settle_end(reference_delay) / 2:.9e} {settle_end(reference_delay):.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
+        f".tran {timing.end / 2:.9e} {timing.end:.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
         ".control", "set noaskquit", "run",
-        "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
+        "write lead.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
         "* Every node at the end, for the restart; linearize keeps the start, the middle and the end",
         "linearize",
-        "write settle_end.raw",
+        "write lead_end.raw",
         ".endc",
     ]
-    deck = core_deck(corner, "settling run", band_levels(band, vdd), loop_controls(vdd, True), reference_delay, extra)
-    simulate(corner, "settle", deck)
+    deck = core_deck(corner, "transistor run, lead-in", band_levels(band, vdd), loop_controls(vdd, RELEASE),
+                     timing.reference(vdd), extra)
+    simulate(corner, "lead", deck)
 
 
-def restart_lines(path, at):
-    """Initial conditions for every node, from the end of the settling run."""
+# Nodes that sit at the filter voltage, moved together at the restart
+FILTER_NODES = ("vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1", "xcore.xfilt.r1m")
+DETECTOR_NODES = ("hold", "x", "rp", "rp1", "rn1", "rn", "tp", "tn", "uh", "dh", "sp", "sn", "asense", "bz")
+
+
+def restart_lines(path, at, shift):
+    """Initial conditions for every node at the end of the settling run, the filter's nodes moved by shift."""
     data = read_raw(path)
     if "time" not in data or abs(data["time"][-1] - at) > 1e-12:
         raise BenchError(f"{path} does not end at {at:g} s")
+    moved = set(FILTER_NODES) | {f"xcore.xdet.{node}" for node in DETECTOR_NODES}
     values = {}
     for key, vector in data.items():
         match = re.fullmatch(r"v\((.+)\)", key)
@@ -291,9 +417,10 @@ def restart_lines(path, at):
         # operating point below the .ic card sets them from their terminals.
         if key == "time" or name.startswith("i(") or re.search(r"#[ds]?body$", name) or name in values:
             continue
-        values[name] = float(vector[-1])
-    if len(values) < 20:
-        raise BenchError(f"{path} holds only {len(values)} node voltages")
+        values[name] = float(vector[-1]) + (shift if name in moved else 0.0)
+    missing = sorted(moved - set(values))
+    if missing:
+        raise BenchError(f"{path} lacks the filter nodes {', '.join(missing)}")
     lines, line = [], ".ic"
     for name, volts in sorted(values.items()):
         word = f" v({name})={volts:.9g}"
@@ -305,13 +432,13 @@ def restart_lines(path, at):
     return lines
 
 
-def lock_window(corner, band, reference_delay, restart):
+def lock_window(corner, band, timing, restart):
+    """Transistor run at 200 steps a cycle, restarted from the end of the lead-in."""
     vdd = corner.vdd
-    start = settle_end(reference_delay)
     controls = {name: f"DC {level:g}" for name, level in {
         "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
-    delay = (reference_delay - start) % T_REF
-    length = (LOCK_CYCLES + 2) * T_REF
+    delay = (timing.first_rise - timing.end) % T_REF
+    length = (LOCK_CYCLES + 1) * T_REF + 3e-9
     extra = restart + [
         f".tran 10p {length:.4e} 0 {1 / (F_OUT * JITTER_STEPS):.4e}",
         ".control", "set noaskquit", "run",
@@ -332,6 +459,16 @@ def vector(data, name):
     raise BenchError(f"{name} is not in the raw file")
 
 
+def paired_errors(data, vdd, after):
+    """Reference rising edges after `after` and their div_i phase errors."""
+    t = data["time"]
+    references = crossings(t, vector(data, "ref_in"), vdd / 2, "rise")
+    divided = crossings(t, vector(data, "div_i"), vdd / 2, "rise")
+    references = references[(references > after) & (references < t[-1] - T_REF / 2)]
+    references = references[references > divided[0] - T_REF / 2]
+    return references, phase_errors(references, divided, T_REF)
+
+
 def step_figures(times, errors):
     """Peak and settling time of the feedback phase after the phase step, taken about its final value."""
     final = float(np.mean(errors[-10:]))
@@ -347,21 +484,40 @@ def step_figures(times, errors):
     return peak, settled - times[0]
 
 
-def figures(corner, band, vctrl, kvco):
-    vdd = corner.vdd
-    settle_data = read_raw(corner.folder / "settle.raw")
-    t = settle_data["time"]
-    references = crossings(t, vector(settle_data, "ref_in"), vdd / 2, "rise")
-    divided = crossings(t, vector(settle_data, "div_i"), vdd / 2, "rise")
-    # Pairs start at the first divided edge after the release, and end half a period before the run does
-    references = references[(references > divided[0] - T_REF / 2) & (references < t[-1] - T_REF / 2)]
-    errors = phase_errors(references, divided, T_REF)
-    wander = lock_wander(errors, last=10)
+def settle_figures(corner):
+    data = read_raw(corner.folder / "settle.raw")
+    references, errors = paired_errors(data, corner.vdd, RELEASE + 1e-9)
     peak, settling = step_figures(references, errors)
+    found = {
+        "lock_wander_ps": lock_wander(errors, last=10) * 1e12,
+        "static_error_ps": float(np.mean(errors[-10:])) * 1e12,
+        "step_start_ps": float(errors[0]) * 1e12,
+        "step_peak": peak,
+    }
+    if settling is not None:
+        found["settle_us"] = settling * 1e6
+    return found, references, errors
 
+
+def lead_figures(corner):
+    """Phase errors of the lead-in, and whether the loop corrects its designed error."""
+    data = read_raw(corner.folder / "lead.raw")
+    _, errors = paired_errors(data, corner.vdd, RELEASE + 1e-9)
+    start, end = float(errors[0]), float(errors[-1])
+    sign = 1 if (start - end) * np.sign(start) > 0 else -1
+    return {"lead_start_ps": start * 1e12, "lead_end_ps": end * 1e12, "correction_sign": sign}
+
+
+def window_figures(corner, kvco):
+    vdd = corner.vdd
     lock = read_raw(corner.folder / "lock.raw")
     t = lock["time"]
-    begin, end = T_REF, T_REF * (LOCK_CYCLES + 1)
+    references, errors = paired_errors(lock, vdd, 0.0)
+    if len(references) < LOCK_CYCLES:
+        raise BenchError(f"the lock window holds only {len(references)} reference edges")
+    begin, end = references[0], references[0] + LOCK_CYCLES * T_REF
+
+    # Output edges
     clock = vector(lock, "clk_out")
     rises = crossings(t, clock, vdd / 2, "rise")
     falls = crossings(t, clock, vdd / 2, "fall")
@@ -369,8 +525,14 @@ def figures(corner, band, vctrl, kvco):
     falls = falls[(falls > rises[0]) & (falls <= end)]
     count = min(len(rises) - 1, len(falls))
     duty = float(np.mean(falls[:count] - rises[:count]) / np.mean(np.diff(rises)))
-    q2_falls = crossings(t, vector(lock, "q2"), vdd / 2, "fall")
-    fd_pulses = int(np.sum((q2_falls >= begin) & (q2_falls <= end)))
+    cycles = np.diff(np.searchsorted(rises, references[:LOCK_CYCLES + 1]))
+
+    # FD activity, q2 sampled on the falling reference edge as the logic does
+    reference_falls = crossings(t, vector(lock, "ref_in"), vdd / 2, "fall")
+    reference_falls = reference_falls[(reference_falls >= begin) & (reference_falls <= end)]
+    fd_pulses = count_low_samples(t, vector(lock, "q2"), reference_falls, vdd / 2)
+
+    # Ripple and power
     window = (t >= begin) & (t <= end)
     vctrl_lock = vector(lock, "vctrl")
     ripple = ripple_amplitude(t[window], vctrl_lock[window], F_REF)
@@ -380,14 +542,15 @@ def figures(corner, band, vctrl, kvco):
         raise BenchError("the supply current i(vsup) is not in lock.raw")
     power = mean_power(t, np.full_like(t, vdd), current, begin, end)
     frequency = (len(rises) - 1) / (rises[-1] - rises[0])
-    found = {} if settling is None else {"settle_us": settling * 1e6}
-    return found | {
-        "lock_wander_ps": wander * 1e12,
-        "static_error_ps": float(np.mean(errors[-10:])) * 1e12,
-        "step_peak": peak,
+    return {
+        "window_slope_ps": phase_slope(errors, SLOPE_CYCLES) * 1e12,
+        "window_error_ps": float(np.mean(errors)) * 1e12,
         "spur_dbc": spur_dbc(rises, F_REF, F_OUT),
         "dj_pp_ps": dj_pp(rises) * 1e12,
         "fd_pulses": fd_pulses,
+        "ring_cycles_min": int(np.min(cycles)),
+        "ring_cycles_max": int(np.max(cycles)),
+        "fd_samples": len(reference_falls),
         "power_mw": power * 1e3,
         "duty_pct": duty * 100,
         "f_lock_mhz": frequency / 1e6,
@@ -396,41 +559,53 @@ def figures(corner, band, vctrl, kvco):
         "spur_pred_dbc": predicted["spur_dbc"],
         "dj_pp_pred_ps": predicted["pp_s"] * 1e12,
         "dj_rms_pred_ps": predicted["rms_s"] * 1e12,
-        "band": band,
-        "vctrl_preset_v": vctrl,
-        "kvco_mhz_per_v": kvco / 1e6,
     }
 
 
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
+def cpu_minutes():
+    used = os.times()
+    return (used.children_user + used.children_system) / 60
+
+
 def main():
     corner = Corner()
-    band, vctrl, kvco = choose_band(corner)
+    band, vctrl, kvco, fit = choose_band(corner)
 
-    # Preset check
-    # The preset is trimmed once by the measured gain, because the filter's
-    # nodes start at vctrl while the ring's load differs a little from the
-    # ring measurement.
-    first_edge, frequency = first_divided_edge(corner, band, vctrl)
-    for _ in range(2):
-        if abs(frequency / F_OUT - 1) < 0.003:
-            break
-        vctrl += (F_OUT - frequency) / kvco
-        first_edge, frequency = first_divided_edge(corner, band, vctrl)
-    print(f"preset_f_mhz = {frequency / 1e6:.3f}")
+    # Preset within PRESET_TOLERANCE at 50 steps a cycle
+    vctrl, first_edge, frequency, short = trim_preset(corner, band, vctrl, kvco)
+    print(f"preset_f_mhz = {frequency / 1e6:.4f}")
+    print(f"preset_error_ppm = {(frequency / F_OUT - 1) * 1e6:.1f}")
 
-    # Reference one phase step late
-    reference_delay = (first_edge + PHASE_STEP - 100e-12) % T_REF
-    settle(corner, band, vctrl, reference_delay)
-    restart = restart_lines(corner.folder / "settle_end.raw", settle_end(reference_delay))
-    lock_window(corner, band, reference_delay, restart)
+    # Trapezoidal integration runs the ring faster at the window's finer
+    # step, so the restart moves the filter's nodes by the voltage that
+    # takes that difference back out.
+    _, _, fine = open_loop(corner, band, vctrl, JITTER_STEPS, "preset_fine", periods=STEP_PERIODS)
+    shift = -(fine - short) / kvco
+    print(f"step_shift_ppm = {(fine / short - 1) * 1e6:.1f}")
+    print(f"restart_shift_mv = {shift * 1e3:.3f}")
+    print(f"cpu_preset_minutes = {cpu_minutes():.1f}")
 
-    for name, value in figures(corner, band, vctrl, kvco).items():
+    # Settling run from a phase step, ring and divider fitted
+    timing = Timing(first_edge, PHASE_STEP, round(SETTLE_TIME / T_REF))
+    settle(corner, vctrl, timing, ring_fit_parameters(fit, vctrl, frequency, first_edge))
+    print(f"cpu_settle_minutes = {cpu_minutes():.1f}")
+
+    # Transistor run started in lock: lead-in, then the window at 200 steps
+    timing = Timing(first_edge, LEAD_ERROR, LEAD_CYCLES)
+    lead_in(corner, band, vctrl, timing)
+    restart = restart_lines(corner.folder / "lead_end.raw", timing.end, shift)
+    lock_window(corner, band, timing, restart)
+
+    found, _, _ = settle_figures(corner)
+    found |= lead_figures(corner)
+    found |= window_figures(corner, kvco)
+    found |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    used = os.times()
-    print(f"cpu_minutes = {(used.children_user + used.children_system) / 60:.1f}")
+    print(f"cpu_minutes = {cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

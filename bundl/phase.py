@@ -122,3 +122,12 @@ def settle_time(times, errors, step, band=0.05):
     edge = band * abs(step) * np.sign(before)
     fraction = (edge - before) / (after - before)
     return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+
+
+def phase_slope(errors, cycles=3):
+    """Least-squares slope of the first `cycles` + 1 phase errors, in s per reference cycle."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of at least 1, got {cycles}")
+    cycles = int(cycles)
+    errors = _series(errors, cycles + 1)[:cycles + 1]
+    return float(np.polyfit(np.arange(cycles + 1, dtype=float), errors, 1)[0])

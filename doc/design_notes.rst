@@ -138,9 +138,32 @@ stated.
    The lock window restarts from every node voltage at the end of the
    settling run. At the slow corner the phase error then ramped from 33 ps to
    −158 ps over 15 reference cycles and came back, and the ring ran 0.12%
-   fast just after the restart. The time interval error of that window reads
-   128 ps peak-to-peak, so ``det_jitter`` is open until the restart is made
-   faithful or the window is taken in one transient with the settling run.
+   fast just after the restart, so the time interval error of that window
+   read 128 ps peak-to-peak. The node voltages were exact. The cause is the
+   step: the settling run takes 50 steps a ring cycle and the window 200, and
+   trapezoidal integration slows an oscillator by (ωh)²/12, 0.13% at 50
+   steps against 0.008% at 200. The loop bench now measures the open-loop
+   frequency at both steps from the preset and moves the filter's nodes,
+   with the detector's nodes that sit at the filter voltage, by −Δf/Kvco at
+   the restart. Each run prints the phase slope over the window's first three
+   cycles.
+
+5.3 Replica trim loop ringing
+   The phase error at the typical corner sat flat at about 280, 120 and
+   60 ps and stepped every 0.45 µs, with the ``vctrl`` ripple beating at the
+   same period. The detector's replica trim loop had three poles near 1.5,
+   4.7 and 6 MHz and about 11° of margin, so UP and DN were matched only
+   between its steps. ``CX`` on the replica node was raised from 4.1 pF to
+   40 pF of stacked MIM, which makes that pole dominant.
+
+5.4 Frequency step and pump kick at the start of the settling run
+   A preset accepted within 0.3% and a release of the divider and pumps up
+   to 1.5 ns before the first reference edge, while ``div_i`` and ``div_q``
+   were both high, gave the phase-step run a frequency step and a DN-only
+   kick, about 10 ns of integrated phase error against 4 ns for the step.
+   The preset is now trimmed to 0.01% at the settling run's own step, and
+   the pumps are released on a falling reference edge, when both pump
+   pulses are off.
 
 6 Behavioural loop
 ------------------

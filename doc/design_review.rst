@@ -182,3 +182,129 @@ to the part it concerns.
        wider, saturating count, used for search and lock. The logic bench
        has the 16.67 MHz case.
      - Pending: logic not built (``case_count_wrap``).
+
+3 Findings on the first loop and the changed plan
+-------------------------------------------------
+
+The first loop on transistors was reviewed from its netlists, its settling
+waveform at the typical corner and its benches, with the ring bench run at
+the two crossings, and the plan changed with it was read once more. Each
+finding is kept below with its failing case, severity, fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The detector's replica trim loop (``x``, ``vc``, ``vbp``) crossed
+       over near 2.3 MHz with about 11° of margin, so the phase error at
+       the typical corner sat flat and stepped every 0.45 µs.
+     - serious
+     - ``CX`` on ``x`` is 40 pF of stacked MIM, which makes its pole
+       dominant.
+     - The project's row ``replica_margin`` (``pdcp.replica_pm_deg``, at
+       least 60°) at every corner, and ``lock_typical``.
+   * - L2
+     - The lock window restarted at 200 steps a ring cycle from a run at
+       50, so the ring ran 0.12% fast after the restart and the loop's
+       answer of about 190 ps read as deterministic jitter.
+     - serious
+     - The loop bench measures the open-loop frequency at both steps from
+       the preset and moves the filter's nodes, and the detector's nodes
+       that sit at the filter voltage, by −Δf/Kvco at the restart.
+     - ``loop.window_slope_ps``, the phase slope over the window's first
+       three cycles, printed with every loop run, and ``det_jitter``.
+   * - L3
+     - A preset within 0.3% and a release up to 1.5 ns before the first
+       reference edge put a frequency step and a DN-only kick on top of the
+       1 ns phase step.
+     - serious
+     - The preset is trimmed to 0.01% at the settling run's own step, and
+       the pumps and hold switch are released on a falling reference edge,
+       when neither pump pulse is on. The model starts from the same
+       measured state.
+     - ``agree_peak`` and ``agree_settle``. The loop bench prints
+       ``preset_error_ppm`` and ``step_start_ps``.
+   * - L4
+     - Counting falling edges of ``q2`` reads 0 for a ``q2`` that fell
+       before the window and stays low.
+     - minor
+     - ``fd_pulses`` counts the reference cycles whose falling edge finds
+       ``q2`` low.
+     - ``fd_silent``, and the pytest cases of ``count_low_samples``.
+   * - L5
+     - At ``fast_hot`` band 7 never went below 824 MHz, because the ring's
+       starving current came from the beta multiplier and rose with
+       temperature.
+     - serious
+     - See the ring's entry in the design notes.
+     - ``band_cover`` and ``band_overlap`` at ``fast_hot`` and every other
+       corner.
+   * - L6
+     - The ring bench sized its first window from a 500 ps guess, so at
+       ``slow_cold`` band 0's 983 ps period was never measured and no figure
+       was printed.
+     - serious
+     - See the ring bench in the design notes.
+     - ``band_cover`` at ``slow_cold``, and the ring bench's own case.
+   * - L7
+     - The loop bench took 76 to 86 CPU minutes a corner in a clean-clone
+       run, within 4% of its 90-minute limit.
+     - serious
+     - A 10-cycle lock window and a 1.2 µs settling run, with the stages'
+       CPU minutes printed by every run.
+     - The minutes stated in the README for the named run.
+   * - L8
+     - ``make lock`` ran 80 minutes and stopped with an error, because
+       ``signoff sim`` exits non-zero while a row is missed, and it never
+       ran the ring bench.
+     - serious
+     - ``make lock`` runs the ring and loop benches at the typical corner,
+       writes both plots, and prints the table of what is met and open
+       whatever the verdict.
+     - A run of ``make lock`` on a fresh clone.
+   * - P1
+     - OUTSEL written 1 then 2 and a reset back to 0 send no request toggle,
+       so the post-divider keeps 200 MHz.
+     - serious
+     - The post-divider loads ``sel`` on every ring cycle while ``park`` is
+       asserted. The logic asserts ``park`` through reset, standby and
+       relock.
+     - Logic bench (park through reset and standby). The post-divider side
+       is pending with the post-divider.
+   * - P2
+     - Fixed end-band count limits fail a good end band at ``slow_cold`` and
+       pass a bad one at 1.71 V.
+     - serious
+     - An end band is judged by the loop, which is closed on it, and
+       ``cal_fail`` is set if lock is not qualified before the acquisition
+       timer runs out.
+     - Logic bench cases with each end band just inside and just outside
+       reach.
+   * - P3
+     - A search that ends 5% off pulls in with ``q2`` low, sets ``lol`` and
+       recalibrates to the same band for ever.
+     - serious
+     - Loss of lock and recalibration are frozen after every search,
+       override and standby exit until lock is qualified or the acquisition
+       timer runs out.
+     - Logic bench case that starts the loop 5% off.
+   * - P4
+     - A reference stuck high halts the logic with lock asserted and drives
+       ``vctrl`` past 1.3 V with a live ``clk_out``.
+     - serious
+     - A reference-loss counter in the ``div_i`` domain parks ``clk_out``,
+       disables the pumps and forces lock low after 8 cycles.
+     - Logic bench cases with the reference stopped high and low.
+   * - P5
+     - With automatic recalibration off, a failed relock leaves the state
+       neither locked nor failed, so standby is refused for ever.
+     - minor
+     - The time-out sets ``cal_fail`` as well.
+     - Logic bench's failed relock with recalibration off.

@@ -134,3 +134,39 @@ def test_bad_level():
     t, v = clock()
     with pytest.raises(ValueError, match="level must be finite"):
         crossings(t, v, np.nan)
+
+
+# ----------------------------------------------------------------------
+# Levels sampled at given times
+# ----------------------------------------------------------------------
+
+def _q2_wave():
+    # High, then low from 50 to 90 ns, then high again
+    t = np.array([0, 49.9, 50, 89.9, 90, 200]) * 1e-9
+    v = np.array([1.8, 1.8, 0, 0, 1.8, 1.8])
+    return t, v
+
+
+def test_low_samples_are_counted():
+    from bundl.edges import count_low_samples
+    t, v = _q2_wave()
+    samples = (10 + 20 * np.arange(9)) * 1e-9
+    assert count_low_samples(t, v, samples, 0.9) == 2
+
+
+def test_a_signal_low_before_the_window_still_counts():
+    from bundl.edges import count_low_samples
+    t = np.array([0, 200]) * 1e-9
+    low = np.zeros(2)
+    samples = (10 + 20 * np.arange(9)) * 1e-9
+    assert count_low_samples(t, low, samples, 0.9) == 9
+    assert count_low_samples(t, low + 1.8, samples, 0.9) == 0
+
+
+def test_samples_outside_the_data_fail():
+    from bundl.edges import count_low_samples
+    t, v = _q2_wave()
+    with pytest.raises(ValueError):
+        count_low_samples(t, v, [150e-9, 250e-9], 0.9)
+    with pytest.raises(ValueError):
+        count_low_samples(t, v, [60e-9, 40e-9], 0.9)

@@ -152,3 +152,29 @@ def test_settle_time_bad_input():
         settle_time(TIMES, np.zeros(6), STEP)
     with pytest.raises(ValueError, match="band must be positive"):
         settle_time(TIMES, np.zeros(7), STEP, band=0)
+
+
+# ----------------------------------------------------------------------
+# Phase slope at the start of a window
+# ----------------------------------------------------------------------
+
+def test_slope_of_a_ramp():
+    from bundl.phase import phase_slope
+    ramp = 1e-12 * np.array([10.0, 34.0, 58.0, 82.0, 500.0])
+    assert phase_slope(ramp) == pytest.approx(24e-12, rel=1e-9)
+    assert phase_slope(-ramp) == pytest.approx(-24e-12, rel=1e-9)
+
+
+def test_slope_reads_only_the_first_cycles():
+    from bundl.phase import phase_slope
+    errors = 1e-12 * np.array([5.0, 5.0, 5.0, 5.0, 900.0, -900.0])
+    assert phase_slope(errors) == pytest.approx(0.0, abs=1e-18)
+    assert phase_slope(errors, cycles=4) > 100e-12
+
+
+def test_slope_needs_enough_errors():
+    from bundl.phase import phase_slope
+    with pytest.raises(ValueError):
+        phase_slope([1e-12, 2e-12, 3e-12])
+    with pytest.raises(ValueError):
+        phase_slope([1e-12, float("nan"), 3e-12, 4e-12])

@@ -1,0 +1,232 @@
+BUNDL detector-pump bench, static phase offset and replica loop margin
+* ----------------------------------------------------------------------
+* pdcp.spice    Detector phase offset and replica loop margin
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------
+Vdd      vdd        0          {vdd}
+Vss      vss        0          0
+
+* Reference and divided clocks
+* The control section rewrites the divided clocks for each phase. At
+* phase 0 their 50% points at the sources line up with the reference,
+* and div_q leads div_i by 5 ns. div_q starts high, so the first
+* reference edge already puts the FD flip-flops in their locked state.
+Vref     ref_src    vss        PULSE(0 {vdd} 2n 200p 200p 9.8n 20n)
+Rref     ref_src    ref        500
+Vdivi    divi_src   vss        PULSE(0 {vdd} 2.06n 80p 80p 9.92n 20n)
+Rdivi    divi_src   div_i      300
+Vdivq    divq_src   vss        PULSE({vdd} 0 7.06n 80p 80p 9.92n 20n)
+Rdivq    divq_src   div_q      300
+
+* Pump enable
+* Low at the operating point and up to the first reference edge, so the
+* FD pump never starts from the flip-flops' power-up state.
+Vpump    pump_src   vss        PULSE(0 {vdd} 4n 200p 200p 1 2)
+Rpump    pump_src   pump_en    1k
+
+* Held filter voltage
+Vcp      cp         vss        0.9
+Vfd      fd         vss        0.9
+Vctrl    vctrl      vss        0.9
+
+* ----------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------
+xbias    vdd vss vdd ib_ring ib_pump ib_ota vmid vss                 bias
+xdet     vdd vss ref div_i div_q pump_en ib_pump ib_ota vctrl
++        cp fd q2 q3                                                 detector
+
+* ----------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------
+* Filter with its hold switches closed and precharge off
+xfilt    vdd vss cp fd vctrl vss vss vmid                            filter
+
+* Ring bias input
+xring    ib_ring ib_ring vss vss  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
+
+* Estimated wire
+Cw_ref   ref        vss        {10f*wire}
+Cw_divi  div_i      vss        {10f*wire}
+Cw_divq  div_q      vss        {10f*wire}
+Cw_ibr   ib_ring    vss        {10f*wire}
+Cw_ibp   ib_pump    vss        {10f*wire}
+Cw_ibo   ib_ota     vss        {10f*wire}
+
+* Replica loop probes
+* Iinj drives the replica node x for the .ac runs and carries no current
+* in the transients. Cbrk stays at 1 aF except in the open-loop .ac run,
+* where 1 F shorts vbp to ac ground and so cuts the loop at the gate of
+* the replica source.
+Iinj     vss        xdet.x     DC 0 AC 1
+Cbrk     xdet.vbp   vss        1e-18
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+* Replica loop gain
+* With the loop closed, v(x)/i = 1/(Y + G), where Y is the admittance of
+* x and G the loop's transadmittance back into x. With vbp at ac ground
+* it is 1/Y, so the loop gain G/Y is the ratio of the two responses less
+* one. Both runs are at the operating point with the pumps enabled and
+* the clocks static. fd is held, so the state of the FD flip-flops at
+* that point does not reach the loop. The margin is the worst of the
+* three voltages.
+*
+* Phase search
+* Each point is one transient from the operating point, which already
+* holds the replica loop at its DC balance. The pumps start at 4 ns, two
+* cycles settle, and the net charge into the held filter is integrated
+* over the next three whole cycles, from 12 ns after a reference edge,
+* where no switch moves. At tt and 0.5 V this window read within about
+* 0.1 fC (5 ps) of the cycles that followed in a 1 us run. The phase of the divided
+* clocks is searched by secant, two iterations from 0 and 200 ps. The
+* charge is linear in phase while the pulses last, so the second
+* iteration lands on the zero, and it is computed from the two points
+* nearest to it without a further run.
+*
+* Tolerance
+* reltol is 1e-4, because at 1e-3 the time step across the switching
+* edges left up to 0.5 fC (25 ps) of error in the charge of a cycle.
+*
+* Net charge
+* The summed current is integrated with integ() and read at the window's
+* ends. meas integ on the same vector read tens of fC off the trapezoidal
+* sum in ngspice 45, so it is not used.
+.control
+set num_threads=1
+option noinit reltol=1e-4
+
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+destroy all
+
+set pm_worst = 1000
+set fu_worst = 0
+set offset_worst = 0
+
+foreach vfilt 0.5 0.9 1.3
+  alter vcp dc = $vfilt
+  alter vfd dc = $vfilt
+  alter vctrl dc = $vfilt
+
+* ----------------------------------------------------------------------
+* Replica loop, .ac
+* ----------------------------------------------------------------------
+  alter @vpump[pulse] = [ $vsup $vsup 4n 200p 200p 1 2 ]
+  alter cbrk = 1e-18
+  ac dec 40 1k 100meg
+  let closed = v(xdet.x)
+  set closed_plot = $curplot
+  alter cbrk = 1
+  ac dec 40 1k 100meg
+  let loop = v(xdet.x)/{$closed_plot}.closed - 1
+  let loop_mag = mag(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac unity_hz when loop_mag=1 fall=1
+  meas ac unity_deg find loop_deg at=unity_hz
+  let margin = 180 + unity_deg
+  if margin < $pm_worst
+    set pm_worst = "$&margin"
+  end
+  let unity_mhz = unity_hz/1e6
+  if unity_mhz > $fu_worst
+    set fu_worst = "$&unity_mhz"
+  end
+  echo "replica loop at $vfilt V: unity gain $&unity_hz Hz, margin $&margin deg"
+  destroy all
+  alter cbrk = 1e-18
+  alter @vpump[pulse] = [ 0 $vsup 4n 200p 200p 1 2 ]
+
+* ----------------------------------------------------------------------
+* Phase search, transient
+* ----------------------------------------------------------------------
+  set phase_1 = 0
+  set phase_2 = 200e-12
+  foreach point 1 2 3
+    if $point = 3
+      let step = $phase_2 - $charge_2*($phase_2 - $phase_1)/($charge_2 - $charge_1)
+      set phase_3 = "$&step"
+    end
+    if $point = 1
+      set phase = $phase_1
+    end
+    if $point = 2
+      set phase = $phase_2
+    end
+    if $point = 3
+      set phase = $phase_3
+    end
+    let delay_i = 2.06e-9 + $phase
+    let delay_q = 7.06e-9 + $phase
+    set delay_i = "$&delay_i"
+    set delay_q = "$&delay_q"
+    alter @vdivi[pulse] = [ 0 $vsup $delay_i 80p 80p 9.92n 20n ]
+    alter @vdivq[pulse] = [ $vsup 0 $delay_q 80p 80p 9.92n 20n ]
+    tran 20p 115n 0 1n
+
+* ----------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------
+    let held = integ(i(vcp) + i(vfd) + i(vctrl))
+    meas tran held_start find held at=54n
+    meas tran held_end find held at=114n
+    let charge = held_end - held_start
+    let half = $vsup/2
+    meas tran ref_rise when v(ref)=half rise=4
+    meas tran div_rise when v(div_i)=half rise=4
+    let per_cycle = charge/3
+    let skew = div_rise - ref_rise - $phase
+    if $point = 1
+      set charge_1 = "$&per_cycle"
+    end
+    if $point = 2
+      set charge_2 = "$&per_cycle"
+    end
+    if $point = 3
+      set charge_3 = "$&per_cycle"
+      set skew_3 = "$&skew"
+    end
+    destroy all
+  end
+
+  let near_1 = abs($charge_1)
+  let near_2 = abs($charge_2)
+  if near_1 < near_2
+    set phase_n = $phase_1
+    set charge_n = $charge_1
+  else
+    set phase_n = $phase_2
+    set charge_n = $charge_2
+  end
+  let zero = $phase_3 - $charge_3*($phase_3 - $phase_n)/($charge_3 - $charge_n)
+  let offset = (zero + $skew_3)*1e12
+  let size = abs(offset)
+  if size > $offset_worst
+    set offset_worst = "$&size"
+  end
+  echo "phase search at $vfilt V: $charge_1 C at $phase_1 s, $charge_2 C at $phase_2 s, $charge_3 C at $phase_3 s"
+  if $vfilt = 0.5
+    set figure = phase_offset_0v5_ps
+  end
+  if $vfilt = 0.9
+    set figure = phase_offset_0v9_ps
+  end
+  if $vfilt = 1.3
+    set figure = phase_offset_1v3_ps
+  end
+  echo "$figure = $&offset"
+  destroy all
+end
+
+echo "replica_pm_deg = $pm_worst"
+echo "replica_unity_mhz = $fu_worst"
+echo "phase_offset_ps = $offset_worst"
+rusage time
+.endc
+
+.end
