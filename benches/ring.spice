@@ -1,4 +1,4 @@
-BUNDL ring bench, eight bands over vctrl 0 to 1.8 V
+BUNDL ring bench, eight bands over vctrl 0 V to VDD
 * ----------------------------------------------------------------------
 * ring.spice    Ring frequency over band and control voltage
 * ----------------------------------------------------------------------
@@ -64,23 +64,26 @@ xpump    ib_pump ib_pump vss vss  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=
 xota     ib_ota  ib_ota  vss vss  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
 
 * ----------------------------------------------------------------------
-* Analysis
+* Sweep
 * ----------------------------------------------------------------------
-* One transient a point, from the stopped ring, with a maximum step of a
-* fiftieth of the period. The control voltage steps down from 1.8 V, so
-* the period of the point before bounds the step, and 1.1 times it sizes
-* the stop time (the fifth rise of ck comes 0.5 ns plus 4.5 periods
-* after en). A band starts from the period of the band before at 1.8 V,
-* with room for 1.35 times it, and band 0 from a guess of 500 ps with
-* room for 1.8 times it.
+* Every band runs over the control window, the fastest band also at VDD
+* (written as -1) and the slowest also at 0 V. One transient a point,
+* from the stopped ring, with a maximum step of a fiftieth of the
+* expected period. The control voltage steps down, so each point expects
+* the period of the point before, each band the period of the band
+* before at its first point, and the first point 700 ps.
 .control
 set num_threads=1
 option noinit
+set bands   = ( 0 1 2 3 4 5 6 7 )
+set window  = ( 1.3 1.1 1.0 0.9 0.8 0.7 0.5 )
+set fastest = 0
+set slowest = 7
+set period  = 700p
+set first   = 700p
 echo "# band vctrl_v freq_hz" > ring_table.txt
-set period = 5e-10
-set first = 5e-10
-set span = 1.8
-foreach band 0 1 2 3 4 5 6 7
+
+foreach band $bands
   let bit = $band - 2*floor($band/2)
   alterparam bit0 = $&bit
   let bit = floor($band/2) - 2*floor($band/4)
@@ -88,46 +91,87 @@ foreach band 0 1 2 3 4 5 6 7
   let bit = floor($band/4)
   alterparam bit2 = $&bit
   reset
-  set top = 1
-  foreach control 1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1 0.0
-    alter vctrl dc = $control
-    let step = $period/50
-    let stop = 700p + 4.6*$span*$period
-    tran $&step $&stop 0 $&step
-
-* ----------------------------------------------------------------------
-* Measurements
-* ----------------------------------------------------------------------
-* Three periods of ck from its second rise, after the start-up. A failed
-* measure keeps its sentinel, so the point is written as -1 and never
-* with the value of the run before.
-    let half = v(vdd)[0]/2
-    let start = -1
-    let finish = -1
-    meas tran start when v(ck)=$&half rise=2
-    meas tran finish when v(ck)=$&half rise=5
-    let freq = -1
-    if start > 0
-      if finish > start
-        let freq = 3/(finish - start)
-      end
-    end
-    echo "$band $control $&freq" >> ring_table.txt
-
-    if freq > 0
-      let cycle = 1/freq
-      set period = "$&cycle"
-      if $top = 1
-        set first = "$&cycle"
-      end
-    end
-    destroy all
-    set span = 1.1
-    set top = 0
-  end
   set period = $first
-  set span = 1.35
+  set opening = 1
+
+  set controls = ( $window )
+  if $band = $fastest
+    set controls = ( -1 $window )
+  end
+  if $band = $slowest
+    set controls = ( $controls 0 )
+  end
+
+  foreach control $controls
+    if $control < 0
+      let level = @vdd[dc]
+    else
+      let level = $control
+    end
+    alter vctrl dc = $&level
+    set volts = "$&level"
+    set freq = -1
+
+* ----------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------
+* The rises of ck are counted in the waveform before any measure, so a
+* measure never runs short of edges. A window with fewer than four rises
+* is run again, with the period that its rises show or three times as
+* long, and so is a run whose step was coarser than a fortieth of the
+* period found. The period is taken over two cycles from the second
+* rise, after the start-up.
+    set tries = 0
+    set span = 4.5
+    while $tries < 8
+      let step = $period/50
+      let stop = 500p + $span*$period
+      tran $&step $&stop 0 $&step
+      let half = v(vdd)[0]/2
+      let above = v(ck) gt half
+      let last = length(above) - 1
+      let before = last - 1
+      let rising = above[1,$&last] gt above[0,$&before]
+      let rises = mean(rising)*length(rising)
+      let count = $tries + 1
+      set tries = "$&count"
+
+      if rises >= 4
+        meas tran start when v(ck)=$&half rise=2
+        meas tran finish when v(ck)=$&half rise=4
+        let cycle = (finish - start)/2
+        let fine = cycle >= 0.8*$period
+        set period = "$&cycle"
+        if fine
+          let hertz = 1/cycle
+          set freq = "$&hertz"
+          destroy all
+          break
+        end
+      else
+        if rises >= 3
+          meas tran early when v(ck)=$&half rise=2
+          meas tran late when v(ck)=$&half rise=3
+          let cycle = late - early
+          set period = "$&cycle"
+        else
+          let longer = 3*$span
+          set span = "$&longer"
+        end
+      end
+      destroy all
+    end
+
+    echo "$band $volts $freq" >> ring_table.txt
+    if $opening = 1
+      set first = $period
+      set opening = 0
+    end
+  end
 end
+
+let supply = @vdd[dc]
+echo "# vdd $&supply" >> ring_table.txt
 rusage time
 .endc
 

@@ -37,8 +37,8 @@ RING_START = 2e-9
 FLOP_EDGE = 1e-9
 SETTLE_TIME = 2e-6
 SETTLE_STEP = 100e-12
-LEAD_ERROR = -50e-12
-LEAD_CYCLES = 6
+LEAD_ERROR = 0.0
+LEAD_CYCLES = 5
 LOCK_CYCLES = 10
 SLOPE_CYCLES = 3
 FREQUENCY_STEPS = 50
@@ -267,30 +267,45 @@ def reference_edges(rises, vdd):
     return "PWL(" + " ".join(words) + ")"
 
 
+def edge_frequency(edges):
+    """Frequency of a clock from the least-squares slope of its edge times."""
+    if len(edges) < 3:
+        raise BenchError(f"only {len(edges)} clock edges to fit a frequency to")
+    return 1 / float(np.polyfit(np.arange(len(edges), dtype=float), edges, 1)[0])
+
+
 def open_loop(corner, band, vctrl, steps, name, periods=PRESET_PERIODS):
     """Open-loop run from the preset: the first div_i rise after the release, and clk_out's frequency.
 
-    The frequency is taken over `periods` ring periods from PRESET_BEGIN, and
-    over the first STEP_PERIODS of them as well, so that runs at two steps can
-    be compared over the same stretch of the ring's start.
+    The frequency is fitted to every rising edge over `periods` ring periods
+    from PRESET_BEGIN, and over the first STEP_PERIODS of them as well, so
+    that runs at two steps can be compared over the same stretch of the
+    ring's start.
     """
     vdd = corner.vdd
     stop = PRESET_BEGIN + (periods + 2) / F_OUT
-    spans = {"span": periods, "short_span": STEP_PERIODS}
     extra = preset_lines(vctrl) + [
         f".tran 10p {stop:.6e} 0 {1 / (F_OUT * steps):.4e}",
         ".control", "set noaskquit", "run",
-        f"meas tran first_edge when v(div_i)={vdd / 2:g} rise=1 td={RELEASE:.4e}",
+        f"write {name}.raw v(clk_out) v(div_i)",
+        ".endc",
     ]
-    for span, count in spans.items():
-        extra.append(f"meas tran {span} trig v(clk_out) val={vdd / 2:g} rise=1 td={PRESET_BEGIN:.4e} "
-                     f"targ v(clk_out) val={vdd / 2:g} rise={1 + count} td={PRESET_BEGIN:.4e}")
-    extra += ["print first_edge " + " ".join(spans), ".endc"]
     reference = reference_edges([FLOP_EDGE] + list(np.arange(RELEASE - 100e-12, stop, T_REF)), vdd)
-    text = simulate(corner, name, core_deck(corner, "preset check", band_levels(band, vdd),
-                                            loop_controls(vdd, None), reference, extra))
-    frequencies = {span: count / measured(text, span) for span, count in spans.items()}
-    return measured(text, "first_edge"), frequencies["span"], frequencies["short_span"]
+    simulate(corner, name, core_deck(corner, "preset check", band_levels(band, vdd),
+                                     loop_controls(vdd, None), reference, extra))
+    data = read_raw(corner.folder / f"{name}.raw")
+    t = data["time"]
+    divided = crossings(t, vector(data, "div_i"), vdd / 2, "rise")
+    divided = divided[divided > RELEASE]
+    if not len(divided):
+        raise BenchError(f"{name}: div_i never rose after the release")
+    rises = crossings(t, vector(data, "clk_out"), vdd / 2, "rise")
+    rises = rises[rises >= PRESET_BEGIN]
+    if len(rises) < periods + 1:
+        raise BenchError(f"{name}: {len(rises)} clk_out edges after {PRESET_BEGIN * 1e9:g} ns, "
+                         f"fewer than {periods + 1}")
+    return (float(divided[0]), edge_frequency(rises[:periods + 1]),
+            edge_frequency(rises[:STEP_PERIODS + 1]))
 
 
 def trim_preset(corner, band, vctrl, kvco):
@@ -499,13 +514,24 @@ def settle_figures(corner):
     return found, references, errors
 
 
-def lead_figures(corner):
-    """Phase errors of the lead-in, and whether the loop corrects its designed error."""
-    data = read_raw(corner.folder / "lead.raw")
-    _, errors = paired_errors(data, corner.vdd, RELEASE + 1e-9)
-    start, end = float(errors[0]), float(errors[-1])
-    sign = 1 if (start - end) * np.sign(start) > 0 else -1
-    return {"lead_start_ps": start * 1e12, "lead_end_ps": end * 1e12, "correction_sign": sign}
+def correction_figures(corner):
+    """Sign of the loop's correction over the window.
+
+    The filter's charge in each reference cycle follows that cycle's phase
+    error, so vctrl read at successive reference edges moves the same way as
+    the error when the loop corrects the right way (a late div_i pumps up).
+    The lead-in is left out, because there the charge that the hold switch
+    injects at the release is still spreading from C2 and C3 into C1.
+    """
+    data = read_raw(corner.folder / "lock.raw")
+    references, errors = paired_errors(data, corner.vdd, 0.0)
+    levels = np.interp(references, data["time"], vector(data, "vctrl"))
+    error, step = float(np.mean(errors[:-1])), float(np.mean(np.diff(levels)))
+    lead = read_raw(corner.folder / "lead.raw")
+    _, start = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
+    return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12,
+            "correction_mv_per_ns": step / error * 1e3 * 1e-9,
+            "correction_sign": 1 if step * error > 0 else -1}
 
 
 def window_figures(corner, kvco):
@@ -600,7 +626,7 @@ def main():
     lock_window(corner, band, timing, restart)
 
     found, _, _ = settle_figures(corner)
-    found |= lead_figures(corner)
+    found |= correction_figures(corner)
     found |= window_figures(corner, kvco)
     found |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
     for name, value in found.items():

@@ -95,10 +95,10 @@ T {enable inverter} 1230 1030 0 0 0.2 0.2 {}
 T {Outputs} 0 1320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=M13 W=4 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l52 lab=vdd}
-C {devices/lab_pin.sym} -20 1440 0 0 {name=l53 lab=pb}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l53 lab=pp}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l54 lab=ib_ring}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l55 lab=vdd}
-T {two units, 20 uA} -30 1490 0 0 0.2 0.2 {}
+T {two pump-reference units, 20 uA, flat over temperature} -30 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1440 0 0 {name=M14 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1410 0 1 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 400 1440 0 0 {name=l57 lab=pb}

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# test_loop_bench.py    Tests of the loop bench's own measurements
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from bundl.loop_bench import BenchError, Timing, edge_frequency, reference_edges, RELEASE, T_REF
+
+
+# ----------------------------------------------------------------------
+# Frequency from edge times
+# ----------------------------------------------------------------------
+
+def test_frequency_of_a_clean_clock():
+    edges = 20e-9 + np.arange(33) / 800e6
+    assert edge_frequency(edges) == pytest.approx(800e6, rel=1e-12)
+
+
+def test_frequency_is_not_moved_by_alternating_edge_errors():
+    edges = 20e-9 + np.arange(33) / 800e6 + 1e-12 * (-1) ** np.arange(33)
+    assert edge_frequency(edges) == pytest.approx(800e6, rel=2e-6)
+    assert edge_frequency(edges * 2) == pytest.approx(400e6, rel=2e-6)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(BenchError):
+        edge_frequency([1e-9, 2e-9])
+
+
+# ----------------------------------------------------------------------
+# Reference of a closed-loop run
+# ----------------------------------------------------------------------
+
+def _rises(text, vdd):
+    words = text[text.index("(") + 1:text.index(")")].split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    rising = (points[1:, 1] == vdd) & (points[:-1, 1] == 0)
+    return points[:-1][rising, 0]
+
+
+def test_reference_carries_the_step_after_the_release():
+    timing = Timing(32.76e-9, 1e-9, 5)
+    rises = _rises(timing.reference(1.8), 1.8)
+    assert rises[1] == pytest.approx(RELEASE - 100e-12)
+    assert rises[2] == pytest.approx(32.76e-9 + 1e-9 - 100e-12)
+    assert np.diff(rises[2:]) == pytest.approx(np.full(len(rises) - 3, T_REF))
+
+
+def test_a_div_edge_too_soon_after_the_release_fails():
+    with pytest.raises(BenchError):
+        Timing(RELEASE + 5e-9, 1e-9, 5)
+
+
+def test_reference_edges_do_not_overlap():
+    text = reference_edges([1e-9, 11.9e-9, 33.66e-9], 1.8)
+    words = text[text.index("(") + 1:text.index(")")].split()
+    times = np.array(words, dtype=float)[0::2]
+    assert np.all(np.diff(times) > 0)
