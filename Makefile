@@ -66,7 +66,7 @@ ring: netlists
 
 # Shortest block benches at the crossings of the ranges, outside CI
 crossings: netlists
-	-signoff sim $(CROSSINGS) ring pdcp --corner ss_low_rc,ff_high_rc,ff_hot --out build/crossings
+	-signoff sim $(CROSSINGS) ring pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples 0 --out build/crossings
 	@echo; cat build/crossings/spec/table.md
 
 behav:

@@ -96,9 +96,16 @@ Cbrk     xdet.vbp   vss        1e-18
 * The summed current is integrated with integ() and read at the window's
 * ends. meas integ on the same vector read tens of fC off the trapezoidal
 * sum in ngspice 45, so it is not used.
+
+* Operating points
+* itl1=400 gives Newton room to converge directly. In one mismatch sample
+* the dynamic gmin stepping that follows a failed Newton drove the body
+* expression of the OTA's xhigh_po resistor out of range, and ngspice
+* reports that as an error although the run then converges. The fixed
+* gmin ladder avoided it there but failed at slow_cold.
 .control
 set num_threads=1
-option noinit reltol=1e-4
+option noinit reltol=1e-4 itl1=400
 
 op
 let supply = v(vdd)

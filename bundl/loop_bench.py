@@ -1,14 +1,17 @@
 # ----------------------------------------------------------------------
-# loop_bench.py    Locked transistor loop from preset codes
+# loop_bench.py    Loop settling and locked transistor run
 # ----------------------------------------------------------------------
-"""Ring measurement, preset, settling run and lock window of the BUNDL core.
+"""Block measurements, preset, settling run, locked transistor run and model agreement.
 
 Run by sign-off as the command of the loop bench, one corner at a time. The
 decks include the corner's header and the cells' netlist that sign-off
-writes, so every figure is this corner's and this circuit's.
+writes, so every figure is this corner's and this circuit's. The loop is
+taken in the specification's two-run form: the settling run has the ring
+and divider fitted to their measurement at the corner around the transistor
+bias, detector and filter, and the locked run is the whole core on
+transistors, started in lock.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -40,6 +43,7 @@ SETTLE_STEP = 100e-12
 LEAD_ERROR = 0.0
 LEAD_CYCLES = 5
 LOCK_CYCLES = 10
+FIT_POINTS = 4
 SLOPE_CYCLES = 3
 FREQUENCY_STEPS = 50
 JITTER_STEPS = 200
@@ -48,10 +52,6 @@ PRESET_PERIODS = 32
 STEP_PERIODS = 16
 PRESET_TOLERANCE = 1e-4
 PRESET_ATTEMPTS = 4
-SEGMENT_START = 4e-9
-SEGMENT = 16e-9
-SEGMENT_SETTLE = 5e-9
-SEGMENT_PERIODS = 4
 
 
 class BenchError(RuntimeError):
@@ -176,69 +176,6 @@ def measured(text, name):
     if not match:
         raise BenchError(f"the measure {name} failed or was not printed")
     return float(match.group(1))
-
-
-# ----------------------------------------------------------------------
-# Ring measurement
-# ----------------------------------------------------------------------
-def ring_deck(corner, points):
-    """One transient that steps the band code and vctrl through the points and measures clk_out in each."""
-    vdd = corner.vdd
-    controls = {
-        "bias_en": f"DC {vdd:g}",
-        "vmid_en": "DC 0",
-        "ring_en": pwl_step(0, 1, RING_START, vdd),
-        "div_rst": pwl_step(1, 0, RELEASE, vdd),
-        "pump_en": "DC 0",
-        "hold": f"DC {vdd:g}",
-        "pre": "DC 0",
-    }
-
-    # Band bits and vctrl as steps, one segment a point
-    def steps(levels):
-        words, level = [f"0 {levels[0]:g}"], levels[0]
-        for index, value in enumerate(levels[1:], 1):
-            edge = SEGMENT_START + index * SEGMENT
-            words += [f"{edge:.4e} {level:g}", f"{edge + 100e-12:.4e} {value:g}"]
-            level = value
-        return "PWL(" + " ".join(words) + ")"
-
-    bands = [steps([((band >> bit) & 1) * vdd for band, _ in points]) for bit in range(3)]
-    extra = [source("vctl", "vctrl", steps([volts for _, volts in points]))]
-    stop = SEGMENT_START + len(points) * SEGMENT
-    # The preset's own step, so that the first preset starts close to 800 MHz
-    extra += [f".tran 10p {stop:.4e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}", ".control", "set noaskquit", "run"]
-    for index in range(len(points)):
-        begin = SEGMENT_START + index * SEGMENT + SEGMENT_SETTLE
-        extra.append(f"meas tran span{index} trig v(clk_out) val={vdd / 2:g} rise=1 td={begin:.4e} "
-                     f"targ v(clk_out) val={vdd / 2:g} rise={1 + SEGMENT_PERIODS} td={begin:.4e}")
-    extra += ["print " + " ".join(f"span{index}" for index in range(len(points))), ".endc"]
-    return core_deck(corner, "ring measurement", bands, controls, 0.0, extra)
-
-
-def measure_ring(corner, points, name):
-    text = simulate(corner, name, ring_deck(corner, points))
-    return [SEGMENT_PERIODS / measured(text, f"span{index}") for index in range(len(points))]
-
-
-def choose_band(corner):
-    """Band whose ring is nearest 800 MHz at vmid, and the vctrl and gain for 800 MHz there."""
-    middle = corner.vdd / 2
-    frequencies = measure_ring(corner, [(band, middle) for band in range(8)], "ring_bands")
-    for band, frequency in enumerate(frequencies):
-        print(f"ring_band{band}_mhz = {frequency / 1e6:.2f}")
-    band = int(np.argmin([abs(frequency - F_OUT) for frequency in frequencies]))
-    volts = np.array([middle - 0.2, middle, middle + 0.2])
-    curve = np.array(measure_ring(corner, [(band, float(v)) for v in volts], "ring_curve"))
-    fit = np.polyfit(volts, curve, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_OUT])) if abs(r.imag) < 1e-9 and 0.3 < r.real < 1.5]
-    if not roots:
-        raise BenchError(f"band {band} does not reach 800 MHz between 0.3 and 1.5 V ({curve / 1e6} MHz)")
-    vctrl = min(roots, key=lambda r: abs(r - middle))
-    kvco = float(np.polyval(np.polyder(fit), vctrl))
-    if kvco <= 0:
-        raise BenchError(f"the ring's gain is not positive at {vctrl:.3f} V in band {band}")
-    return band, vctrl, kvco, fit
 
 
 # ----------------------------------------------------------------------
@@ -596,9 +533,47 @@ def cpu_minutes():
     return (used.children_user + used.children_system) / 60
 
 
+def ring_fit(values, band, vctrl):
+    """Quadratic of the band's measured ring frequency against vctrl, from the points nearest vctrl."""
+    from bundl.loop_model import ring_curve
+
+    volts, hertz = ring_curve(values, band)
+    nearest = np.argsort(np.abs(volts - vctrl))[:FIT_POINTS]
+    if len(nearest) < 3:
+        raise BenchError(f"band {band} has only {len(nearest)} measured points to fit")
+    return np.polyfit(volts[nearest], hertz[nearest], 2)
+
+
+def agreement(corner, values, band, vctrl, frequency, transistor):
+    """Model's response to the settling run's phase step, from the same measured state, against the run's."""
+    from bundl.loop_model import phase_step_response, write_params
+
+    params = corner.folder / "params.txt"
+    write_params(params, values, [f"loop model parameters measured by the loop bench at {corner.name}"])
+    times, errors = phase_step_response(params, band, vctrl, T_REF - PHASE_STEP, -PHASE_STEP,
+                                        round(SETTLE_TIME / T_REF), preset_frequency_hz=frequency,
+                                        folder=corner.folder / "model")
+    np.savetxt(corner.folder / "model_step.txt", np.column_stack([times, errors]),
+               header="reference edge (s), div_i minus reference (s), loop model")
+    peak, settling = step_figures(times, errors)
+    found = {"model_step_peak": peak}
+    if settling is not None:
+        found["model_settle_us"] = settling * 1e6
+    found["peak_error_pct"] = abs(peak - transistor["step_peak"]) / transistor["step_peak"] * 100
+    if settling is not None and "settle_us" in transistor:
+        found["settle_error_pct"] = abs(settling * 1e6 - transistor["settle_us"]) / transistor["settle_us"] * 100
+    return found
+
+
 def main():
+    from bundl.model_bench import measure_blocks
+
     corner = Corner()
-    band, vctrl, kvco, fit = choose_band(corner)
+
+    # Blocks at this corner, for the band, the preset and the model
+    values, measured_blocks = measure_blocks(corner)
+    band, vctrl, kvco = measured_blocks["band"], measured_blocks["vctrl_800"], measured_blocks["kvco"]
+    print(f"cpu_blocks_minutes = {cpu_minutes():.1f}")
 
     # Preset within PRESET_TOLERANCE at 50 steps a cycle
     vctrl, first_edge, frequency, short = trim_preset(corner, band, vctrl, kvco)
@@ -616,6 +591,7 @@ def main():
 
     # Settling run from a phase step, ring and divider fitted
     timing = Timing(first_edge, PHASE_STEP, round(SETTLE_TIME / T_REF))
+    fit = ring_fit(values, band, vctrl)
     settle(corner, vctrl, timing, ring_fit_parameters(fit, vctrl, frequency, first_edge))
     print(f"cpu_settle_minutes = {cpu_minutes():.1f}")
 
@@ -626,6 +602,7 @@ def main():
     lock_window(corner, band, timing, restart)
 
     found, _, _ = settle_figures(corner)
+    found |= agreement(corner, values, band, vctrl, frequency, found)
     found |= correction_figures(corner)
     found |= window_figures(corner, kvco)
     found |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
@@ -637,6 +614,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

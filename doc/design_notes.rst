@@ -119,6 +119,17 @@ stated.
    Placing the enable devices next to ``r1`` and ``r1b`` cut the frequency by
    25% through their drain capacitance, and they were moved back.
 
+4.6 Ring too fast when hot
+   At ``fast_hot`` band 7 never went below 824 MHz. The ring's starving
+   current was two units of the beta multiplier, which rose by about 47%
+   from −40 to 125 °C, while the ring itself has almost no temperature
+   coefficient (band 3 at 0.9 V ran 956.8 MHz at ``fast`` and 953.3 MHz at
+   ``fast_hot`` from an ideal 20 µA source). The ring's mirror M13 now
+   takes its gate from the pump reference, 0.4·VDD across high-po
+   resistors, so ``ib_ring`` is 20.1 µA at tt, 16.0 µA at ``slow`` and
+   25.3 µA at ``fast``. The ring's current now follows VDD, which makes the
+   regulated ring supply of later work more worthwhile.
+
 5 Detector in the loop
 ----------------------
 
@@ -165,6 +176,43 @@ stated.
    the pumps are released on a falling reference edge, when both pump
    pulses are off.
 
+5.5 Systematic offset at slow_cold and 1.3 V
+   The detector-pump bench gives +205 ps at ``slow_cold`` and 1.3 V with no
+   mismatch, inside the specification's 300 ps but over the 60 ps budgeted
+   for systematic error. The DN path's transmission gates drop about 0.42 V
+   at ss, −40 °C and 1.71 V, and when ``div_q`` ends the pulse the node
+   between the switches recharges from ``cp`` (about −4 fC a cycle). The
+   DC currents match within 0.1%. Standard-VT PMOS in the eight switches
+   brought it to +35 ps but made 1.3 V worse at tt, ``slow`` and
+   ``fast_hot`` (down to −109 ps), so that change was not kept.
+
+5.6 Hold race of Q3
+   Q1 and Q2 change on the same reference edge and Q2 clocks Q3, so Q3
+   takes the Q1 of the previous edge. Below 25% of frequency error both
+   values agree, so the FD's sign is right wherever the band search leaves
+   the loop. The model follows the transistors here, and the circuit is
+   unchanged.
+
+5.7 Charge kick of the hold switch at the release
+   In the locked transistor run the phase error moves by about 90 ps over
+   the five reference cycles after the release at the typical corner,
+   although the preset is within 0.01%. The hold switches close with the
+   pumps, and their channel charge lands on C2 and C3 and then spreads into
+   C1. The window that follows therefore still shows the loop's recovery,
+   and its phase slope over the first three cycles (−2.7 ps a cycle at tt)
+   comes from that, not from the restart. The model has no such kick.
+
+5.8 Loop bench time
+   The first loop bench settled the whole transistor core over 2 µs at 50
+   steps a ring cycle. On this machine 1.2 µs of it took 25 CPU minutes,
+   and the loop settles to within 5% only after about 1.06 µs, so the
+   whole form cannot fit 30 minutes a corner. The bench now takes the
+   specification's two-run form. The settling run has the ring and divider
+   as one behavioural phase fitted at the corner, around the transistor
+   bias, detector and filter, and took 2.9 CPU minutes for 2 µs at tt. Over
+   the first 1.13 µs of the 1 ns step it stayed within 32 ps of the 1.2 µs
+   transistor run at tt, and its peak was within 1%.
+
 6 Behavioural loop
 ------------------
 
@@ -189,3 +237,67 @@ stated.
    Resetting the behavioural divider's stages to 0 gave the first ``div_i``
    edge 17 ring periods after release. Setting them to 1 matches the
    transistor divider's reset state.
+
+7 Benches
+---------
+
+7.1 Ring bench blind to a slow ring
+   The bench sized its first window from a 500 ps guess, and a failed
+   measure was reused by the later points, so at ``slow_cold`` no figure was
+   printed. The bench now counts the rises of ``ck`` before it measures,
+   reruns a window with fewer than four rises with the period they show or
+   three times as long, and reruns any point whose step was coarser than a
+   fortieth of its period.
+
+7.2 Charge integral of the detector-pump bench
+   ngspice's ``meas tran ... integ`` read tens of fC wrong on the pump
+   current (−59 fC against −1.66 fC by a trapezoid sum), so the bench reads
+   ``integ()`` at the window's ends. At a reltol of 1e-3 a cycle's charge
+   was wrong by up to 0.5 fC (25 ps) and not monotonic in phase, so the
+   bench runs at 1e-4.
+
+7.3 Ring table of the model bench
+   The 56 points of the ring table would take about 30 minutes in the whole
+   core. The stated load moved the ring by under 0.01% at tt, so the table
+   is measured on the bias, ring, divider and buffer, five points a band
+   and three near the lock point.
+
+8 Logic
+-------
+
+8.1 Park released during a pending standby
+   With standby requested during the search, ``park`` fell for one cycle
+   between lock and the standby entry, because the acquisition state
+   released it on the edge that qualified lock. ``park`` is now released in
+   the locked state, and only when neither standby nor a recalibration
+   starts in that cycle.
+
+8.2 Verilator build without a timescale
+   The logic has no timescale and the model has 1 ns/1 fs, and without
+   ``--timescale`` the bench ran 10 CPU minutes with no output. Every build
+   that mixes them passes ``--timescale 1ns/1fs``.
+
+8.3 Lock at the wrong frequency without the count
+   With the count check removed from lock, the loop qualified lock with a
+   12 MHz reference at a false balance of the detector, which is the case
+   of review finding R5.
+
+9 Model
+-------
+
+9.1 Simulator behaviour
+   Verilator folds ``$realtime * 1e-9`` to zero, so the model copies the
+   time into a real variable first. A ``fork``/``join_any`` on every
+   wake-up cost a hundred times the run time, so the model waits on a
+   level. Icarus reads ``"\r"`` as a plain ``r`` and mishandles ``case`` on
+   strings, so the parameter reader uses byte codes and ``if`` chains.
+
+7.4 Operating point of one mismatch sample
+   In one of the twenty mismatch samples of the detector-pump bench, the
+   operating point at 1.3 V needed gmin stepping, and ngspice's dynamic
+   stepping drove the body expression of the OTA's ``xhigh_po`` resistor to
+   −inf. The run then converged, but the error voids it. The fixed gmin
+   ladder (``gminsteps=10``) avoided it in that sample but failed at
+   ``slow_cold``. The bench now allows 400 Newton iterations for an
+   operating point (``itl1=400``), which ran that sample with no error and
+   the same offsets, and ran tt and ``slow_cold`` as before.

@@ -243,22 +243,28 @@ run that covers it.
        starving current came from the beta multiplier and rose with
        temperature.
      - serious
-     - See the ring's entry in the design notes.
+     - The ring's starving current is mirrored from the pump reference, a
+       voltage across high-po resistors, instead of the beta multiplier.
      - ``band_cover`` and ``band_overlap`` at ``fast_hot`` and every other
-       corner.
+       corner, and at the three crossings outside CI.
    * - L6
      - The ring bench sized its first window from a 500 ps guess, so at
        ``slow_cold`` band 0's 983 ps period was never measured and no figure
        was printed.
      - serious
-     - See the ring bench in the design notes.
-     - ``band_cover`` at ``slow_cold``, and the ring bench's own case.
+     - The bench counts the ring's rises before it measures and reruns a
+       window that holds too few, so any ring from about 170 MHz to 3 GHz
+       is measured.
+     - ``band_cover`` at ``slow_cold``, and the pytest cases that run the
+       bench's measuring steps on small kit rings near 200 MHz and 3 GHz.
    * - L7
      - The loop bench took 76 to 86 CPU minutes a corner in a clean-clone
        run, within 4% of its 90-minute limit.
      - serious
-     - A 10-cycle lock window and a 1.2 µs settling run, with the stages'
-       CPU minutes printed by every run.
+     - The specification's two-run form: a 2 µs settling run with the ring
+       and divider fitted at the corner around the transistor bias,
+       detector and filter, and a transistor run started in lock with a
+       10-cycle window at 200 steps. Each run prints its CPU minutes.
      - The minutes stated in the README for the named run.
    * - L8
      - ``make lock`` ran 80 minutes and stopped with an error, because
