@@ -43,11 +43,17 @@ def lock(folder, out):
     top.plot(t * 1e6, _vector(data, "vctrl"), linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(True, alpha=0.3)
-    bottom.plot(references * 1e6, errors * 1e12, ".", markersize=2)
+    bottom.plot(references * 1e6, errors * 1e12, ".", markersize=2, label="settling run")
+    model = Path(folder) / "model_step.txt"
+    if model.is_file():
+        step = np.loadtxt(model, comments="#", ndmin=2)
+        bottom.plot(step[:, 0] * 1e6, step[:, 1] * 1e12, linewidth=0.8, label="loop model")
+        bottom.legend(fontsize=7)
     bottom.set_ylabel("div_i - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    top.set_title("Settling from a 1 ns phase step, typical corner (transistors)")
+    top.set_title("Settling from a 1 ns phase step, typical corner\n"
+                  "(transistor bias, detector and filter, fitted ring and divider)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -213,6 +213,24 @@ stated.
    the first 1.13 µs of the 1 ns step it stayed within 32 ps of the 1.2 µs
    transistor run at tt, and its peak was within 1%.
 
+5.9 Model settles faster than the settling run
+   In the clean-clone CI run of 2026-12-20 the loop model settled within 5%
+   of the 1 ns step in 0.74 to 0.93 µs, while the settling run took 0.98 to
+   1.49 µs, so ``agree_settle`` missed by 34, 38 and 42% at ``slow``,
+   ``fast`` and ``slow_cold``. The peaks agreed within 7.8 to 13.1%. At
+   ``fast`` the settling run overshoots to +290 ps and then undershoots to
+   −110 ps with a period near 1.3 µs, and the model shows one overshoot of
+   about +140 ps with a slow tail. The transistor loop is therefore less
+   damped than the model's loop equations. The cause is not found yet. The
+   first suspect is the detector's replica trim loop, whose unity gain of
+   0.2 to 0.55 MHz since the fix of section 5.3 lies inside the loop's
+   bandwidth, so it re-trims UP against DN while the filter voltage moves.
+   The detector-pump bench's charge slope around zero offset, about 18 µA
+   at tt against 20.1 µA of DC pump current, is a smaller difference. This
+   is the first recorded attempt at ``agree_settle``: the model from the
+   block benches at each corner, started from the settling run's measured
+   state.
+
 6 Behavioural loop
 ------------------
 

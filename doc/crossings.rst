@@ -1,0 +1,122 @@
+..
+   ----------------------------------------------------------------------
+   crossings.rst    Block benches at the crossings of the ranges
+   ----------------------------------------------------------------------
+
+BUNDL block benches at the crossings
+====================================
+
+1 Corners
+---------
+
+The sign-off corners pair the slow process with high resistance and
+capacitance and the fast process with low. The crossings below take the
+passives against the transistors and the fast process hot at the highest
+supply. They are corners of ``benches/crossings.toml``, which adds them to
+the sign-off configuration, and ``make crossings`` runs the ring bench and
+the detector-pump bench at them once, with no mismatch. They are not part
+of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+     - wire
+   * - ``ss_low_rc``
+     - ss
+     - 1.71 V
+     - 125 °C
+     - low R and C
+     - 0.85
+   * - ``ff_high_rc``
+     - ff
+     - 1.89 V
+     - −40 °C
+     - high R and C
+     - 1.15
+   * - ``ff_hot``
+     - ff
+     - 1.89 V
+     - 125 °C
+     - low R and C
+     - 0.85
+
+2 Results
+---------
+
+Every block met its rows at every crossing, so nothing was mended for
+them. The ring figures come from ``make crossings`` (run folder
+``build/crossings``) and the detector-pump figures from the same bench run
+again after its operating-point option changed (``signoff sim
+benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples
+0``, folder ``build/crossings_pdcp``). Both are schematic figures of
+2026-12-20. The first detector-pump run at the crossings took the fixed
+gmin ladder for its operating points and found no unity-gain crossing of
+the replica loop at ``ff_high_rc`` and 0.5 V, which led to the option now
+in the bench (design notes, section 7.4).
+
+The following table gives the ring bench's figures at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cover margin (MHz)
+     - Overlap (%)
+     - Band and vctrl at 800 MHz
+     - Kvco there (MHz/V)
+     - Lowest, highest ring frequency (MHz)
+   * - ``ss_low_rc``
+     - 18.7
+     - 56.2
+     - 3 at 0.836 V
+     - 293
+     - 556, 1293
+   * - ``ff_high_rc``
+     - 55.9
+     - 51.4
+     - 3 at 0.911 V
+     - 450
+     - 476, 1549
+   * - ``ff_hot``
+     - 35.0
+     - 59.7
+     - 7 at 0.860 V
+     - 304
+     - 722, 1722
+
+The gain at the lock point spans ×0.81 to ×1.25 of the nominal
+360 MHz/V, inside the window of ×0.70 to ×1.58 that keeps the loop's
+bandwidth and margin. ``ss_low_rc`` has the least cover margin, because its
+band tunes only ×1.25 over 0.5 to 1.3 V.
+
+The following table gives the detector-pump bench's figures at the
+crossings, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase offset at 0.5, 0.9, 1.3 V (ps)
+     - Worst offset (ps)
+     - Replica loop margin (°)
+     - Replica loop unity gain (MHz)
+   * - ``ss_low_rc``
+     - 2.2, 14.9, −27.7
+     - 27.7
+     - 69.8
+     - 0.42
+   * - ``ff_high_rc``
+     - −17.3, −28.9, −47.1
+     - 47.1
+     - 75.9
+     - 0.32
+   * - ``ff_hot``
+     - −29.7, −75.3, −89.1
+     - 89.1
+     - 79.4
+     - 0.25
