@@ -214,22 +214,29 @@ stated.
    transistor run at tt, and its peak was within 1%.
 
 5.9 Model settles faster than the settling run
-   In the clean-clone CI run of 2026-12-20 the loop model settled within 5%
-   of the 1 ns step in 0.74 to 0.93 µs, while the settling run took 0.98 to
-   1.49 µs, so ``agree_settle`` missed by 34, 38 and 42% at ``slow``,
-   ``fast`` and ``slow_cold``. The peaks agreed within 7.8 to 13.1%. At
-   ``fast`` the settling run overshoots to +290 ps and then undershoots to
-   −110 ps with a period near 1.3 µs, and the model shows one overshoot of
-   about +140 ps with a slow tail. The transistor loop is therefore less
-   damped than the model's loop equations. The cause is not found yet. The
-   first suspect is the detector's replica trim loop, whose unity gain of
-   0.2 to 0.55 MHz since the fix of section 5.3 lies inside the loop's
-   bandwidth, so it re-trims UP against DN while the filter voltage moves.
-   The detector-pump bench's charge slope around zero offset, about 18 µA
-   at tt against 20.1 µA of DC pump current, is a smaller difference. This
-   is the first recorded attempt at ``agree_settle``: the model from the
-   block benches at each corner, started from the settling run's measured
-   state.
+   In the clean-clone CI run of 2026-12-20 at commit 9b3d6bd the loop model
+   settled within 5% of the 1 ns step in 0.74 to 0.93 µs, while the
+   settling run took 0.98 to 1.49 µs, so ``agree_settle`` missed by 34, 38
+   and 42% at ``slow``, ``fast`` and ``slow_cold``. The peaks agreed within
+   7.8 to 13.1%. At ``fast`` the settling run overshoots to +298 ps and then
+   undershoots to −114 ps with a period near 1.3 µs, and the model shows one
+   overshoot of about +140 ps with a slow tail, so the transistor loop is
+   less damped than the model's. The cause is not found yet. Two checks
+   were run on that corner's own decks and parameters after the CI run:
+
+   - The settling deck rerun with the replica capacitor a thousand times
+     larger, which freezes the replica trim loop for the 2 µs, overshot
+     more (+360 ps) and settled later. The replica loop damps the loop
+     rather than causing the ringing, and a model that holds UP equal to DN
+     at every voltage at once is the limit of a fast replica loop.
+   - The model with its PD currents scaled by 0.9, 0.8 and 0.7, since the
+     detector-pump bench's charge slope near zero offset is about 18 µA
+     against 20.1 µA of DC current at tt, peaked at 1.12, 1.13 and 1.13
+     against 1.11. The pump gain does not explain the difference.
+
+   This is the first recorded attempt at ``agree_settle``: the model from
+   the block benches at each corner, started from the settling run's
+   measured state.
 
 6 Behavioural loop
 ------------------

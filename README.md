@@ -108,7 +108,9 @@ to 27.6 CPU minutes a corner in that run, with
 all eight cores busy, which is within the specification's 30 minutes and
 over the architecture's aim of 25. signoff's specification check, which
 runs every bench at every corner, took 33 minutes of wall time in that run,
-and the planted faults and the detector's own configuration ran after it. The ring and detector-pump benches were also run at
+the three planted faults 25 minutes and the detector's own configuration
+12 minutes, and the whole `.ci/run` 71 minutes, the last 35 of them beside
+a second clean-clone run on the same cores. The ring and detector-pump benches were also run at
 the crossings of the ranges, and every block met its rows there
 (`doc/crossings.rst`).
 
