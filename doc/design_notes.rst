@@ -233,6 +233,13 @@ stated.
      detector-pump bench's charge slope near zero offset is about 18 µA
      against 20.1 µA of DC current at tt, peaked at 1.12, 1.13 and 1.13
      against 1.11. The pump gain does not explain the difference.
+   - The linear loop equations with the same parameters and half a
+     reference period of delay, stepped by an inverse FFT, peak at 1.14 at
+     ``fast`` and 1.13 at tt with no undershoot, close to the model. The
+     model therefore follows its equations, and the settling run is the
+     one that departs from them. In those equations neither the pump gain
+     nor the delay alone makes the undershoot that the settling run shows,
+     while R1 halved makes 30 ps of it.
 
    This is the first recorded attempt at ``agree_settle``: the model from
    the block benches at each corner, started from the settling run's
