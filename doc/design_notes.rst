@@ -240,6 +240,13 @@ stated.
      one that departs from them. In those equations neither the pump gain
      nor the delay alone makes the undershoot that the settling run shows,
      while R1 halved makes 30 ps of it.
+   - The settling deck at ``fast`` with the behavioural detector of
+     ``spice/behav_blocks.spice`` (25.3 µA and 101 µA pumps) in place of the
+     transistor detector peaked at +110 ps with no undershoot, as the model
+     does. The difference therefore lies in the transistor detector, and
+     not in its replica loop alone. Charge shared between the pump sources'
+     drains and ``cp`` at each switch event, which follows the voltage
+     across R1 and R2, is the next thing to measure.
 
    This is the first recorded attempt at ``agree_settle``: the model from
    the block benches at each corner, started from the settling run's
