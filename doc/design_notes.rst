@@ -244,9 +244,18 @@ stated.
      ``spice/behav_blocks.spice`` (25.3 µA and 101 µA pumps) in place of the
      transistor detector peaked at +110 ps with no undershoot, as the model
      does. The difference therefore lies in the transistor detector, and
-     not in its replica loop alone. Charge shared between the pump sources'
-     drains and ``cp`` at each switch event, which follows the voltage
-     across R1 and R2, is the next thing to measure.
+     not in its replica loop alone.
+   - The same deck at ``fast`` with the filter's node voltages saved, read
+     2 ns before every reference edge, gives each cycle's net charge into
+     the filter. It departs from Icp times the phase error by about 0.4 to
+     1.2 fC for every mV by which the OTA-held node ``hold`` stands off
+     ``vctrl``, and ``hold`` lags ``vctrl`` by up to 13 mV during the step
+     (ratios of 0.79 at +11 mV and 2.1 at −7 mV). The pump sources' drains
+     sit at ``hold`` between pulses and jump to ``cp`` at every pulse, so
+     the charge they share follows the OTA's tracking error, which adds a
+     slow path of its own to the loop. The likely mend is to steer the off
+     branches to a node that tracks ``cp`` (or at least ``fd``) closely
+     while the pumps run, and to make the model carry what remains.
 
    This is the first recorded attempt at ``agree_settle``: the model from
    the block benches at each corner, started from the settling run's
