@@ -155,9 +155,10 @@ stated.
    trapezoidal integration slows an oscillator by (ωh)²/12, 0.13% at 50
    steps against 0.008% at 200. The loop bench now measures the open-loop
    frequency at both steps from the preset and moves the filter's nodes,
-   with the detector's nodes that sit at the filter voltage, by −Δf/Kvco at
-   the restart. Each run prints the phase slope over the window's first three
-   cycles.
+   with the detector's nodes that sit at the filter voltage, by −Δf/Kvco
+   when the transistor run restarts from its lead-in at 50 steps into its
+   window at 200. Each run prints the phase slope over the window's first
+   three cycles.
 
 5.3 Replica trim loop ringing
    The phase error at the typical corner sat flat at about 280, 120 and
@@ -172,9 +173,11 @@ stated.
    to 1.5 ns before the first reference edge, while ``div_i`` and ``div_q``
    were both high, gave the phase-step run a frequency step and a DN-only
    kick, about 10 ns of integrated phase error against 4 ns for the step.
-   The preset is now trimmed to 0.01% at the settling run's own step, and
-   the pumps are released on a falling reference edge, when both pump
-   pulses are off.
+   The preset is now trimmed to 0.01% at the settling run's own step. The
+   divider, the pumps and the hold switch are released together on a
+   reference edge while ``div_i`` and ``div_q`` are both high from reset,
+   so UP and DN start together as they do in lock, and the reference's
+   next edge carries the 1 ns step.
 
 5.5 Systematic offset at slow_cold and 1.3 V
    The detector-pump bench gives +205 ps at ``slow_cold`` and 1.3 V with no
@@ -195,23 +198,27 @@ stated.
 
 5.7 Charge kick of the hold switch at the release
    In the locked transistor run the phase error moves by about 90 ps over
-   the five reference cycles after the release at the typical corner,
-   although the preset is within 0.01%. The hold switches close with the
+   the five reference cycles after the release at the typical corner
+   (loop bench at tt while designing, 2026-12-20), although the preset is
+   within 0.01%. The hold switches close with the
    pumps, and their channel charge lands on C2 and C3 and then spreads into
    C1. The window that follows therefore still shows the loop's recovery,
-   and its phase slope over the first three cycles (−2.7 ps a cycle at tt)
-   comes from that, not from the restart. The model has no such kick.
+   and its phase slope over the first three cycles (−2.1 ps a cycle at tt
+   and −2.1 to −12.7 ps a cycle over the corners in the clean-clone CI run
+   of 2026-12-20) comes from that, not from the restart. The model has no such kick.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
-   steps a ring cycle. On this machine 1.2 µs of it took 25 CPU minutes,
+   steps a ring cycle. In a run of that form at tt while designing, 1.2 µs
+   of it took 25 CPU minutes,
    and the loop settles to within 5% only after about 1.06 µs, so the
    whole form cannot fit 30 minutes a corner. The bench now takes the
    specification's two-run form. The settling run has the ring and divider
    as one behavioural phase fitted at the corner, around the transistor
-   bias, detector and filter, and took 2.9 CPU minutes for 2 µs at tt. Over
-   the first 1.13 µs of the 1 ns step it stayed within 32 ps of the 1.2 µs
-   transistor run at tt, and its peak was within 1%.
+   bias, detector and filter, and took 2.9 CPU minutes for 2 µs at tt in
+   the next run while designing. Over the first 1.13 µs of the 1 ns step it
+   stayed within 32 ps of that 1.2 µs transistor run, and its peak was
+   within 1%.
 
 5.9 Model settles faster than the settling run
    In the clean-clone CI run of 2026-12-20 at commit 9b3d6bd the loop model

@@ -219,18 +219,21 @@ run that covers it.
        the preset and moves the filter's nodes, and the detector's nodes
        that sit at the filter voltage, by −Δf/Kvco at the restart.
      - ``loop.window_slope_ps``, the phase slope over the window's first
-       three cycles, printed with every loop run, and ``det_jitter``.
+       three cycles, printed with every loop run (open: −2.1 to −12.7 ps a
+       cycle, the loop's recovery from the release), and ``det_jitter``.
    * - L3
      - A preset within 0.3% and a release up to 1.5 ns before the first
        reference edge put a frequency step and a DN-only kick on top of the
        1 ns phase step.
      - serious
-     - The preset is trimmed to 0.01% at the settling run's own step, and
-       the pumps and hold switch are released on a falling reference edge,
-       when neither pump pulse is on. The model starts from the same
-       measured state.
-     - ``agree_peak`` and ``agree_settle``. The loop bench prints
-       ``preset_error_ppm`` and ``step_start_ps``.
+     - The preset is trimmed to 0.01% at the settling run's own step. The
+       divider, pumps and hold switch are released together on a reference
+       edge while ``div_i`` and ``div_q`` are high from reset, so UP and DN
+       start together, and the next reference edge carries the step. The
+       model starts from the same measured state.
+     - ``agree_peak`` (met) and ``agree_settle`` (open: the charge shared
+       through the pump's steering node, design notes 5.9). The loop bench
+       prints ``preset_error_ppm`` and ``step_start_ps``.
    * - L4
      - Counting falling edges of ``q2`` reads 0 for a ``q2`` that fell
        before the window and stays low.
