@@ -471,6 +471,16 @@ def correction_figures(corner):
             "correction_sign": 1 if step * error > 0 else -1}
 
 
+def ring_cycles(rises, references):
+    """Ring cycles in each reference cycle, counted from half a ring period after each reference edge.
+
+    In lock a clk_out edge can fall within picoseconds of a reference edge,
+    so the count's boundaries are moved off the edges.
+    """
+    bounds = np.asarray(references, dtype=float) + 0.5 / F_OUT
+    return np.diff(np.searchsorted(np.asarray(rises, dtype=float), bounds))
+
+
 def window_figures(corner, kvco):
     vdd = corner.vdd
     lock = read_raw(corner.folder / "lock.raw")
@@ -488,7 +498,7 @@ def window_figures(corner, kvco):
     falls = falls[(falls > rises[0]) & (falls <= end)]
     count = min(len(rises) - 1, len(falls))
     duty = float(np.mean(falls[:count] - rises[:count]) / np.mean(np.diff(rises)))
-    cycles = np.diff(np.searchsorted(rises, references[:LOCK_CYCLES + 1]))
+    cycles = ring_cycles(crossings(t, clock, vdd / 2, "rise"), references[:LOCK_CYCLES + 1])
 
     # FD activity, q2 sampled on the falling reference edge as the logic does
     reference_falls = crossings(t, vector(lock, "ref_in"), vdd / 2, "fall")

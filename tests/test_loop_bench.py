@@ -57,3 +57,22 @@ def test_reference_edges_do_not_overlap():
     words = text[text.index("(") + 1:text.index(")")].split()
     times = np.array(words, dtype=float)[0::2]
     assert np.all(np.diff(times) > 0)
+
+
+# ----------------------------------------------------------------------
+# Ring cycles in each reference cycle
+# ----------------------------------------------------------------------
+
+def test_edges_beside_the_reference_edges_count_once():
+    from bundl.loop_bench import ring_cycles
+    references = 3e-9 + T_REF * np.arange(4)
+    rises = references[0] - 2e-12 + np.arange(49) / 800e6
+    assert list(ring_cycles(rises, references)) == [16, 16, 16]
+    assert list(ring_cycles(rises + 4e-12, references)) == [16, 16, 16]
+
+
+def test_a_missing_ring_edge_is_counted():
+    from bundl.loop_bench import ring_cycles
+    references = 3e-9 + T_REF * np.arange(3)
+    rises = np.delete(references[0] + 0.1e-9 + np.arange(33) / 800e6, 20)
+    assert list(ring_cycles(rises, references)) == [16, 15]

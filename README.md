@@ -78,8 +78,12 @@ in lock from the same preset. It runs five reference cycles at 50 steps a
 ring cycle and then ten at 200, restarted with the filter's nodes moved by
 the measured difference between the two steps, and gives the spur,
 deterministic jitter, FD pulses, power and duty cycle. In every reference
-cycle of its window the ring ran 16 cycles and the filter moved the way
-that corrects the phase error. The following table gives the loop and ring
+cycle of its window the ring ran 16 cycles, and the filter moved the way
+that corrects the phase error. That run printed one count of 17 at
+fast_hot, where the clk_out edges fell within 0.2 to 26 ps of the reference
+edges that bounded the count. Counted from half a ring period after each
+reference edge, as the bench now does, the same waveforms give 16 in every
+cycle. The following table gives the loop and ring
 figures at each corner.
 
 | Corner | Band for 800 MHz | Kvco there (MHz/V) | lock_wander (ps) | dj_pp (ps) | Spur (dBc) | Step peak, run and model | Settling (µs), run and model | Power (mW) | Loop bench CPU (min) |
