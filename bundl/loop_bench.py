@@ -385,7 +385,7 @@ def restart_lines(path, at, shift):
 
 
 def lock_window(corner, band, timing, restart):
-    """Transistor run at 200 steps a cycle, restarted from the end of the lead-in."""
+    """Transistor run at 200 steps a cycle, restarted from the end of its lead-in."""
     vdd = corner.vdd
     controls = {name: f"DC {level:g}" for name, level in {
         "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
@@ -457,7 +457,7 @@ def correction_figures(corner):
     The filter's charge in each reference cycle follows that cycle's phase
     error, so vctrl read at successive reference edges moves the same way as
     the error when the loop corrects the right way (a late div_i pumps up).
-    The lead-in is left out, because there the charge that the hold switch
+    Its lead-in is left out, because there the charge that the hold switch
     injects at the release is still spreading from C2 and C3 into C1.
     """
     data = read_raw(corner.folder / "lock.raw")
