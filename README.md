@@ -83,7 +83,11 @@ that corrects the phase error. That run printed one count of 17 at
 fast_hot, where the clk_out edges fell within 0.2 to 26 ps of the reference
 edges that bounded the count. Counted from half a ring period after each
 reference edge, as the bench now does, the same waveforms give 16 in every
-cycle. The following table gives the loop and ring
+cycle. The window's phase slope over its first three cycles, which
+would show a restart free of a frequency step when under 1 ps a cycle, was
+−2.1 to −12.7 ps a cycle, because the five-cycle lead-in leaves the loop
+still recovering from the charge that the release puts on the filter. That
+item is open in `signoff/pending`. The following table gives the loop and ring
 figures at each corner.
 
 | Corner | Band for 800 MHz | Kvco there (MHz/V) | lock_wander (ps) | dj_pp (ps) | Spur (dBc) | Step peak, run and model | Settling (µs), run and model | Power (mW) | Loop bench CPU (min) |
