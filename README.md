@@ -65,8 +65,12 @@ with `agree_settle`, which is measured and not met: the model settles in
 0.74 to 0.93 µs where the settling run takes 1.25 to 1.49 µs at the slow,
 fast and slow-cold corners, because the transistor loop rings where the
 model's does not (design notes, section 5.9). In that run the
-specification check failed on that row alone, and a pending row now covers
-it.
+specification check failed on that row alone. A second clean-clone run, at
+commit d3334ac with a pending row for it, printed every row's figures
+exactly as the first did, caught the three planted faults, and ended
+SIGNOFF OPEN for both configurations and with `.ci/run` passing, in 69
+minutes of wall time of which the first 35 shared the cores with the first
+run.
 
 The loop bench takes the specification's two-run form. The settling run
 starts from a preset within 0.01% of 800 MHz with a 1 ns phase step and
