@@ -21,46 +21,11 @@ module cold_bench;
     real        vctrl;
 
     bundl_ctrl ctrl (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .standby   (standby),
-        .reg_we    (reg_we),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_rdata (reg_rdata),
-        .lock      (lock),
-        .lol       (lol),
-        .bias_en   (bias_en),
-        .vmid_en   (vmid_en),
-        .ring_en   (ring_en),
-        .div_rst   (div_rst),
-        .pump_en   (pump_en),
-        .hold      (hold),
-        .pre       (pre),
-        .band      (band),
-        .park      (park),
-        .sel       (sel),
-        .sel_req   (sel_req),
-        .div_i     (div_i),
-        .q2        (q2),
-        .q3        (q3)
+        .*
     );
 
     bundl_model dut (
-        .ref_clk (ref_clk),
-        .bias_en (bias_en),
-        .vmid_en (vmid_en),
-        .ring_en (ring_en),
-        .div_rst (div_rst),
-        .pump_en (pump_en),
-        .hold    (hold),
-        .pre     (pre),
-        .band    (band),
-        .div_i   (div_i),
-        .div_q   (div_q),
-        .q2      (q2),
-        .q3      (q3),
-        .vctrl   (vctrl)
+        .*
     );
 
     // Reference, rising at every whole multiple of 20 ns from 20 ns on

@@ -20,20 +20,7 @@ module model_bench;
     real        vctrl;
 
     bundl_model dut (
-        .ref_clk (ref_clk),
-        .bias_en (bias_en),
-        .vmid_en (vmid_en),
-        .ring_en (ring_en),
-        .div_rst (div_rst),
-        .pump_en (pump_en),
-        .hold    (hold),
-        .pre     (pre),
-        .band    (band),
-        .div_i   (div_i),
-        .div_q   (div_q),
-        .q2      (q2),
-        .q3      (q3),
-        .vctrl   (vctrl)
+        .*
     );
 
     // ------------------------------------------------------------------

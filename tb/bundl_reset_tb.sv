@@ -33,29 +33,7 @@ module bundl_reset_tb;
   bit          checking = 1'b0;
 
   bundl_ctrl dut (
-      .ref_clk   (ref_clk),
-      .rst_n     (rst_n),
-      .standby   (standby),
-      .reg_we    (reg_we),
-      .reg_addr  (reg_addr),
-      .reg_wdata (reg_wdata),
-      .reg_rdata (reg_rdata),
-      .lock      (lock),
-      .lol       (lol),
-      .bias_en   (bias_en),
-      .vmid_en   (vmid_en),
-      .ring_en   (ring_en),
-      .div_rst   (div_rst),
-      .pump_en   (pump_en),
-      .hold      (hold),
-      .pre       (pre),
-      .band      (band),
-      .park      (park),
-      .sel       (sel),
-      .sel_req   (sel_req),
-      .div_i     (div_i),
-      .q2        (q2),
-      .q3        (q3)
+      .*
   );
 
   // ----------------------------------------------------------------------
