@@ -124,10 +124,10 @@ stated.
    current was two units of the beta multiplier, which rose by about 47%
    from −40 to 125 °C, while the ring itself has almost no temperature
    coefficient (band 3 at 0.9 V ran 956.8 MHz at ``fast`` and 953.3 MHz at
-   ``fast_hot`` from an ideal 20 µA source). The ring's mirror M13 now
+   ``fast_hot`` from an ideal 20 µA source, in ring runs while designing). The ring's mirror M13 now
    takes its gate from the pump reference, 0.4·VDD across high-po
    resistors, so ``ib_ring`` is 20.1 µA at tt, 16.0 µA at ``slow`` and
-   25.3 µA at ``fast``. The ring's current now follows VDD, which makes the
+   25.3 µA at ``fast`` at the operating point of those runs. The ring's current now follows VDD, which makes the
    regulated ring supply of later work more worthwhile.
 
 5 Detector in the loop
@@ -180,8 +180,8 @@ stated.
    next edge carries the 1 ns step.
 
 5.5 Systematic offset at slow_cold and 1.3 V
-   The detector-pump bench gives +205 ps at ``slow_cold`` and 1.3 V with no
-   mismatch, inside the specification's 300 ps but over the 60 ps budgeted
+   The detector-pump bench gave +205 ps at ``slow_cold`` and 1.3 V with no
+   mismatch in its runs at the five corners while designing, inside the specification's 300 ps but over the 60 ps budgeted
    for systematic error. The DN path's transmission gates drop about 0.42 V
    at ss, −40 °C and 1.71 V, and when ``div_q`` ends the pulse the node
    between the switches recharges from ``cp`` (about −4 fC a cycle). The
