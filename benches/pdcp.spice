@@ -1,6 +1,6 @@
-BUNDL detector-pump bench, static phase offset and replica loop margin
+BUNDL detector-pump bench, static phase offset, replica loop margin and hold buffer
 * ----------------------------------------------------------------------
-* pdcp.spice    Detector phase offset and replica loop margin
+* pdcp.spice    Detector phase offset, replica loop margin and hold buffer
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -30,7 +30,7 @@ Rpump    pump_src   pump_en    1k
 * Held filter voltage
 Vcp      cp         vss        0.9
 Vfd      fd         vss        0.9
-Vctrl    vctrl      vss        0.9
+Vctrl    vctrl      vss        0.9 AC 0
 
 * ----------------------------------------------------------------------
 * Device under test
@@ -76,6 +76,13 @@ Cbrk     xdet.vbp   vss        1e-18
 * that point does not reach the loop. The margin is the worst of the
 * three voltages.
 *
+* Hold buffer
+* The buffer that holds the steering node hold follows vsense, which is
+* vctrl here. With the pumps enabled and the clocks static, vctrl alone
+* carries an ac source and v(hold) is the follower's closed-loop
+* response: its -3 dB frequency is the bandwidth, its largest gain the
+* peaking. The worst of the three voltages is printed.
+*
 * Phase search
 * Each point is one transient from the operating point, which already
 * holds the replica loop at its DC balance. The pumps start at 4 ns, two
@@ -115,6 +122,8 @@ destroy all
 set pm_worst = 1000
 set fu_worst = 0
 set offset_worst = 0
+set hold_bw_worst = 1e6
+set hold_peak_worst = -100
 
 foreach vfilt 0.5 0.9 1.3
   alter vcp dc = $vfilt
@@ -147,6 +156,27 @@ foreach vfilt 0.5 0.9 1.3
   echo "replica loop at $vfilt V: unity gain $&unity_hz Hz, margin $&margin deg"
   destroy all
   alter cbrk = 1e-18
+
+* ----------------------------------------------------------------------
+* Hold buffer, .ac
+* ----------------------------------------------------------------------
+  alter @iinj[acmag] = 0
+  alter @vctrl[acmag] = 1
+  ac dec 40 1k 1g
+  let follow_db = db(mag(v(xdet.hold)))
+  meas ac follow_peak_db max follow_db
+  meas ac follow_hz when follow_db=-3 fall=1
+  let follow_mhz = follow_hz/1e6
+  if follow_mhz < $hold_bw_worst
+    set hold_bw_worst = "$&follow_mhz"
+  end
+  if follow_peak_db > $hold_peak_worst
+    set hold_peak_worst = "$&follow_peak_db"
+  end
+  echo "hold buffer at $vfilt V: -3 dB at $&follow_hz Hz, peaking $&follow_peak_db dB"
+  destroy all
+  alter @vctrl[acmag] = 0
+  alter @iinj[acmag] = 1
   alter @vpump[pulse] = [ 0 $vsup 4n 200p 200p 1 2 ]
 
 * ----------------------------------------------------------------------
@@ -233,6 +263,8 @@ end
 echo "replica_pm_deg = $pm_worst"
 echo "replica_unity_mhz = $fu_worst"
 echo "phase_offset_ps = $offset_worst"
+echo "hold_bw_mhz = $hold_bw_worst"
+echo "hold_peak_db = $hold_peak_worst"
 rusage time
 .endc
 

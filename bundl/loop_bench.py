@@ -40,8 +40,7 @@ RING_START = 2e-9
 FLOP_EDGE = 1e-9
 SETTLE_TIME = 2e-6
 SETTLE_STEP = 100e-12
-LEAD_ERROR = 0.0
-LEAD_CYCLES = 5
+LEAD_CYCLES = 15
 LOCK_CYCLES = 10
 FIT_POINTS = 4
 SLOPE_CYCLES = 3
@@ -181,15 +180,20 @@ def measured(text, name):
 # ----------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------
-def loop_controls(vdd, pump_release):
-    """Ring on at RING_START, divider released at RELEASE, pumps and hold switch at pump_release."""
+def loop_controls(vdd, pump_release, hold_closed=False):
+    """Ring on at RING_START, divider released at RELEASE, pumps and hold switch at pump_release.
+
+    With hold_closed the filter's hold switch is closed from the start, so
+    the filter sits on cp and fd, which the detector holds at vsense until
+    the pumps start, and only the pumps are released.
+    """
     return {
         "bias_en": f"DC {vdd:g}",
         "vmid_en": "DC 0",
         "ring_en": pwl_step(0, 1, RING_START, vdd),
         "div_rst": pwl_step(1, 0, RELEASE, vdd),
         "pump_en": pwl_step(0, 1, pump_release, vdd),
-        "hold": pwl_step(1, 0, pump_release, vdd),
+        "hold": "DC 0" if hold_closed else pwl_step(1, 0, pump_release, vdd),
         "pre": "DC 0",
     }
 
@@ -246,14 +250,38 @@ def open_loop(corner, band, vctrl, steps, name, periods=PRESET_PERIODS):
 
 
 def trim_preset(corner, band, vctrl, kvco):
-    """vctrl that puts the open-loop ring within PRESET_TOLERANCE of 800 MHz at 50 steps a cycle."""
+    """vctrl that puts the open-loop ring within PRESET_TOLERANCE of 800 MHz at 50 steps a cycle.
+
+    Returns the voltage, the open-loop first div_i edge, the frequency over
+    PRESET_PERIODS and over STEP_PERIODS, and the name of the accepted run.
+    """
     for attempt in range(PRESET_ATTEMPTS):
-        first_edge, frequency, short = open_loop(corner, band, vctrl, FREQUENCY_STEPS, f"preset{attempt}")
+        name = f"preset{attempt}"
+        first_edge, frequency, short = open_loop(corner, band, vctrl, FREQUENCY_STEPS, name)
         if abs(frequency / F_OUT - 1) < PRESET_TOLERANCE:
-            return vctrl, first_edge, frequency, short
+            return vctrl, first_edge, frequency, short, name
         vctrl += (F_OUT - frequency) / kvco
     raise BenchError(f"the preset is still {(frequency / F_OUT - 1) * 1e6:.0f} ppm off 800 MHz "
                      f"after {PRESET_ATTEMPTS} trims")
+
+
+def mean_high_time(t, wave, level, after):
+    """Mean time from each rising crossing of `level` after `after` to the falling one that follows."""
+    rises = crossings(t, wave, level, "rise")
+    falls = crossings(t, wave, level, "fall")
+    highs = [falls[falls > rise][0] - rise for rise in rises[rises > after] if np.any(falls > rise)]
+    if not highs:
+        raise BenchError(f"no whole high phase after {after * 1e9:g} ns")
+    return float(np.mean(highs))
+
+
+def divided_high_time(corner, name):
+    """Mean time that div_i spends high in an open-loop run, over its cycles after the release."""
+    data = read_raw(corner.folder / f"{name}.raw")
+    try:
+        return mean_high_time(data["time"], vector(data, "div_i"), corner.vdd / 2, RELEASE)
+    except BenchError as error:
+        raise BenchError(f"{name}: div_i has {error}") from None
 
 
 class Timing:
@@ -294,9 +322,15 @@ def ring_fit_parameters(fit, vctrl, frequency, first_edge):
 
 
 def settle(corner, vctrl, timing, ring):
-    """Settling run: transistor bias, detector and filter around the fitted ring and divider."""
+    """Settling run: transistor bias, detector and filter around the fitted ring and divider.
+
+    The filter's hold switch is closed from the start. Closing it at the
+    release puts its channel charge on C2 and C3, a kick that the model has
+    no part for and that is no part of a phase step, so the step starts
+    with the pumps alone.
+    """
     vdd = corner.vdd
-    controls = loop_controls(vdd, RELEASE)
+    controls = loop_controls(vdd, RELEASE, hold_closed=True)
     lines = [
         "* settling run",
         f'.include "{corner.header}"',
@@ -324,6 +358,9 @@ def settle(corner, vctrl, timing, ring):
         f"+        bundl_settle_core {fitted}",
         "",
         preset_lines(vctrl)[0],
+        "* reltol 1e-4, as in the detector-pump bench: at 1e-3 the time step",
+        "* across the pump edges leaves errors of tens of ps in the tail",
+        ".option reltol=1e-4",
         f".tran 10p {timing.end:.9e} 0 {SETTLE_STEP:.4e}",
         ".control", "set noaskquit", "run",
         "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2)",
@@ -334,7 +371,16 @@ def settle(corner, vctrl, timing, ring):
 
 
 def lead_in(corner, band, vctrl, timing):
-    """First stretch of the transistor run at 50 steps a cycle, saved whole for the restart."""
+    """First stretch of the transistor run at 50 steps a cycle, saved whole for the restart.
+
+    The run starts near the loop's static phase. Until the release it
+    runs as the open-loop preset did, hold switch open, so the divider's
+    first edge, retimed on the ring clock, comes where the preset measured
+    it; closing the switch earlier moved that edge by a whole ring period
+    at ``slow``. The release moves the phase by tens of ps, and
+    LEAD_CYCLES reference cycles pass before the restart, so that the loop
+    has settled most of that by the window.
+    """
     vdd = corner.vdd
     extra = preset_lines(vctrl) + [
         f".tran {timing.end / 2:.9e} {timing.end:.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
@@ -451,24 +497,11 @@ def settle_figures(corner):
     return found, references, errors
 
 
-def correction_figures(corner):
-    """Sign of the loop's correction over the window.
-
-    The filter's charge in each reference cycle follows that cycle's phase
-    error, so vctrl read at successive reference edges moves the same way as
-    the error when the loop corrects the right way (a late div_i pumps up).
-    Its lead-in is left out, because there the charge that the hold switch
-    injects at the release is still spreading from C2 and C3 into C1.
-    """
-    data = read_raw(corner.folder / "lock.raw")
-    references, errors = paired_errors(data, corner.vdd, 0.0)
-    levels = np.interp(references, data["time"], vector(data, "vctrl"))
-    error, step = float(np.mean(errors[:-1])), float(np.mean(np.diff(levels)))
+def lead_figures(corner):
+    """Phase error at the lead-in's first and last reference edges, to show how far the loop moved before the window."""
     lead = read_raw(corner.folder / "lead.raw")
     _, start = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
-    return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12,
-            "correction_mv_per_ns": step / error * 1e3 * 1e-9,
-            "correction_sign": 1 if step * error > 0 else -1}
+    return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12}
 
 
 def ring_cycles(rises, references):
@@ -586,7 +619,7 @@ def main():
     print(f"cpu_blocks_minutes = {cpu_minutes():.1f}")
 
     # Preset within PRESET_TOLERANCE at 50 steps a cycle
-    vctrl, first_edge, frequency, short = trim_preset(corner, band, vctrl, kvco)
+    vctrl, first_edge, frequency, short, preset_name = trim_preset(corner, band, vctrl, kvco)
     print(f"preset_f_mhz = {frequency / 1e6:.4f}")
     print(f"preset_error_ppm = {(frequency / F_OUT - 1) * 1e6:.1f}")
 
@@ -606,14 +639,20 @@ def main():
     print(f"cpu_settle_minutes = {cpu_minutes():.1f}")
 
     # Transistor run started in lock: lead-in, then the window at 200 steps
-    timing = Timing(first_edge, LEAD_ERROR, LEAD_CYCLES)
+    # The PD balances the falling edges of the reference and div_i, so in
+    # lock their rising edges stand apart by the difference of the two
+    # clocks' high times, and the lead-in starts there. The reference is
+    # high for half a period; div_i's high time is read from the preset.
+    divided_high = divided_high_time(corner, preset_name)
+    print(f"div_high_ns = {divided_high * 1e9:.4f}")
+    timing = Timing(first_edge, T_REF / 2 - divided_high, LEAD_CYCLES)
     lead_in(corner, band, vctrl, timing)
     restart = restart_lines(corner.folder / "lead_end.raw", timing.end, shift)
     lock_window(corner, band, timing, restart)
 
     found, _, _ = settle_figures(corner)
     found |= agreement(corner, values, band, vctrl, frequency, found)
-    found |= correction_figures(corner)
+    found |= lead_figures(corner)
     found |= window_figures(corner, kvco)
     found |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
     for name, value in found.items():

@@ -50,10 +50,11 @@ of CI.
 
 Every block met its rows at every crossing, so nothing was mended for
 them. The ring figures come from ``make crossings`` (run folder
-``build/crossings``) and the detector-pump figures from the same bench run
-again after its operating-point option changed (``signoff sim
+``build/crossings``). The detector-pump figures come from the same bench
+run again after the detector's hold buffer and replica capacitor changed
+(design notes, sections 5.10 and 5.11), with ``signoff sim
 benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples
-0``, folder ``build/crossings_pdcp``). Both are schematic figures of
+0`` (folder ``build/crossings_pdcp2``). Both are schematic figures of
 2026-12-20. The first detector-pump run at the crossings took the fixed
 gmin ladder for its operating points and found no unity-gain crossing of
 the replica loop at ``ff_high_rc`` and 0.5 V, which led to the option now
@@ -105,18 +106,22 @@ crossings, without mismatch.
      - Worst offset (ps)
      - Replica loop margin (°)
      - Replica loop unity gain (MHz)
+     - Hold buffer bandwidth (MHz), peaking (dB)
    * - ``ss_low_rc``
-     - 2.2, 14.9, −27.7
-     - 27.7
+     - 15.1, 21.1, −13.1
+     - 21.1
      - 69.8
      - 0.42
+     - 37.2, 1.9
    * - ``ff_high_rc``
-     - −17.3, −28.9, −47.1
-     - 47.1
+     - −14.8, −26.1, −32.0
+     - 32.0
      - 75.9
      - 0.32
+     - 24.2, 0.0
    * - ``ff_hot``
-     - −29.7, −75.3, −89.1
-     - 89.1
+     - −16.2, −62.1, −74.4
+     - 74.4
      - 79.4
      - 0.25
+     - 38.4, 1.9

@@ -196,16 +196,30 @@ stated.
    the loop. The model follows the transistors here, and the circuit is
    unchanged.
 
-5.7 Charge kick of the hold switch at the release
-   In the locked transistor run the phase error moves by about 90 ps over
-   the five reference cycles after the release at the typical corner
-   (loop bench at tt while designing, 2026-12-20), although the preset is
-   within 0.01%. The hold switches close with the
-   pumps, and their channel charge lands on C2 and C3 and then spreads into
-   C1. The window that follows therefore still shows the loop's recovery,
-   and its phase slope over the first three cycles (−2.1 ps a cycle at tt
-   and −2.1 to −12.7 ps a cycle over the corners in the clean-clone CI run
-   of 2026-12-20) comes from that, not from the restart. The model has no such kick.
+5.7 Lock window still moving after the lead-in
+   The window's phase slope over its first three cycles was −2.1 to
+   −12.7 ps a cycle over the corners in the clean-clone CI run of
+   2026-12-20, against the 1 ps a cycle that shows a restart free of a
+   frequency step. The lead-in started with no phase error and lasted five
+   reference cycles, and the loop was still on its way to its static phase
+   when the window began. That static phase is far from zero: the PD
+   balances the falling edges of the reference and ``div_i`` (UP is
+   ``ref`` and ``div_q``, DN is ``div_i`` and ``div_q``, both starting on
+   ``div_q``), and ``div_i`` is high for 9.75 to 9.91 ns of its 20 ns in
+   the lock windows of the clean-clone run of 0b0d7dd, whose slopes were
+   the same, so in lock the rising edges stand apart by
+   about the 92 to 247 ps of that difference. The closing of the filter's
+   hold switch at the release puts a further kick on C2 and C3. The
+   lead-in now starts with the reference that far from ``div_i``, the
+   difference read from ``div_i``'s high time in the accepted open-loop
+   preset run, and lasts 15 cycles. In the loop bench at ``slow`` while
+   designing it started at −177 ps and ended at −131 ps, the window moved
+   by −0.84 ps a cycle over its first three cycles and sat at −143 ps, and
+   the bench took 24.8 CPU minutes. Closing the hold switch from the start
+   of the lead-in, as the settling run now does (5.9), moved the
+   divider's first edge, which is retimed on the ring clock, by a whole
+   ring period at ``slow``, so the lead-in keeps the preset's conditions
+   up to the release.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
@@ -264,9 +278,77 @@ stated.
      branches to a node that tracks ``cp`` (or at least ``fd``) closely
      while the pumps run, and to make the model carry what remains.
 
-   This is the first recorded attempt at ``agree_settle``: the model from
+   That was the first recorded attempt at ``agree_settle``: the model from
    the block benches at each corner, started from the settling run's
    measured state.
+
+   The second attempt mended the detector. The buffer that drives
+   ``hold`` was slower than the loop (5.10), and the replica node lagged
+   the filter (5.11). The settling decks of the clean-clone CI run of
+   0b0d7dd, rerun while designing at the five corners with the mended
+   detector and at reltol 1e-4 (7.5), came within 0.4 to 2.5% of that
+   run's model responses on the peak and 8.3 to 19.7% on the settling
+   time; the old detector in the same decks missed by 40.5 and 34.8% at
+   ``slow`` and ``slow_cold``.
+
+   The third attempt found what was left. In the tt deck with the mended
+   detector each cycle's net charge into the filter fits 19.56 µA times
+   the phase error plus 0.45 fC, within 0.1 fC through the tail, and the
+   R1 and R2 read from the filter's node voltages are within 1% of the
+   model's, so the loop's parts agree. The rest was the channel charge of
+   the filter's hold switch, which closed at the release and put a kick
+   on C2 and C3 that the model has no part for. The same decks with
+   that switch closed from their start agreed within 0.2 to 0.7% on the
+   peak and 0.5 to 8.0% on the settling time at the five corners. The
+   settling run now closes the hold switch from its start; the detector
+   holds ``cp`` and ``fd`` at ``vsense`` until the pumps are released on
+   the reference edge, so the transistors and the model start from the
+   same state and the step is the only stimulus.
+
+5.10 Hold buffer slower than the loop
+   The buffer that holds the steering node ``hold`` at ``vsense`` had a
+   2 µA tail and a 3 pF Miller capacitor, and followed ``vsense`` with a
+   closed-loop bandwidth of 0.4 to 1.8 MHz over the five corners and
+   0.5 to 1.3 V (its follower response in .ac at each corner while
+   designing), at or below the loop's 1.5 to 2.2 MHz. Every cycle with
+   unequal UP and DN pulses moves ``hold`` by Icp times the error over its
+   2 pF, and the pump sources' drains jump from ``hold`` to ``cp`` at each
+   pulse, so the buffer's lag reached the filter as charge and added a slow
+   path to the loop (5.9). In the settling deck at ``fast`` (reltol 1e-3)
+   an ideal follower in place of the buffer settled in 1.12 µs instead of
+   1.49 µs.
+   The tail is now eight units (about 8 µA), the output sink sixteen, so
+   MB5 keeps MB4's current density, and the Miller capacitor 1.2 pF: the
+   bandwidth is 23 to 42 MHz with at most 1.5 dB of peaking wherever the
+   stage has headroom (5.12). The detector-pump bench prints both, as the
+   project's rows ``hold_bandwidth`` and ``hold_peaking``.
+
+5.11 Replica node lagging the filter
+   With ``CX`` from ``x`` to ground, the replica loop, whose unity gain is
+   near 0.35 MHz (5.3), had to move ``x`` after ``fd`` whenever the filter
+   moved, and its error moved ``vbp`` and with it every UP source: the
+   path of 5.1 had come back through the 40 pF of 5.3. In the
+   ``slow_cold`` settling deck the phase sat near +120 ps from about 0.85
+   to 1.15 µs after the step and then fell to zero within 0.1 µs.
+   ``CX`` and ``CXS`` now return to ``fd``, so ``x`` follows the filter
+   through them at once and the loop trims only the mismatch. In the
+   detector-pump bench ``fd`` is a source, so the replica loop's margin
+   is unchanged (73.1° at tt in that bench while designing).
+
+5.12 Hold buffer headroom at the top of the control window
+   At ``slow_cold`` with ``vsense`` at 1.3 V the buffer's native input
+   pair is left 33 to 38 mV between drain and source against about 75 mV
+   of saturation voltage: its threshold is 0.28 V at −40 °C, and the PMOS
+   mirror takes 0.67 V of the 1.71 V supply. There the follower's gain is
+   −1.5 dB at 1 kHz, its bandwidth 1.4 MHz and its offset −5.3 mV; before
+   5.10 they were −0.5 dB, 0.43 MHz and −1.0 mV. Wider and narrower input
+   pairs, wider and shorter loads and a larger output stage (follower .ac
+   at the five corners while designing) left the bandwidth there at 1.3
+   to 12.7 MHz, and each either raised the peaking to 3 to 6 dB elsewhere
+   or, with 0.5 µm loads, left up to 38 mV of offset at ``fast_hot``. It needs an input stage of another
+   kind. The row ``hold_bandwidth`` shows it and stays open (1.55 MHz
+   at ``slow_cold`` in the detector-pump bench while designing). The same
+   run gave +233 ps of offset at 1.3 V there, against the +205 ps of 5.5.
 
 6 Behavioural loop
 ------------------
@@ -317,6 +399,25 @@ stated.
    is measured on the bias, ring, divider and buffer, five points a band
    and three near the lock point.
 
+7.4 Operating point of one mismatch sample
+   In one of the twenty mismatch samples of the detector-pump bench, the
+   operating point at 1.3 V needed gmin stepping, and ngspice's dynamic
+   stepping drove the body expression of the OTA's ``xhigh_po`` resistor to
+   −inf. The run then converged, but the error voids it. The fixed gmin
+   ladder (``gminsteps=10``) avoided it in that sample but failed at
+   ``slow_cold``. The bench now allows 400 Newton iterations for an
+   operating point (``itl1=400``), which ran that sample with no error and
+   the same offsets, and ran tt and ``slow_cold`` as before.
+
+7.5 Tolerance of the settling run
+   At the default reltol of 1e-3 the settling run's tail at tt, with the
+   detector of 5.10 and 5.11, differed by up to 34 ps from the same deck at
+   1e-4, and a 50 ps step at 1e-3 did not mend it: the time step across the
+   pump edges leaves charge errors, as in the detector-pump bench (7.2).
+   The settling run now runs at reltol 1e-4 with its 100 ps step. That
+   stayed within 3 ps of a 25 ps step at 1e-4 and took about as long as
+   before (decks at tt while designing).
+
 8 Logic
 -------
 
@@ -346,13 +447,3 @@ stated.
    wake-up cost a hundred times the run time, so the model waits on a
    level. Icarus reads ``"\r"`` as a plain ``r`` and mishandles ``case`` on
    strings, so the parameter reader uses byte codes and ``if`` chains.
-
-7.4 Operating point of one mismatch sample
-   In one of the twenty mismatch samples of the detector-pump bench, the
-   operating point at 1.3 V needed gmin stepping, and ngspice's dynamic
-   stepping drove the body expression of the OTA's ``xhigh_po`` resistor to
-   −inf. The run then converged, but the error voids it. The fixed gmin
-   ladder (``gminsteps=10``) avoided it in that sample but failed at
-   ``slow_cold``. The bench now allows 400 Newton iterations for an
-   operating point (``itl1=400``), which ran that sample with no error and
-   the same offsets, and ran tt and ``slow_cold`` as before.

@@ -207,7 +207,8 @@ run that covers it.
        the typical corner sat flat and stepped every 0.45 µs.
      - serious
      - ``CX`` on ``x`` is 40 pF of stacked MIM, which makes its pole
-       dominant.
+       dominant. It returns to ``fd``, so ``x`` follows the filter at once
+       and the loop trims only the mismatch (design notes 5.11).
      - The project's row ``replica_margin`` (``pdcp.replica_pm_deg``, at
        least 60°) at every corner, and ``lock_typical``.
    * - L2
@@ -219,8 +220,10 @@ run that covers it.
        the preset and moves the filter's nodes, and the detector's nodes
        that sit at the filter voltage, by −Δf/Kvco at the restart.
      - ``loop.window_slope_ps``, the phase slope over the window's first
-       three cycles, printed with every loop run (open: −2.1 to −12.7 ps a
-       cycle, the loop's recovery from the release), and ``det_jitter``.
+       three cycles, printed with every loop run, and ``det_jitter``. The
+       lead-in now starts at the loop's static phase and lasts 15 cycles
+       (design notes 5.7); the slope's state is in ``signoff/pending`` and
+       the README.
    * - L3
      - A preset within 0.3% and a release up to 1.5 ns before the first
        reference edge put a frequency step and a DN-only kick on top of the
@@ -231,9 +234,10 @@ run that covers it.
        edge while ``div_i`` and ``div_q`` are high from reset, so UP and DN
        start together, and the next reference edge carries the step. The
        model starts from the same measured state.
-     - ``agree_peak`` (met) and ``agree_settle`` (open: the charge shared
-       through the pump's steering node, design notes 5.9). The loop bench
-       prints ``preset_error_ppm`` and ``step_start_ps``.
+     - ``agree_peak`` and ``agree_settle``. The settling run also closes
+       the filter's hold switch from its start, so its channel charge is
+       no part of the step (design notes 5.9). The loop bench prints
+       ``preset_error_ppm`` and ``step_start_ps``.
    * - L4
      - Counting falling edges of ``q2`` reads 0 for a ``q2`` that fell
        before the window and stays low.

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from bundl.loop_bench import BenchError, Timing, edge_frequency, reference_edges, RELEASE, T_REF
+from bundl.loop_bench import (BenchError, Timing, edge_frequency, mean_high_time, reference_edges,
+                               RELEASE, T_REF)
 
 
 # ----------------------------------------------------------------------
@@ -76,3 +77,38 @@ def test_a_missing_ring_edge_is_counted():
     references = 3e-9 + T_REF * np.arange(3)
     rises = np.delete(references[0] + 0.1e-9 + np.arange(33) / 800e6, 20)
     assert list(ring_cycles(rises, references)) == [16, 15]
+
+
+# ----------------------------------------------------------------------
+# High time of the divided clock
+# ----------------------------------------------------------------------
+
+def _clock(high, period=20e-9, first=15e-9, stop=80e-9, edge=80e-12, vdd=1.8):
+    """A clock that is high from reset until `first`, then rises every period for `high`."""
+    t = [0.0, first - edge]
+    v = [vdd, vdd]
+    start = first + period / 2
+    t += [first, start - edge]
+    v += [0.0, 0.0]
+    while start + period < stop:
+        t += [start, start + high - edge, start + high, start + period - edge]
+        v += [vdd, vdd, 0.0, 0.0]
+        start += period
+    return np.array(t), np.array(v)
+
+
+def test_high_time_of_a_short_clock():
+    t, v = _clock(9.83e-9)
+    assert mean_high_time(t, v, 0.9, RELEASE) == pytest.approx(9.83e-9, abs=1e-13)
+
+
+def test_the_reset_high_phase_is_left_out():
+    t, v = _clock(9.9e-9, first=14e-9)
+    assert mean_high_time(t, v, 0.9, RELEASE) == pytest.approx(9.9e-9, abs=1e-13)
+
+
+def test_a_clock_that_never_falls_again_fails():
+    t = np.array([0.0, 20e-9, 20.1e-9, 60e-9])
+    v = np.array([0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(BenchError):
+        mean_high_time(t, v, 0.9, RELEASE)
