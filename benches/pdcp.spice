@@ -28,9 +28,16 @@ Vpump    pump_src   vss        PULSE(0 {vdd} 4n 200p 200p 1 2)
 Rpump    pump_src   pump_en    1k
 
 * Held filter voltage
-Vcp      cp         vss        0.9
-Vfd      fd         vss        0.9
+* Rcp and Rfd join the sources to cp and fd. They are 1 mohm except in
+* the standby .ac runs, where 1 Tohm leaves cp and fd to the detector.
+Vcp      cp_src     vss        0.9
+Rcp      cp_src     cp         1m
+Vfd      fd_src     vss        0.9
+Rfd      fd_src     fd         1m
 Vctrl    vctrl      vss        0.9 AC 0
+
+* Filter's hold control: low, switches closed, except in standby
+Vfhold   fhold      vss        0
 
 * ----------------------------------------------------------------------
 * Device under test
@@ -42,8 +49,8 @@ xdet     vdd vss ref div_i div_q pump_en ib_pump ib_ota vctrl
 * ----------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------
-* Filter with its hold switches closed and precharge off
-xfilt    vdd vss cp fd vctrl vss vss vmid                            filter
+* Filter with its hold switches closed (open in standby) and precharge off
+xfilt    vdd vss cp fd vctrl fhold vss vmid                          filter
 
 * Ring bias input
 xring    ib_ring ib_ring vss vss  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
@@ -71,17 +78,19 @@ Cbrk     xdet.vbp   vss        1e-18
 * With the loop closed, v(x)/i = 1/(Y + G), where Y is the admittance of
 * x and G the loop's transadmittance back into x. With vbp at ac ground
 * it is 1/Y, so the loop gain G/Y is the ratio of the two responses less
-* one. Both runs are at the operating point with the pumps enabled and
-* the clocks static. fd is held, so the state of the FD flip-flops at
-* that point does not reach the loop. The margin is the worst of the
-* three voltages.
+* one. Both runs are at the operating point with the clocks static,
+* first with the pumps enabled and the filter on cp and fd, then in
+* standby: pumps off, the filter's hold switches open, and cp and fd left
+* to the detector, which holds them at vsense. While pumping fd is held,
+* so the state of the FD flip-flops at that point does not reach the
+* loop. The margin is the worst of the two modes and three voltages.
 *
 * Hold buffer
 * The buffer that holds the steering node hold follows vsense, which is
-* vctrl here. With the pumps enabled and the clocks static, vctrl alone
-* carries an ac source and v(hold) is the follower's closed-loop
-* response: its -3 dB frequency is the bandwidth, its largest gain the
-* peaking. The worst of the three voltages is printed.
+* vctrl here. With the clocks static, vctrl alone carries an ac source
+* and v(hold) is the follower's closed-loop response in each mode: its
+* -3 dB frequency is the bandwidth, its largest gain the peaking. The
+* worst of the two modes and three voltages is printed.
 *
 * Phase search
 * Each point is one transient from the operating point, which already
@@ -131,52 +140,64 @@ foreach vfilt 0.5 0.9 1.3
   alter vctrl dc = $vfilt
 
 * ----------------------------------------------------------------------
-* Replica loop, .ac
+* Replica loop and hold buffer, .ac, pumping (1) and in standby (2)
 * ----------------------------------------------------------------------
-  alter @vpump[pulse] = [ $vsup $vsup 4n 200p 200p 1 2 ]
-  alter cbrk = 1e-18
-  ac dec 40 1k 100meg
-  let closed = v(xdet.x)
-  set closed_plot = $curplot
-  alter cbrk = 1
-  ac dec 40 1k 100meg
-  let loop = v(xdet.x)/{$closed_plot}.closed - 1
-  let loop_mag = mag(loop)
-  let loop_deg = cph(loop)*180/pi
-  meas ac unity_hz when loop_mag=1 fall=1
-  meas ac unity_deg find loop_deg at=unity_hz
-  let margin = 180 + unity_deg
-  if margin < $pm_worst
-    set pm_worst = "$&margin"
-  end
-  let unity_mhz = unity_hz/1e6
-  if unity_mhz > $fu_worst
-    set fu_worst = "$&unity_mhz"
-  end
-  echo "replica loop at $vfilt V: unity gain $&unity_hz Hz, margin $&margin deg"
-  destroy all
-  alter cbrk = 1e-18
+  foreach mode 1 2
+    if $mode = 1
+      alter @vpump[pulse] = [ $vsup $vsup 4n 200p 200p 1 2 ]
+    else
+      alter @vpump[pulse] = [ 0 0 4n 200p 200p 1 2 ]
+      alter vfhold dc = $vsup
+      alter rcp = 1e12
+      alter rfd = 1e12
+    end
+    alter cbrk = 1e-18
+    ac dec 40 1k 100meg
+    let closed = v(xdet.x)
+    set closed_plot = $curplot
+    alter cbrk = 1
+    ac dec 40 1k 100meg
+    let loop = v(xdet.x)/{$closed_plot}.closed - 1
+    let loop_mag = mag(loop)
+    let loop_deg = cph(loop)*180/pi
+    meas ac unity_hz when loop_mag=1 fall=1
+    meas ac unity_deg find loop_deg at=unity_hz
+    let margin = 180 + unity_deg
+    if margin > 180
+      let margin = margin - 360
+    end
+    if margin < $pm_worst
+      set pm_worst = "$&margin"
+    end
+    let unity_mhz = unity_hz/1e6
+    if unity_mhz > $fu_worst
+      set fu_worst = "$&unity_mhz"
+    end
+    echo "replica loop at $vfilt V, mode $mode: unity gain $&unity_hz Hz, margin $&margin deg"
+    destroy all
+    alter cbrk = 1e-18
 
-* ----------------------------------------------------------------------
-* Hold buffer, .ac
-* ----------------------------------------------------------------------
-  alter @iinj[acmag] = 0
-  alter @vctrl[acmag] = 1
-  ac dec 40 1k 1g
-  let follow_db = db(mag(v(xdet.hold)))
-  meas ac follow_peak_db max follow_db
-  meas ac follow_hz when follow_db=-3 fall=1
-  let follow_mhz = follow_hz/1e6
-  if follow_mhz < $hold_bw_worst
-    set hold_bw_worst = "$&follow_mhz"
+    alter @iinj[acmag] = 0
+    alter @vctrl[acmag] = 1
+    ac dec 40 1k 1g
+    let follow_db = db(mag(v(xdet.hold)))
+    meas ac follow_peak_db max follow_db
+    meas ac follow_hz when follow_db=-3 fall=1
+    let follow_mhz = follow_hz/1e6
+    if follow_mhz < $hold_bw_worst
+      set hold_bw_worst = "$&follow_mhz"
+    end
+    if follow_peak_db > $hold_peak_worst
+      set hold_peak_worst = "$&follow_peak_db"
+    end
+    echo "hold buffer at $vfilt V, mode $mode: -3 dB at $&follow_hz Hz, peaking $&follow_peak_db dB"
+    destroy all
+    alter @vctrl[acmag] = 0
+    alter @iinj[acmag] = 1
   end
-  if follow_peak_db > $hold_peak_worst
-    set hold_peak_worst = "$&follow_peak_db"
-  end
-  echo "hold buffer at $vfilt V: -3 dB at $&follow_hz Hz, peaking $&follow_peak_db dB"
-  destroy all
-  alter @vctrl[acmag] = 0
-  alter @iinj[acmag] = 1
+  alter rcp = 1e-3
+  alter rfd = 1e-3
+  alter vfhold dc = 0
   alter @vpump[pulse] = [ 0 $vsup 4n 200p 200p 1 2 ]
 
 * ----------------------------------------------------------------------

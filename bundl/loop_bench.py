@@ -398,7 +398,7 @@ def lead_in(corner, band, vctrl, timing):
 
 # Nodes that sit at the filter voltage, moved together at the restart
 FILTER_NODES = ("vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1", "xcore.xfilt.r1m")
-DETECTOR_NODES = ("hold", "x", "rp", "rp1", "rn1", "rn", "tp", "tn", "uh", "dh", "sp", "sn", "asense", "bz")
+DETECTOR_NODES = ("hold", "x", "rp", "rp1", "rn1", "rn", "tp", "tn", "uh", "dh", "sp", "sn", "bz")
 
 
 def restart_lines(path, at, shift):

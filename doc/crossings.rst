@@ -51,8 +51,9 @@ of CI.
 Every block met its rows at every crossing, so nothing was mended for
 them. The ring figures come from ``make crossings`` (run folder
 ``build/crossings``). The detector-pump figures come from the same bench
-run again after the detector's hold buffer and replica capacitor changed
-(design notes, sections 5.10 and 5.11), with ``signoff sim
+run again after the detector's hold buffer, replica capacitor and replica
+amplifier changed (design notes, sections 5.10, 5.11 and 5.13), with
+``signoff sim
 benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples
 0`` (folder ``build/crossings_pdcp2``). Both are schematic figures of
 2026-12-20. The first detector-pump run at the crossings took the fixed
@@ -96,7 +97,8 @@ bandwidth and margin. ``ss_low_rc`` has the least cover margin, because its
 band tunes only ×1.25 over 0.5 to 1.3 V.
 
 The following table gives the detector-pump bench's figures at the
-crossings, without mismatch.
+crossings, without mismatch. The margin, the bandwidth and the peaking are
+the worst of the pumping and standby modes and of the three voltages.
 
 .. list-table::
    :header-rows: 1
@@ -108,20 +110,20 @@ crossings, without mismatch.
      - Replica loop unity gain (MHz)
      - Hold buffer bandwidth (MHz), peaking (dB)
    * - ``ss_low_rc``
-     - 15.1, 21.1, −13.1
-     - 21.1
-     - 69.8
-     - 0.42
-     - 37.2, 1.9
+     - −1.8, 14.8, −13.6
+     - 14.8
+     - 68.3
+     - 0.45
+     - 31.6, 1.9
    * - ``ff_high_rc``
-     - −14.8, −26.1, −32.0
-     - 32.0
+     - −24.6, −32.5, −32.1
+     - 32.5
      - 75.9
-     - 0.32
-     - 24.2, 0.0
+     - 0.36
+     - 21.1, 0.0
    * - ``ff_hot``
-     - −16.2, −62.1, −74.4
-     - 74.4
-     - 79.4
-     - 0.25
-     - 38.4, 1.9
+     - −23.3, −67.1, −74.5
+     - 74.5
+     - 79.2
+     - 0.27
+     - 34.5, 1.9

@@ -343,12 +343,35 @@ stated.
    −1.5 dB at 1 kHz, its bandwidth 1.4 MHz and its offset −5.3 mV; before
    5.10 they were −0.5 dB, 0.43 MHz and −1.0 mV. Wider and narrower input
    pairs, wider and shorter loads and a larger output stage (follower .ac
-   at the five corners while designing) left the bandwidth there at 1.3
-   to 12.7 MHz, and each either raised the peaking to 3 to 6 dB elsewhere
-   or, with 0.5 µm loads, left up to 38 mV of offset at ``fast_hot``. It needs an input stage of another
-   kind. The row ``hold_bandwidth`` shows it and stays open (1.55 MHz
-   at ``slow_cold`` in the detector-pump bench while designing). The same
-   run gave +233 ps of offset at 1.3 V there, against the +205 ps of 5.5.
+   at the five corners while designing) left the bandwidth there under
+   13 MHz, or the gain under −3 dB at every frequency, and those that
+   came nearest raised the peaking to 3 to 6 dB elsewhere; 0.5 µm loads
+   gave 17 MHz there but up to 38 mV of offset at ``fast_hot``.
+   A PMOS pair cannot reach 1.3 V at all, and an LVT NMOS pair leaves its
+   tail no room at 0.5 V. The stage needs a load that does not stand a
+   diode's gate voltage above the pair, such as a folded cascode, whose
+   input drains sit a saturation voltage below the supply. The row
+   ``hold_bandwidth`` shows it and stays open (at ``slow_cold`` and 1.3 V,
+   1.4 MHz pumping and 0.13 MHz in standby in the detector-pump bench
+   while designing). The same run gave +232 ps of offset at 1.3 V there,
+   against the +205 ps of 5.5.
+
+5.13 Replica loop oscillating in standby
+   With ``CX`` returned to ``fd`` (5.11), the block measurements of the
+   loop bench at ``slow_cold`` in the clean-clone run of d2c8de5 ran their
+   standby leakage runs six minutes each instead of a quarter of a minute,
+   and a rerun of that deck showed ``fd`` and ``x`` swinging by 390 mV
+   and ``cp`` by 10 mV. In standby the filter's hold switches are open, so
+   ``fd`` is held only through a 1 µm transmission gate to ``hold``, and
+   the replica amplifier then compared ``x`` with ``vsense`` instead of
+   ``fd``: the gate's resistance stood in series with the 40 pF and took
+   the dominant pole away. Transmission gates eight and sixteen times as
+   wide only slowed the growth. The amplifier now senses ``fd`` in both
+   modes, directly, so it sees only the charge on ``CX`` whatever holds
+   ``fd``; the same deck is then quiet, and the four switches that chose
+   between ``fd`` and ``vsense`` are gone. The detector-pump bench now
+   measures the replica loop and the hold buffer in standby as well, with
+   ``cp`` and ``fd`` left to the detector.
 
 6 Behavioural loop
 ------------------

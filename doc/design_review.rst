@@ -208,9 +208,12 @@ run that covers it.
      - serious
      - ``CX`` on ``x`` is 40 pF of stacked MIM, which makes its pole
        dominant. It returns to ``fd``, so ``x`` follows the filter at once
-       and the loop trims only the mismatch (design notes 5.11).
+       and the loop trims only the mismatch, and the replica amplifier
+       senses ``fd`` while pumping and in standby (design notes 5.11 and
+       5.13).
      - The project's row ``replica_margin`` (``pdcp.replica_pm_deg``, at
-       least 60°) at every corner, and ``lock_typical``.
+       least 60° while pumping and in standby) at every corner, and
+       ``lock_typical``.
    * - L2
      - The lock window restarted at 200 steps a ring cycle from a run at
        50, so the ring ran 0.12% fast after the restart and the loop's
