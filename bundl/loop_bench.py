@@ -498,7 +498,7 @@ def settle_figures(corner):
 
 
 def lead_figures(corner):
-    """Phase error at the lead-in's first and last reference edges, to show how far the loop moved before the window."""
+    """Phase error at the first and last reference edges of a lead-in, to show how far the loop moved before the window."""
     lead = read_raw(corner.folder / "lead.raw")
     _, start = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
     return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12}
@@ -641,7 +641,7 @@ def main():
     # Transistor run started in lock: lead-in, then the window at 200 steps
     # The PD balances the falling edges of the reference and div_i, so in
     # lock their rising edges stand apart by the difference of the two
-    # clocks' high times, and the lead-in starts there. The reference is
+    # clocks' high times, and a lead-in starts there. The reference is
     # high for half a period; div_i's high time is read from the preset.
     divided_high = divided_high_time(corner, preset_name)
     print(f"div_high_ns = {divided_high * 1e9:.4f}")

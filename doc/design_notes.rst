@@ -196,30 +196,35 @@ stated.
    the loop. The model follows the transistors here, and the circuit is
    unchanged.
 
-5.7 Lock window still moving after the lead-in
+5.7 Lock window still moving after its lead-in
    The window's phase slope over its first three cycles was −2.1 to
    −12.7 ps a cycle over the corners in the clean-clone CI run of
    2026-12-20, against the 1 ps a cycle that shows a restart free of a
-   frequency step. The lead-in started with no phase error and lasted five
+   frequency step. Its lead-in started with no phase error and lasted five
    reference cycles, and the loop was still on its way to its static phase
    when the window began. That static phase is far from zero: the PD
    balances the falling edges of the reference and ``div_i`` (UP is
    ``ref`` and ``div_q``, DN is ``div_i`` and ``div_q``, both starting on
    ``div_q``), and ``div_i`` is high for 9.75 to 9.91 ns of its 20 ns in
    the lock windows of the clean-clone run of 0b0d7dd, whose slopes were
-   the same, so in lock the rising edges stand apart by
-   about the 92 to 247 ps of that difference. The closing of the filter's
-   hold switch at the release puts a further kick on C2 and C3. The
-   lead-in now starts with the reference that far from ``div_i``, the
-   difference read from ``div_i``'s high time in the accepted open-loop
-   preset run, and lasts 15 cycles. In the loop bench at ``slow`` while
-   designing it started at −177 ps and ended at −131 ps, the window moved
-   by −0.84 ps a cycle over its first three cycles and sat at −143 ps, and
-   the bench took 24.8 CPU minutes. Closing the hold switch from the start
-   of the lead-in, as the settling run now does (5.9), moved the
-   divider's first edge, which is retimed on the ring clock, by a whole
-   ring period at ``slow``, so the lead-in keeps the preset's conditions
-   up to the release.
+   the same, so in lock the rising edges should stand apart by about the
+   92 to 247 ps of that difference. The closing of the filter's hold switch
+   at the release puts a further kick on C2 and C3. Each lead-in now starts
+   with the reference that far from ``div_i``, the difference read from
+   ``div_i``'s high time in the accepted open-loop preset run, and lasts 15
+   cycles. In the loop bench at ``slow`` while designing it started at
+   −177 ps and ended at −131 ps, the window moved by −0.84 ps a cycle over
+   its first three cycles and sat at −143 ps, and the bench took 24.8 CPU
+   minutes. The clean-clone run of eb00535 shows that the difference
+   predicts the static phase well only there: the window's slope was
+   −0.58 ps a cycle at ``slow`` and +3.5 to +4.7 ps a cycle at the other
+   corners, whose lead-ins moved by 4 to 205 ps (from −267 to −62 ps at
+   ``slow_cold``) and were still moving. What else sets the static phase
+   is not found yet, so the slope stays open. Closing the hold switch
+   from the start of a lead-in, as the settling run now does (5.9),
+   moved the divider's first edge, which is retimed on the ring clock, by
+   a whole ring period at ``slow``, so each lead-in keeps the preset's
+   conditions up to the release.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
@@ -303,7 +308,10 @@ stated.
    settling run now closes the hold switch from its start; the detector
    holds ``cp`` and ``fd`` at ``vsense`` until the pumps are released on
    the reference edge, so the transistors and the model start from the
-   same state and the step is the only stimulus.
+   same state and the step is the only stimulus. With the replica
+   amplifier of 5.13 as well, the clean-clone run of eb00535 gives
+   ``agree_peak`` within 0.15 to 0.60% and ``agree_settle`` within 1.3 to
+   7.8% at the five corners, and ``static_phase`` 96 ps at worst.
 
 5.10 Hold buffer slower than the loop
    The buffer that holds the steering node ``hold`` at ``vsense`` had a
@@ -438,8 +446,9 @@ stated.
    1e-4, and a 50 ps step at 1e-3 did not mend it: the time step across the
    pump edges leaves charge errors, as in the detector-pump bench (7.2).
    The settling run now runs at reltol 1e-4 with its 100 ps step. That
-   stayed within 3 ps of a 25 ps step at 1e-4 and took about as long as
-   before (decks at tt while designing).
+   stayed within 3 ps of a 25 ps step at 1e-4 (decks at tt while
+   designing), and took 3.8 CPU minutes at tt in the clean-clone run of
+   eb00535 against 2.7 in that of 0b0d7dd.
 
 8 Logic
 -------

@@ -37,8 +37,9 @@ part is not built yet points at its row in ``signoff/pending``.
        and ×0.66 gave 1.18 MHz.
      - serious
      - R1 is 16 kΩ. Worked with the delay, the window is ×0.70 to ×1.58.
-     - ``agree_peak`` and ``agree_settle`` (pending). The transistor loop
-       prints its step peak and settling time now.
+     - ``agree_peak`` and ``agree_settle``, both met at every corner in
+       the clean-clone run of eb00535. The transistor loop prints its step
+       peak and settling time.
    * - R3
      - Half the ring current from ``vctrl`` gives 870 MHz/V and ×2.5 per
        band.
@@ -223,10 +224,10 @@ run that covers it.
        the preset and moves the filter's nodes, and the detector's nodes
        that sit at the filter voltage, by −Δf/Kvco at the restart.
      - ``loop.window_slope_ps``, the phase slope over the window's first
-       three cycles, printed with every loop run, and ``det_jitter``. The
-       lead-in now starts at the loop's static phase and lasts 15 cycles
-       (design notes 5.7); the slope's state is in ``signoff/pending`` and
-       the README.
+       three cycles, printed with every loop run, and ``det_jitter``. Each
+       lead-in now starts from the difference of the two clocks' high times
+       and lasts 15 cycles; the slope is met at ``slow`` only and stays
+       open in ``signoff/pending`` (design notes 5.7).
    * - L3
      - A preset within 0.3% and a release up to 1.5 ns before the first
        reference edge put a frequency step and a DN-only kick on top of the
@@ -275,7 +276,10 @@ run that covers it.
        and divider fitted at the corner around the transistor bias,
        detector and filter, and a transistor run started in lock with a
        10-cycle window at 200 steps. Each run prints its CPU minutes.
-     - The minutes stated in the README for the named run.
+     - The minutes stated in the README for the named run: 33.8 to 38.9
+       CPU minutes a corner with every core busy, so the aim of 25 is not
+       met. The 15-cycle lead-in and the settling run's tighter tolerance
+       added about five (design notes 5.7 and 7.5).
    * - L8
      - ``make lock`` ran 80 minutes and stopped with an error, because
        ``signoff sim`` exits non-zero while a row is missed, and it never
@@ -284,7 +288,10 @@ run that covers it.
      - ``make lock`` runs the ring and loop benches at the typical corner,
        writes both plots, and prints the table of what is met and open
        whatever the verdict.
-     - A run of ``make lock`` on a fresh clone.
+     - A run of ``make lock`` on a fresh clone of eb00535: exit 0, both
+       plots and the table written, in 45 minutes of wall time beside a
+       clean-clone CI run on the same cores. The 30 minutes asked for was
+       not shown alone, and the loop bench took 35.9 CPU minutes in it.
    * - P1
      - OUTSEL written 1 then 2 and a reset back to 0 send no request toggle,
        so the post-divider keeps 200 MHz.

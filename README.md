@@ -28,111 +28,120 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run`
-(`make test`) on 2026-12-20 at commit 9b3d6bd, whose folders are
-`build/signoff/bundl/spec/BENCH/CORNER`. Every analog figure is from the
-schematics of the six leaf cells with junction areas and the estimated wire
-loads of `spice/bundl_core.spice`, or from the loop model fed by block
-benches on those schematics. No block is drawn yet, so no figure is from an
-extracted layout, and `ref_spur`, whose row names the extracted detector,
-is met on the schematic only. The following table gives each row with its
-worst corner.
+Every figure below comes from one run unless its line names another: the
+clean-clone run of `.ci/run` (`make test`) on 2026-12-21 at commit
+eb00535, whose folders are `build/signoff/bundl/spec/BENCH/CORNER`. Every
+analog figure is from the schematics of the six leaf cells with junction
+areas and the estimated wire loads of `spice/bundl_core.spice`, or from the
+loop model fed by block benches on those schematics. No block is drawn
+yet, so no figure is from an extracted layout, and `ref_spur`, whose row
+names the extracted detector, is met on the schematic only. The following
+table gives each row with its worst corner.
 
 | Row | Limit | Worst value | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | band_cover | ≥ 0 MHz | 37.1 MHz | tt | schematic | ring |
 | band_overlap | ≥ 20% | 46.7% | slow_cold | schematic | ring |
-| lock_typical | ≤ 50 ps | 3.8 ps | tt | schematic, settling run | loop |
-| lock_corners | ≤ 50 ps | 19.0 ps | fast | schematic, settling run | loop |
+| lock_typical | ≤ 50 ps | 3.5 ps | tt | schematic, settling run | loop |
+| lock_corners | ≤ 50 ps | 5.5 ps | fast_hot | schematic, settling run | loop |
 | fd_silent | 0 | 0 pulses in 10 cycles | every corner | schematic, transistor run | loop |
-| power | ≤ 20 mW | 4.96 mW | tt | schematic, transistor run | loop |
-| ref_spur | ≤ −35 dBc | −66.8 dBc | fast_hot | schematic, transistor run | loop |
-| det_jitter | ≤ 15 ps | 9.8 ps | slow | schematic, transistor run | loop |
-| static_phase | ≤ 300 ps | 267 ps | tt, sample 19 of 20 | schematic | pdcp |
+| power | ≤ 20 mW | 4.99 mW | tt | schematic, transistor run | loop |
+| ref_spur | ≤ −35 dBc | −66.2 dBc | fast_hot | schematic, transistor run | loop |
+| det_jitter | ≤ 15 ps | 9.6 ps | slow_cold | schematic, transistor run | loop |
+| static_phase | ≤ 300 ps | 96 ps | tt, sample 9 of 20 | schematic | pdcp |
 | phase_margin | ≥ 50° | 57.5° | slow_cold | model | model |
 | loop_bw | 1.2 to 3 MHz | 1.53 to 2.17 MHz | fast_hot, fast | model | model |
-| relock | ≤ 200 ps | 65.1 ps | slow and slow_cold at 125 °C | model | model |
-| agree_peak | ≤ 20% | 13.1% | fast | model against settling run | loop |
-| agree_settle | ≤ 20% | 41.7%, not met | slow_cold | model against settling run | loop |
-| cold_lock (stretch) | ≤ 20 µs | 10.4 µs | fast_hot | model with `bundl_ctrl` | model |
+| relock | ≤ 200 ps | 64.4 ps | slow and slow_cold at 125 °C | model | model |
+| agree_peak | ≤ 20% | 0.6% | fast_hot | model against settling run | loop |
+| agree_settle | ≤ 20% | 7.8% | fast_hot | model against settling run | loop |
+| cold_lock (stretch) | ≤ 20 µs | 10.0 µs | slow_cold | model with `bundl_ctrl` | model |
 | logic_bench | 0 | 0 failures in 25 cases | tt | RTL | rtl |
 | logic_reset | 0 | 0 unknown bits | tt | RTL | rtl |
-| replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic | pdcp |
+| replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic, pumping and standby | pdcp |
+| hold_bandwidth (own row) | ≥ 15 MHz | 0.13 MHz, not met | slow_cold, 1.3 V, standby | schematic, pumping and standby | pdcp |
+| hold_peaking (own row) | ≤ 3 dB | 1.5 dB | fast_hot | schematic, pumping and standby | pdcp |
 
 The rows of the noise budget, the post-divider and the logic's flow are not
 built yet and read "not measured". They are listed in `signoff/pending`
-with `agree_settle`, which is measured and not met: the model settles in
-0.74 to 0.93 µs where the settling run takes 1.25 to 1.49 µs at the slow,
-fast and slow-cold corners, because the transistor loop rings where the
-model's does not (design notes, section 5.9). In that run the
-specification check failed on that row alone. A second clean-clone run, at
-commit d3334ac with a pending row for it, printed every row's figures
-exactly as the first did, caught the three planted faults, and ended
-SIGNOFF OPEN for both configurations and with `.ci/run` passing, in 69
-minutes of wall time of which the first 35 shared the cores with the first
-run.
+with `hold_bandwidth`, a row of the project's own that is measured and not
+met: at the slow-cold corner with `vsense` at 1.3 V, the top of the control
+window, the detector's hold buffer has no headroom left for its input pair
+(design notes, section 5.12). The run ended SIGNOFF OPEN for both
+configurations, caught the three planted faults, and `.ci/run` passed in 80
+minutes of wall time, the first 45 of them beside the run of `make lock`
+named below.
+
+The detector has changed since the previous results. Its hold buffer, which
+holds the pumps' steering node at `vsense`, followed at 0.4 to 1.8 MHz,
+inside the loop's bandwidth, and now follows at 19 MHz or more wherever it
+has headroom; its replica capacitor returns to `fd`, and the replica
+amplifier senses `fd` in both modes (design notes, sections 5.10, 5.11 and
+5.13). With those, and with the settling run started with the filter's hold
+switch already closed, the model and the settling run agree within 0.6% on
+the peak and 7.8% on the settling time (design notes, section 5.9).
 
 The loop bench takes the specification's two-run form. The settling run
 starts from a preset within 0.01% of 800 MHz with a 1 ns phase step and
 runs 2 µs with the ring and divider as one behavioural phase fitted to the
 ring's measurement at the corner, around the transistor bias, detector and
-filter. It gives `lock_wander` and the step response compared with the
-model. The transistor run is the whole core with the stated load, started
-in lock from the same preset. It runs five reference cycles at 50 steps a
-ring cycle and then ten at 200, restarted with the filter's nodes moved by
-the measured difference between the two steps, and gives the spur,
-deterministic jitter, FD pulses, power and duty cycle. In every reference
-cycle of its window the ring ran 16 cycles, and the filter moved the way
-that corrects the phase error. That run printed one count of 17 at
-fast_hot, where the clk_out edges fell within 0.2 to 26 ps of the reference
-edges that bounded the count. Counted from half a ring period after each
-reference edge, as the bench now does, the same waveforms give 16 in every
-cycle. The window's phase slope over its first three cycles, which
-would show a restart free of a frequency step when under 1 ps a cycle, was
-−2.1 to −12.7 ps a cycle, because the five-cycle lead-in leaves the loop
-still recovering from the charge that the release puts on the filter. That
-item is open in `signoff/pending`. The following table gives the loop and ring
-figures at each corner.
+filter, with the filter's hold switch closed from the start. It gives
+`lock_wander` and the step response compared with the model. The transistor
+run is the whole core with the stated load, started in lock from the same
+preset with the reference set apart from `div_i` by the difference of the
+two clocks' high times, since the PD balances their falling edges. It runs
+fifteen reference cycles at 50 steps a ring cycle and then ten at 200,
+restarted with the filter's nodes moved by the measured difference between
+the two steps, and gives the spur, deterministic jitter, FD pulses, power
+and duty cycle. In every reference cycle of its window the ring ran 16
+cycles. The window's phase slope over its first three cycles, which would
+show a restart free of a frequency step when under 1 ps a cycle, was −0.6
+ps a cycle at slow and +3.5 to +4.7 ps a cycle at the other corners: the
+high-time difference predicts the loop's static phase well only at slow, so
+at the other corners the loop was still moving at the end of its fifteen
+lead-in cycles (design notes, section 5.7). That item is open in
+`signoff/pending`. The following table gives the loop and ring figures at
+each corner.
 
-| Corner | Band for 800 MHz | Kvco there (MHz/V) | lock_wander (ps) | dj_pp (ps) | Spur (dBc) | Step peak, run and model | Settling (µs), run and model | Power (mW) | Loop bench CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 370 | 3.8 | 3.8 | −71.4 | 1.24, 1.09 | 0.98, 0.89 | 4.96 | 25.3 |
-| slow | 1 | 342 | 3.7 | 9.8 | −71.1 | 1.21, 1.08 | 1.25, 0.82 | 4.15 | 24.7 |
-| fast | 7 | 414 | 19.0 | 9.3 | −67.8 | 1.28, 1.11 | 1.49, 0.93 | 6.27 | 27.6 |
-| slow_cold | 1 | 436 | 10.0 | 5.2 | −78.3 | 1.19, 1.10 | 1.27, 0.74 | 3.83 | 25.5 |
-| fast_hot | 5 | 300 | 18.3 | 7.0 | −66.8 | 1.26, 1.12 | 1.34, 1.16 | 5.03 | 24.5 |
+| Corner | Band for 800 MHz | Kvco there (MHz/V) | lock_wander (ps) | dj_pp (ps) | Spur (dBc) | Step peak, run and model | Settling (µs), run and model | Power (mW) | Window slope (ps a cycle) | Loop bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 370 | 3.5 | 6.6 | −71.0 | 1.097, 1.093 | 0.90, 0.89 | 4.99 | +4.7 | 35.7 |
+| slow | 1 | 342 | 4.7 | 1.1 | −69.5 | 1.079, 1.077 | 0.81, 0.82 | 4.18 | −0.6 | 34.3 |
+| fast | 7 | 414 | 4.6 | 4.8 | −70.1 | 1.115, 1.114 | 0.92, 0.93 | 6.30 | +4.0 | 38.9 |
+| slow_cold | 1 | 436 | 1.9 | 9.6 | −72.8 | 1.096, 1.098 | 0.72, 0.74 | 3.85 | +4.3 | 35.3 |
+| fast_hot | 5 | 300 | 5.5 | 2.8 | −66.2 | 1.116, 1.123 | 1.08, 1.16 | 5.08 | +3.5 | 33.8 |
 
 The loop model's figures at each corner are given in the following table.
 The relock row runs at 125 °C at every corner.
 
 | Corner | Phase margin (°) | Bandwidth (MHz) | Relock error at 125 °C (ps) | Cold lock (µs) |
 |---|---|---|---|---|
-| tt | 60.6 | 1.94 | 39.6 | 7.4 |
-| slow | 59.9 | 1.66 | 65.1 | 9.2 |
-| fast | 61.1 | 2.17 | 22.7 | 8.7 |
-| slow_cold | 57.5 | 2.11 | 65.1 | 10.0 |
-| fast_hot | 62.7 | 1.53 | 27.6 | 10.4 |
+| tt | 60.6 | 1.94 | 37.6 | 7.4 |
+| slow | 59.9 | 1.66 | 64.4 | 9.2 |
+| fast | 61.1 | 2.17 | 19.5 | 8.7 |
+| slow_cold | 57.5 | 2.11 | 64.4 | 10.0 |
+| fast_hot | 62.7 | 1.53 | 23.6 | 10.0 |
 
-The loop bench is deterministic: the run of `make lock` on a fresh clone
-printed the same typical-corner figures to every digit (for example
-`lock_wander_ps = 3.75842`, `dj_pp_ps = 3.82113`). The loop bench took 24.5
-to 27.6 CPU minutes a corner in that run, with
-all eight cores busy, which is within the specification's 30 minutes and
-over the architecture's aim of 25. signoff's specification check, which
-runs every bench at every corner, took 33 minutes of wall time in that run,
-the three planted faults 25 minutes and the detector's own configuration
-12 minutes, and the whole `.ci/run` 71 minutes, the last 35 of them beside
-a second clean-clone run on the same cores. The ring and detector-pump benches were also run at
-the crossings of the ranges, and every block met its rows there
-(`doc/crossings.rst`).
+The loop bench repeats exactly between runs of the same code: at the slow
+corner a run while designing and the clean-clone run of d2c8de5, which was
+stopped before its end, printed the same figures (for example
+`settle_error_pct = 2.53535`). It took 33.8 to 38.9 CPU minutes a corner in
+the named run, with all eight cores busy and a run of `make lock` beside
+it, over the architecture's aim of 25 and over the 30 above which the
+specification asks for the two-run form, which it has. signoff's
+specification check took 48 minutes of wall time in that run, and the whole
+`.ci/run` 80 minutes; the detector's own configuration took 7 minutes. The
+ring and detector-pump benches were also run at the crossings of the
+ranges, and every block met its rows there (`doc/crossings.rst`).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 Both plots were made by `bundl/plots.py` from the run of `make lock` on a
-fresh clone of commit 9b3d6bd at the typical corner, and the lock
-transient shows the loop model's response to the same step beside the
+fresh clone of commit eb00535 at the typical corner, which took 45 minutes
+of wall time beside the clean-clone CI run and printed the same typical-
+corner figures as that run (for example `lock_wander_ps = 3.46281`). The
+lock transient shows the loop model's response to the same step beside the
 settling run.
 
 ## 2 Commands
