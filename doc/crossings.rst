@@ -55,8 +55,9 @@ run again after the detector's hold buffer, replica capacitor and replica
 amplifier changed (design notes, sections 5.10, 5.11 and 5.13), with
 ``signoff sim
 benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples
-0`` (folder ``build/crossings_pdcp2``). Both are schematic figures of
-2026-12-20. The first detector-pump run at the crossings took the fixed
+0`` (folder ``build/crossings_pdcp2``), on the detector of commit
+eb00535. Both are schematic figures, the ring's of 2026-12-20 and the
+detector-pump bench's of 2026-12-21. The first detector-pump run at the crossings took the fixed
 gmin ladder for its operating points and found no unity-gain crossing of
 the replica loop at ``ff_high_rc`` and 0.5 V, which led to the option now
 in the bench (design notes, section 7.4).
