@@ -265,25 +265,6 @@ def trim_preset(corner, band, vctrl, kvco):
                      f"after {PRESET_ATTEMPTS} trims")
 
 
-def mean_high_time(t, wave, level, after):
-    """Mean time from each rising crossing of `level` after `after` to the falling one that follows."""
-    rises = crossings(t, wave, level, "rise")
-    falls = crossings(t, wave, level, "fall")
-    highs = [falls[falls > rise][0] - rise for rise in rises[rises > after] if np.any(falls > rise)]
-    if not highs:
-        raise BenchError(f"no whole high phase after {after * 1e9:g} ns")
-    return float(np.mean(highs))
-
-
-def divided_high_time(corner, name):
-    """Mean time that div_i spends high in an open-loop run, over its cycles after the release."""
-    data = read_raw(corner.folder / f"{name}.raw")
-    try:
-        return mean_high_time(data["time"], vector(data, "div_i"), corner.vdd / 2, RELEASE)
-    except BenchError as error:
-        raise BenchError(f"{name}: div_i has {error}") from None
-
-
 class Timing:
     """Reference edges of a closed-loop run, from the open-loop first div_i edge.
 
@@ -364,25 +345,41 @@ def settle(corner, vctrl, timing, ring):
         f".tran 10p {timing.end:.9e} 0 {SETTLE_STEP:.4e}",
         ".control", "set noaskquit", "run",
         "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2)",
-        ".endc",
-        ".end",
+        "* The loop's slow state at the end, for each lead-in",
+        "let last = length(time) - 1",
     ]
+    for index, node in enumerate(SETTLED_NODES):
+        lines += [f"let end{index} = v({node})[last]", f'echo "settled {node} $&end{index}"']
+    lines += [".endc", ".end"]
     simulate(corner, "settle", "\n".join(lines) + "\n")
 
 
-def lead_in(corner, band, vctrl, timing):
+def settled_state(corner):
+    """Voltages of SETTLED_NODES at the end of the settling run, read from its log."""
+    text = (corner.folder / "settle.log").read_text(errors="replace")
+    state = {match.group(1): float(match.group(2))
+             for match in re.finditer(r"^settled (\S+) (\S+)\s*$", text, re.M)}
+    missing = [node for node in SETTLED_NODES if node not in state]
+    if missing:
+        raise BenchError(f"settle.log lacks the end voltage of {', '.join(missing)}")
+    return state
+
+
+def lead_in(corner, band, timing, state):
     """First stretch of the transistor run at 50 steps a cycle, saved whole for the restart.
 
-    The run starts near the loop's static phase. Until the release it
-    runs as the open-loop preset did, hold switch open, so the divider's
-    first edge, retimed on the ring clock, comes where the preset measured
-    it; closing the switch earlier moved that edge by a whole ring period
-    at ``slow``. The release moves the phase by tens of ps, and
-    LEAD_CYCLES reference cycles pass before the restart, so that the loop
-    has settled most of that by the window.
+    The run starts from the settling run's end: the filter and the
+    replica node at their settled voltages, and the reference as far from
+    div_i as the settling run ended. Until the release it runs as the
+    open-loop preset did, hold switch open, so the divider's first edge,
+    retimed on the ring clock, comes where the preset measured it; closing
+    the switch earlier moved that edge by a whole ring period at ``slow``.
+    The release moves the phase by some ps, and LEAD_CYCLES reference
+    cycles pass before the restart, so that the loop has settled that by
+    the window.
     """
     vdd = corner.vdd
-    extra = preset_lines(vctrl) + [
+    extra = [".ic " + " ".join(f"v({node})={state[node]:.9g}" for node in SETTLED_NODES)] + [
         f".tran {timing.end / 2:.9e} {timing.end:.9e} 0 {1 / (F_OUT * FREQUENCY_STEPS):.4e}",
         ".control", "set noaskquit", "run",
         "write lead.raw v(ref_in) v(div_i) v(vctrl) v(q2) v(clk_out)",
@@ -398,11 +395,13 @@ def lead_in(corner, band, vctrl, timing):
 
 # Nodes that sit at the filter voltage, moved together at the restart
 FILTER_NODES = ("vctrl", "xcore.cp", "xcore.fd", "xcore.xfilt.p", "xcore.xfilt.c1", "xcore.xfilt.r1m")
-DETECTOR_NODES = ("hold", "x", "rp", "rp1", "rn1", "rn", "tp", "tn", "uh", "dh", "sp", "sn", "bz")
+DETECTOR_NODES = ("hold", "x", "rp", "rp1", "rn1", "rn", "tp", "tn", "uh", "dh", "sp", "sn")
+# The loop's slow state: the filter and the replica trim loop's capacitor
+SETTLED_NODES = FILTER_NODES + ("xcore.xdet.x",)
 
 
 def restart_lines(path, at, shift):
-    """Initial conditions for every node at the end of the settling run, the filter's nodes moved by shift."""
+    """Initial conditions for every node at the end of a lead-in, the filter's nodes moved by shift."""
     data = read_raw(path)
     if "time" not in data or abs(data["time"][-1] - at) > 1e-12:
         raise BenchError(f"{path} does not end at {at:g} s")
@@ -497,10 +496,18 @@ def settle_figures(corner):
     return found, references, errors
 
 
-def lead_figures(corner):
-    """Phase error at the first and last reference edges of a lead-in, to show how far the loop moved before the window."""
+def lead_figures(corner, start_error):
+    """Phase error at the first and last reference edges of a lead-in, to show how far the loop moved before the window.
+
+    The lead-in starts `start_error` from its first div_i edge. A divider
+    edge retimed a ring period away from the preset's would start it a ring
+    period off, which no window should hide.
+    """
     lead = read_raw(corner.folder / "lead.raw")
     _, start = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
+    if abs(start[0] - start_error) > 0.5 / F_OUT:
+        raise BenchError(f"the lead-in starts {start[0] * 1e12:.0f} ps from div_i, not {start_error * 1e12:.0f} ps: "
+                         "its first divider edge moved by a ring period")
     return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12}
 
 
@@ -619,7 +626,7 @@ def main():
     print(f"cpu_blocks_minutes = {cpu_minutes():.1f}")
 
     # Preset within PRESET_TOLERANCE at 50 steps a cycle
-    vctrl, first_edge, frequency, short, preset_name = trim_preset(corner, band, vctrl, kvco)
+    vctrl, first_edge, frequency, short, _ = trim_preset(corner, band, vctrl, kvco)
     print(f"preset_f_mhz = {frequency / 1e6:.4f}")
     print(f"preset_error_ppm = {(frequency / F_OUT - 1) * 1e6:.1f}")
 
@@ -639,20 +646,18 @@ def main():
     print(f"cpu_settle_minutes = {cpu_minutes():.1f}")
 
     # Transistor run started in lock: lead-in, then the window at 200 steps
-    # The PD balances the falling edges of the reference and div_i, so in
-    # lock their rising edges stand apart by the difference of the two
-    # clocks' high times, and a lead-in starts there. The reference is
-    # high for half a period; div_i's high time is read from the preset.
-    divided_high = divided_high_time(corner, preset_name)
-    print(f"div_high_ns = {divided_high * 1e9:.4f}")
-    timing = Timing(first_edge, T_REF / 2 - divided_high, LEAD_CYCLES)
-    lead_in(corner, band, vctrl, timing)
+    # Each lead-in starts where the settling run ended, in its phase and
+    # in the filter's and the replica node's voltages.
+    found, _, settle_errors = settle_figures(corner)
+    settled = float(settle_errors[-1])
+    print(f"settled_phase_ps = {settled * 1e12:.2f}")
+    timing = Timing(first_edge, -settled, LEAD_CYCLES)
+    lead_in(corner, band, timing, settled_state(corner))
     restart = restart_lines(corner.folder / "lead_end.raw", timing.end, shift)
     lock_window(corner, band, timing, restart)
 
-    found, _, _ = settle_figures(corner)
     found |= agreement(corner, values, band, vctrl, frequency, found)
-    found |= lead_figures(corner)
+    found |= lead_figures(corner, settled)
     found |= window_figures(corner, kvco)
     found |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6}
     for name, value in found.items():

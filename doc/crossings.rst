@@ -48,19 +48,20 @@ of CI.
 2 Results
 ---------
 
-Every block met its rows at every crossing, so nothing was mended for
-them. The ring figures come from ``make crossings`` (run folder
+Every block met its rows at every crossing, so nothing was mended for them.
+The ring figures come from ``make crossings`` (run folder
 ``build/crossings``). The detector-pump figures come from the same bench
 run again after the detector's hold buffer, replica capacitor and replica
-amplifier changed (design notes, sections 5.10, 5.11 and 5.13), with
-``signoff sim
-benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples
-0`` (folder ``build/crossings_pdcp2``), on the detector of commit
-eb00535. Both are schematic figures, the ring's of 2026-12-20 and the
-detector-pump bench's of 2026-12-21. The first detector-pump run at the crossings took the fixed
-gmin ladder for its operating points and found no unity-gain crossing of
-the replica loop at ``ff_high_rc`` and 0.5 V, which led to the option now
-in the bench (design notes, section 7.4).
+amplifier changed and after the hold buffer's first stage became a folded
+cascode (design notes, sections 5.10, 5.11, 5.13 and 5.14), with ``signoff
+sim benches/crossings.toml pdcp --corner ss_low_rc,ff_high_rc,ff_hot
+--samples 0`` (folder ``build/crossings_pdcp3``), on the detector of the
+commit that brought the folded cascode. Both are schematic figures, the
+ring's of 2026-12-20 and the detector-pump bench's of 2026-12-21. The first
+detector-pump run at the crossings took the fixed gmin ladder for its
+operating points and found no unity-gain crossing of the replica loop at
+``ff_high_rc`` and 0.5 V, which led to the option now in the bench (design
+notes, section 7.4).
 
 The following table gives the ring bench's figures at the crossings.
 
@@ -111,20 +112,20 @@ the worst of the pumping and standby modes and of the three voltages.
      - Replica loop unity gain (MHz)
      - Hold buffer bandwidth (MHz), peaking (dB)
    * - ``ss_low_rc``
-     - −1.8, 14.8, −13.6
-     - 14.8
-     - 68.3
-     - 0.45
-     - 31.6, 1.9
+     - −0.7, 13.2, −14.6
+     - 14.6
+     - 69.8
+     - 0.42
+     - 48.7, 0.8
    * - ``ff_high_rc``
-     - −24.6, −32.5, −32.1
-     - 32.5
+     - −25.0, −37.6, −33.6
+     - 37.6
      - 75.9
-     - 0.36
-     - 21.1, 0.0
+     - 0.32
+     - 30.0, 0.0
    * - ``ff_hot``
-     - −23.3, −67.1, −74.5
-     - 74.5
-     - 79.2
-     - 0.27
-     - 34.5, 1.9
+     - −21.4, −66.5, −74.3
+     - 74.3
+     - 79.4
+     - 0.25
+     - 52.3, 0.6

@@ -220,11 +220,27 @@ stated.
    −0.58 ps a cycle at ``slow`` and +3.5 to +4.7 ps a cycle at the other
    corners, whose lead-ins moved by 4 to 205 ps (from −267 to −62 ps at
    ``slow_cold``) and were still moving. What else sets the static phase
-   is not found yet, so the slope stays open. Closing the hold switch
-   from the start of a lead-in, as the settling run now does (5.9),
-   moved the divider's first edge, which is retimed on the ring clock, by
-   a whole ring period at ``slow``, so each lead-in keeps the preset's
-   conditions up to the release.
+   was not found then. Closing the hold switch from the start of a
+   lead-in, as the settling run now does (5.9), moved the divider's first
+   edge, which is retimed on the ring clock, by a whole ring period at
+   ``slow``, so each lead-in keeps the preset's conditions up to the
+   release.
+   The settling runs of that same run ended at −38 to +21 ps at every
+   corner, far from the −110 to −267 ps at which the lead-ins started:
+   the high-time difference was the wrong guess, and the settling run,
+   2 µs long with the transistor detector and filter, had found the
+   loop's state. Each lead-in now starts from that run's end: the filter's
+   nodes and the replica node ``x`` at their final voltages, and the
+   reference as far from ``div_i`` as the settling run's last phase
+   error. In the loop bench at ``slow_cold`` while designing (on the
+   detector of the clean-clone run of eb00535) the settling run ended at
+   +20.9 ps, the lead-in moved from +0.6 to −44.5 ps, and the window's
+   slope over its first three cycles was −0.44 ps a cycle, against +4.2
+   before; its deterministic jitter fell from 9.6 to 2.0 ps. The loop
+   with the transistor ring and divider still sits some 70 ps from the
+   fitted loop's phase there. The lead-in checks that its first reference
+   edge comes where it was set, to within half a ring period, since a
+   divider edge retimed a ring period away would start it 1.25 ns off.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
@@ -359,10 +375,11 @@ stated.
    tail no room at 0.5 V. The stage needs a load that does not stand a
    diode's gate voltage above the pair, such as a folded cascode, whose
    input drains sit a saturation voltage below the supply. The row
-   ``hold_bandwidth`` shows it and stays open (at ``slow_cold`` and 1.3 V,
-   1.4 MHz pumping and 0.13 MHz in standby in the detector-pump bench
-   while designing). The same run gave +232 ps of offset at 1.3 V there,
-   against the +205 ps of 5.5.
+   ``hold_bandwidth`` showed it (at ``slow_cold`` and 1.3 V, 1.4 MHz
+   pumping and 0.13 MHz in standby in the detector-pump bench while
+   designing). The same run gave +232 ps of offset at 1.3 V there,
+   against the +205 ps of 5.5. The first stage is now a folded cascode
+   (5.14).
 
 5.13 Replica loop oscillating in standby
    With ``CX`` returned to ``fd`` (5.11), the block measurements of the
@@ -380,6 +397,42 @@ stated.
    between ``fd`` and ``vsense`` are gone. The detector-pump bench now
    measures the replica loop and the hold buffer in standby as well, with
    ``cp`` and ``fd`` left to the detector.
+
+5.14 Hold buffer latched low in standby
+   The folded-cascode buffer of 5.12 puts the native pair's drains on PMOS
+   sources (MF1, MF2) held 0.19 to 0.31 V below ``vdd`` by RC's drop over
+   the cascodes' bias diode, and its PMOS cascodes fold the signal down to
+   an NMOS mirror, whose output drives an NMOS output stage. At
+   ``slow_cold`` and 1.3 V the pair keeps 0.47 V across it. Its first
+   sizing pulled ``hold`` up with a PMOS source of four ``ib_ota`` mirror
+   units (16 µA at tt): in the follower .ac at the five corners while
+   designing it reached 16.6 to 44.8 MHz with at most 1.2 dB of peaking,
+   but at tt, 0.5 V, in standby, ngspice's operating point put ``hold`` at
+   2.5 V, and the transient operating point, with the supplies ramped, at
+   0.13 V.
+   The second is a real state. In standby both of the FD pump's idle
+   currents reach ``hold``, the source through the ``fdact`` switch and the
+   sink through the ``fdidle`` switch. With ``hold`` low, ``fd`` follows it
+   through the standby switch, the replica amplifier, which senses ``fd``,
+   raises ``vbp`` and cuts the FD source to 49 µA against a sink of 64.5
+   µA, and the 16 µA pull-up cannot carry the difference: a latch through
+   the replica loop. The old stage, whose PMOS output was driven, came out
+   at ``vsense`` in the same transient operating point at tt.
+   MB6 now copies the FD pump's sink bias (``ib_pump`` through MQ5, an
+   eighth of MFN, and MQ6) twelve times over: 98 to 123 µA at tt,
+   ``slow_cold`` and ``fast_hot``, about 1.45 times the FD sink of 68 to 85
+   µA there, so the buffer pulls ``hold`` up even with the FD source cut
+   off. MB5 keeps MN1's current density, the Miller capacitor is 0.4 pF and
+   RZ 1.4 squares. The follower .ac at the five corners, 0.5, 0.9 and 1.3
+   V, pumping and standby, on the netlist from the schematic, gave 24.9 to
+   55.5 MHz with no peaking and offsets within −0.5 to +0.1 mV; the
+   operating points of those runs, and the transient operating points in
+   standby at the five corners, are at ``vsense``; standby transients with
+   ``hold``, ``cp``, ``fd`` and ``x`` started at 0.1 V (five corners) and
+   at 1.7 V (tt, ``slow_cold``, ``fast_hot``) were within 21 mV of
+   ``vsense`` after 1 µs and within 1 mV after 5 µs. The buffer draws about
+   0.13 mA more at tt than before. All of these are design-time decks, not
+   benches of the project.
 
 6 Behavioural loop
 ------------------

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bundl.loop_bench import (BenchError, Timing, edge_frequency, mean_high_time, reference_edges,
+from bundl.loop_bench import (BenchError, Timing, edge_frequency, reference_edges,
                                RELEASE, T_REF)
 
 
@@ -80,35 +80,27 @@ def test_a_missing_ring_edge_is_counted():
 
 
 # ----------------------------------------------------------------------
-# High time of the divided clock
+# Settled state read from the settling run's log
 # ----------------------------------------------------------------------
 
-def _clock(high, period=20e-9, first=15e-9, stop=80e-9, edge=80e-12, vdd=1.8):
-    """A clock that is high from reset until `first`, then rises every period for `high`."""
-    t = [0.0, first - edge]
-    v = [vdd, vdd]
-    start = first + period / 2
-    t += [first, start - edge]
-    v += [0.0, 0.0]
-    while start + period < stop:
-        t += [start, start + high - edge, start + high, start + period - edge]
-        v += [vdd, vdd, 0.0, 0.0]
-        start += period
-    return np.array(t), np.array(v)
+class _Folder:
+    def __init__(self, path):
+        self.folder = path
 
 
-def test_high_time_of_a_short_clock():
-    t, v = _clock(9.83e-9)
-    assert mean_high_time(t, v, 0.9, RELEASE) == pytest.approx(9.83e-9, abs=1e-13)
+def test_the_settled_state_is_read_from_the_log(tmp_path):
+    from bundl.loop_bench import SETTLED_NODES, settled_state
+    lines = ["Note: no compatibility mode selected"]
+    lines += [f"settled {node} {0.9 + index * 1e-3:.6e}" for index, node in enumerate(SETTLED_NODES)]
+    (tmp_path / "settle.log").write_text("\n".join(lines) + "\n")
+    state = settled_state(_Folder(tmp_path))
+    assert state[SETTLED_NODES[0]] == pytest.approx(0.9)
+    assert state[SETTLED_NODES[-1]] == pytest.approx(0.9 + (len(SETTLED_NODES) - 1) * 1e-3)
 
 
-def test_the_reset_high_phase_is_left_out():
-    t, v = _clock(9.9e-9, first=14e-9)
-    assert mean_high_time(t, v, 0.9, RELEASE) == pytest.approx(9.9e-9, abs=1e-13)
-
-
-def test_a_clock_that_never_falls_again_fails():
-    t = np.array([0.0, 20e-9, 20.1e-9, 60e-9])
-    v = np.array([0.0, 0.0, 1.8, 1.8])
+def test_a_settled_node_missing_from_the_log_fails(tmp_path):
+    from bundl.loop_bench import SETTLED_NODES, settled_state
+    lines = [f"settled {node} 0.9" for node in SETTLED_NODES[:-1]]
+    (tmp_path / "settle.log").write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError):
-        mean_high_time(t, v, 0.9, RELEASE)
+        settled_state(_Folder(tmp_path))
