@@ -130,6 +130,41 @@ stated.
    25.3 µA at ``fast`` at the operating point of those runs. The ring's current now follows VDD, which makes the
    regulated ring supply of later work more worthwhile.
 
+4.7 Band bank nodes settling for microseconds after enable
+   The lead-ins of the clean-clone run of 13dce59 at ``slow`` started from
+   the settling run's end and still ran 350 ppm fast, and the loop pulled
+   ``vctrl`` down by 1.5 mV in fifteen cycles. The detector is not the
+   cause: an open-loop run of the whole core at ``slow`` with ``vctrl``
+   forced to the preset's 0.9578 V gave 800.035 MHz from 20 to 60 ns with
+   the pumps off and with the pumps on and the hold switch closed alike.
+   The ring itself creeps: the same run carried on to 400 ns gave 800.30
+   MHz from 40 to 80 ns and 800.79 MHz from 340 to 380 ns, and it was still
+   rising, while ``ib_ring`` stayed within 0.01 mV. The bank nodes of the
+   bands that are off float between a MIM capacitor and an open NMOS
+   switch; the ring swings them by about ±0.9 V, and the switch's drain
+   junction rectifies each swing that goes below ground, so their mean
+   level, and with it the junction capacitance in series with the bank
+   capacitor, settles over microseconds. Held at 0.6 V through 1 Mohm each
+   (a probe in a copy of the netlist) they gave 801.94 MHz from 20 to 60 ns
+   and 801.16 MHz from 340 to 380 ns, drifting the other way, so their
+   resting level moves the frequency by about 0.1%. These were design-time
+   runs, not benches of the project.
+   The preset, measured from 20 to 60 ns after the ring starts, therefore
+   missed the ring's settled frequency by some 0.1%, and every closed-loop
+   run that started from it had a frequency step to pull in, slowly,
+   through the filter's zero (5.7). The same creep would follow each
+   standby exit, when the ring restarts, and the loop model, which has no
+   part for it, would not see it in the relock figure. Each bank node now
+   rests on a resistor to ground, RB, 0.35 by 27 µm of xhigh_po (about 200
+   kohm at tt), which the closed switch shorts and which gives the open
+   node a time constant of 4 to 15 ns. The same open-loop run with 200 kohm
+   in the netlist held 797.755 to 797.759 MHz from 20 to 400 ns, and with
+   500 kohm settled within 60 ns; the bank's off state now sits some 0.3%
+   lower in frequency. With RB in the schematic, the ring bench at ``slow``
+   gave 64.0 MHz of cover margin and 50.4% of overlap (65.0 and 48.7
+   before), and the loop bench at ``slow`` a window slope of +0.72 ps a
+   cycle (5.7).
+
 5 Detector in the loop
 ----------------------
 
@@ -241,6 +276,19 @@ stated.
    fitted loop's phase there. The lead-in checks that its first reference
    edge comes where it was set, to within half a ring period, since a
    divider edge retimed a ring period away would start it 1.25 ns off.
+   The clean-clone run of 13dce59 ran it at the five corners: the window's
+   slope was +3.5, −4.85, +2.84, −0.40 and +1.78 ps a cycle at tt,
+   ``slow``, ``fast``, ``slow_cold`` and ``fast_hot``, against +4.7, −0.58,
+   +4.0, +4.3 and +3.5 with the lead-in of the high-time difference. At
+   ``slow`` the lead-in ran from −0.2 to −99.5 ps at about −7 ps a cycle
+   and the window went on to −142 ps. The cause is the ring's band bank,
+   which settles over microseconds after the ring starts and runs it some
+   0.1% faster than the preset measured (4.7), so no start taken from the
+   preset is free of a frequency step. With the bank's nodes resting on
+   their resistors (4.7) the loop bench at ``slow`` while designing ran its
+   lead-in from +7.3 to +30.2 ps, and the window from +22.8 to +28.6 ps
+   with a slope of +0.72 ps a cycle over its first three cycles; its
+   deterministic jitter was 1.1 ps.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50

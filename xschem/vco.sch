@@ -323,6 +323,11 @@ C {devices/lab_pin.sym} 700 1600 0 0 {name=l195 lab=band0}
 C {devices/lab_pin.sym} 740 1630 0 1 {name=l196 lab=vss}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l197 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 1600 0 0 {name=RB10 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 1570 0 0 {name=l701 lab=bank_r1_0}
+C {devices/lab_pin.sym} 1120 1630 0 0 {name=l702 lab=vss}
+C {devices/lab_pin.sym} 1100 1600 0 0 {name=l703 lab=vss}
+T {W = 0.35 um, L = 27 um, about 200 kohm at tt. Rests the bank node at a level of its own when the switch is off; without it the drain junction rectified the ring's swing and the node took microseconds to settle, which moved the frequency by 0.1%} 1180 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1600 0 0 {name=CR11 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1570 0 0 {name=l198 lab=r1}
 C {devices/lab_pin.sym} 1980 1630 0 0 {name=l199 lab=bank_r1_1}
@@ -333,6 +338,11 @@ C {devices/lab_pin.sym} 2220 1600 0 0 {name=l201 lab=band1}
 C {devices/lab_pin.sym} 2260 1630 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 2260 1600 0 1 {name=l203 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 1600 0 0 {name=RB11 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 1570 0 0 {name=l704 lab=bank_r1_1}
+C {devices/lab_pin.sym} 2640 1630 0 0 {name=l705 lab=vss}
+C {devices/lab_pin.sym} 2620 1600 0 0 {name=l706 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1600 0 0 {name=CR12 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1570 0 0 {name=l204 lab=r1}
 C {devices/lab_pin.sym} 3500 1630 0 0 {name=l205 lab=bank_r1_2}
@@ -343,6 +353,11 @@ C {devices/lab_pin.sym} 3740 1600 0 0 {name=l207 lab=band2}
 C {devices/lab_pin.sym} 3780 1630 0 1 {name=l208 lab=vss}
 C {devices/lab_pin.sym} 3780 1600 0 1 {name=l209 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 1600 0 0 {name=RB12 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 1570 0 0 {name=l707 lab=bank_r1_2}
+C {devices/lab_pin.sym} 4160 1630 0 0 {name=l708 lab=vss}
+C {devices/lab_pin.sym} 4140 1600 0 0 {name=l709 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1800 0 0 {name=CR20 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1770 0 0 {name=l210 lab=r2}
 C {devices/lab_pin.sym} 460 1830 0 0 {name=l211 lab=bank_r2_0}
@@ -353,6 +368,11 @@ C {devices/lab_pin.sym} 700 1800 0 0 {name=l213 lab=band0}
 C {devices/lab_pin.sym} 740 1830 0 1 {name=l214 lab=vss}
 C {devices/lab_pin.sym} 740 1800 0 1 {name=l215 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 1800 0 0 {name=RB20 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 1770 0 0 {name=l710 lab=bank_r2_0}
+C {devices/lab_pin.sym} 1120 1830 0 0 {name=l711 lab=vss}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=l712 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 1180 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1800 0 0 {name=CR21 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1770 0 0 {name=l216 lab=r2}
 C {devices/lab_pin.sym} 1980 1830 0 0 {name=l217 lab=bank_r2_1}
@@ -363,6 +383,11 @@ C {devices/lab_pin.sym} 2220 1800 0 0 {name=l219 lab=band1}
 C {devices/lab_pin.sym} 2260 1830 0 1 {name=l220 lab=vss}
 C {devices/lab_pin.sym} 2260 1800 0 1 {name=l221 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 1800 0 0 {name=RB21 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 1770 0 0 {name=l713 lab=bank_r2_1}
+C {devices/lab_pin.sym} 2640 1830 0 0 {name=l714 lab=vss}
+C {devices/lab_pin.sym} 2620 1800 0 0 {name=l715 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1800 0 0 {name=CR22 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1770 0 0 {name=l222 lab=r2}
 C {devices/lab_pin.sym} 3500 1830 0 0 {name=l223 lab=bank_r2_2}
@@ -373,6 +398,11 @@ C {devices/lab_pin.sym} 3740 1800 0 0 {name=l225 lab=band2}
 C {devices/lab_pin.sym} 3780 1830 0 1 {name=l226 lab=vss}
 C {devices/lab_pin.sym} 3780 1800 0 1 {name=l227 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 1800 0 0 {name=RB22 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 1770 0 0 {name=l716 lab=bank_r2_2}
+C {devices/lab_pin.sym} 4160 1830 0 0 {name=l717 lab=vss}
+C {devices/lab_pin.sym} 4140 1800 0 0 {name=l718 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2000 0 0 {name=CR30 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1970 0 0 {name=l228 lab=r3}
 C {devices/lab_pin.sym} 460 2030 0 0 {name=l229 lab=bank_r3_0}
@@ -383,6 +413,11 @@ C {devices/lab_pin.sym} 700 2000 0 0 {name=l231 lab=band0}
 C {devices/lab_pin.sym} 740 2030 0 1 {name=l232 lab=vss}
 C {devices/lab_pin.sym} 740 2000 0 1 {name=l233 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 2000 0 0 {name=RB30 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 1970 0 0 {name=l719 lab=bank_r3_0}
+C {devices/lab_pin.sym} 1120 2030 0 0 {name=l720 lab=vss}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=l721 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 1180 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 2000 0 0 {name=CR31 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 1970 0 0 {name=l234 lab=r3}
 C {devices/lab_pin.sym} 1980 2030 0 0 {name=l235 lab=bank_r3_1}
@@ -393,6 +428,11 @@ C {devices/lab_pin.sym} 2220 2000 0 0 {name=l237 lab=band1}
 C {devices/lab_pin.sym} 2260 2030 0 1 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 2260 2000 0 1 {name=l239 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 2000 0 0 {name=RB31 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 1970 0 0 {name=l722 lab=bank_r3_1}
+C {devices/lab_pin.sym} 2640 2030 0 0 {name=l723 lab=vss}
+C {devices/lab_pin.sym} 2620 2000 0 0 {name=l724 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2000 0 0 {name=CR32 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1970 0 0 {name=l240 lab=r3}
 C {devices/lab_pin.sym} 3500 2030 0 0 {name=l241 lab=bank_r3_2}
@@ -403,6 +443,11 @@ C {devices/lab_pin.sym} 3740 2000 0 0 {name=l243 lab=band2}
 C {devices/lab_pin.sym} 3780 2030 0 1 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 3780 2000 0 1 {name=l245 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 2000 0 0 {name=RB32 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 1970 0 0 {name=l725 lab=bank_r3_2}
+C {devices/lab_pin.sym} 4160 2030 0 0 {name=l726 lab=vss}
+C {devices/lab_pin.sym} 4140 2000 0 0 {name=l727 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2200 0 0 {name=CR1B0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 2170 0 0 {name=l246 lab=r1b}
 C {devices/lab_pin.sym} 460 2230 0 0 {name=l247 lab=bank_r1b_0}
@@ -413,6 +458,11 @@ C {devices/lab_pin.sym} 700 2200 0 0 {name=l249 lab=band0}
 C {devices/lab_pin.sym} 740 2230 0 1 {name=l250 lab=vss}
 C {devices/lab_pin.sym} 740 2200 0 1 {name=l251 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 2200 0 0 {name=RB1B0 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 2170 0 0 {name=l728 lab=bank_r1b_0}
+C {devices/lab_pin.sym} 1120 2230 0 0 {name=l729 lab=vss}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=l730 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 1180 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 2200 0 0 {name=CR1B1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 2170 0 0 {name=l252 lab=r1b}
 C {devices/lab_pin.sym} 1980 2230 0 0 {name=l253 lab=bank_r1b_1}
@@ -423,6 +473,11 @@ C {devices/lab_pin.sym} 2220 2200 0 0 {name=l255 lab=band1}
 C {devices/lab_pin.sym} 2260 2230 0 1 {name=l256 lab=vss}
 C {devices/lab_pin.sym} 2260 2200 0 1 {name=l257 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 2200 0 0 {name=RB1B1 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 2170 0 0 {name=l731 lab=bank_r1b_1}
+C {devices/lab_pin.sym} 2640 2230 0 0 {name=l732 lab=vss}
+C {devices/lab_pin.sym} 2620 2200 0 0 {name=l733 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2200 0 0 {name=CR1B2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 2170 0 0 {name=l258 lab=r1b}
 C {devices/lab_pin.sym} 3500 2230 0 0 {name=l259 lab=bank_r1b_2}
@@ -433,6 +488,11 @@ C {devices/lab_pin.sym} 3740 2200 0 0 {name=l261 lab=band2}
 C {devices/lab_pin.sym} 3780 2230 0 1 {name=l262 lab=vss}
 C {devices/lab_pin.sym} 3780 2200 0 1 {name=l263 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 2200 0 0 {name=RB1B2 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 2170 0 0 {name=l734 lab=bank_r1b_2}
+C {devices/lab_pin.sym} 4160 2230 0 0 {name=l735 lab=vss}
+C {devices/lab_pin.sym} 4140 2200 0 0 {name=l736 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2400 0 0 {name=CR2B0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 2370 0 0 {name=l264 lab=r2b}
 C {devices/lab_pin.sym} 460 2430 0 0 {name=l265 lab=bank_r2b_0}
@@ -443,6 +503,11 @@ C {devices/lab_pin.sym} 700 2400 0 0 {name=l267 lab=band0}
 C {devices/lab_pin.sym} 740 2430 0 1 {name=l268 lab=vss}
 C {devices/lab_pin.sym} 740 2400 0 1 {name=l269 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 2400 0 0 {name=RB2B0 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 2370 0 0 {name=l737 lab=bank_r2b_0}
+C {devices/lab_pin.sym} 1120 2430 0 0 {name=l738 lab=vss}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l739 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 1180 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 2400 0 0 {name=CR2B1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 2370 0 0 {name=l270 lab=r2b}
 C {devices/lab_pin.sym} 1980 2430 0 0 {name=l271 lab=bank_r2b_1}
@@ -453,6 +518,11 @@ C {devices/lab_pin.sym} 2220 2400 0 0 {name=l273 lab=band1}
 C {devices/lab_pin.sym} 2260 2430 0 1 {name=l274 lab=vss}
 C {devices/lab_pin.sym} 2260 2400 0 1 {name=l275 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 2400 0 0 {name=RB2B1 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 2370 0 0 {name=l740 lab=bank_r2b_1}
+C {devices/lab_pin.sym} 2640 2430 0 0 {name=l741 lab=vss}
+C {devices/lab_pin.sym} 2620 2400 0 0 {name=l742 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2400 0 0 {name=CR2B2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 2370 0 0 {name=l276 lab=r2b}
 C {devices/lab_pin.sym} 3500 2430 0 0 {name=l277 lab=bank_r2b_2}
@@ -463,6 +533,11 @@ C {devices/lab_pin.sym} 3740 2400 0 0 {name=l279 lab=band2}
 C {devices/lab_pin.sym} 3780 2430 0 1 {name=l280 lab=vss}
 C {devices/lab_pin.sym} 3780 2400 0 1 {name=l281 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 2400 0 0 {name=RB2B2 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 2370 0 0 {name=l743 lab=bank_r2b_2}
+C {devices/lab_pin.sym} 4160 2430 0 0 {name=l744 lab=vss}
+C {devices/lab_pin.sym} 4140 2400 0 0 {name=l745 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2600 0 0 {name=CR3B0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 2570 0 0 {name=l282 lab=r3b}
 C {devices/lab_pin.sym} 460 2630 0 0 {name=l283 lab=bank_r3b_0}
@@ -473,6 +548,11 @@ C {devices/lab_pin.sym} 700 2600 0 0 {name=l285 lab=band0}
 C {devices/lab_pin.sym} 740 2630 0 1 {name=l286 lab=vss}
 C {devices/lab_pin.sym} 740 2600 0 1 {name=l287 lab=vss}
 T {W = 1.5 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 660 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1120 2600 0 0 {name=RB3B0 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 2570 0 0 {name=l746 lab=bank_r3b_0}
+C {devices/lab_pin.sym} 1120 2630 0 0 {name=l747 lab=vss}
+C {devices/lab_pin.sym} 1100 2600 0 0 {name=l748 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 1180 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 2600 0 0 {name=CR3B1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 2570 0 0 {name=l288 lab=r3b}
 C {devices/lab_pin.sym} 1980 2630 0 0 {name=l289 lab=bank_r3b_1}
@@ -483,6 +563,11 @@ C {devices/lab_pin.sym} 2220 2600 0 0 {name=l291 lab=band1}
 C {devices/lab_pin.sym} 2260 2630 0 1 {name=l292 lab=vss}
 C {devices/lab_pin.sym} 2260 2600 0 1 {name=l293 lab=vss}
 T {W = 3 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 2180 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2640 2600 0 0 {name=RB3B1 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 2570 0 0 {name=l749 lab=bank_r3b_1}
+C {devices/lab_pin.sym} 2640 2630 0 0 {name=l750 lab=vss}
+C {devices/lab_pin.sym} 2620 2600 0 0 {name=l751 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 2700 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2600 0 0 {name=CR3B2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 2570 0 0 {name=l294 lab=r3b}
 C {devices/lab_pin.sym} 3500 2630 0 0 {name=l295 lab=bank_r3b_2}
@@ -493,6 +578,11 @@ C {devices/lab_pin.sym} 3740 2600 0 0 {name=l297 lab=band2}
 C {devices/lab_pin.sym} 3780 2630 0 1 {name=l298 lab=vss}
 C {devices/lab_pin.sym} 3780 2600 0 1 {name=l299 lab=vss}
 T {W = 6 um, 640 ohm a unit; RC of 10 ps against a 600 ps half period} 3700 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4160 2600 0 0 {name=RB3B2 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4160 2570 0 0 {name=l752 lab=bank_r3b_2}
+C {devices/lab_pin.sym} 4160 2630 0 0 {name=l753 lab=vss}
+C {devices/lab_pin.sym} 4140 2600 0 0 {name=l754 lab=vss}
+T {W = 0.35 um, L = 27 um, as RB10} 4220 2650 0 0 0.2 0.2 {}
 T {Output buffers} 400 2900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 3000 0 0 {name=MPICK W=2.7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 2970 0 1 {name=l300 lab=vdd}
