@@ -164,6 +164,9 @@ stated.
    gave 64.0 MHz of cover margin and 50.4% of overlap (65.0 and 48.7
    before), and the loop bench at ``slow`` a window slope of +0.72 ps a
    cycle (5.7).
+   In the clean-clone run of 4960f12 the cover margin was 38.7 to 64.0 MHz
+   and the overlap 49.1 to 63.0% over the five corners (37.1 to 65.0 MHz
+   and 46.7 to 62.1% before).
 
 5 Detector in the loop
 ----------------------
@@ -289,6 +292,19 @@ stated.
    lead-in from +7.3 to +30.2 ps, and the window from +22.8 to +28.6 ps
    with a slope of +0.72 ps a cycle over its first three cycles; its
    deterministic jitter was 1.1 ps.
+   The clean-clone run of 4960f12 gave +3.27, +0.72, +2.50, +1.45 and +2.91
+   ps a cycle at tt, ``slow``, ``fast``, ``slow_cold`` and ``fast_hot``. At
+   tt, ``fast`` and ``fast_hot`` each lead-in started 25 to 44 ps from
+   where it was set, swung by a further 33 to 43 ps in its first four
+   cycles, and was coming back at 3 to 5 ps a cycle when the window began.
+   That swing starts at the release, where the filter's hold switch closes
+   on C2 and C3 and the pumps start; the settling run closes the switch
+   from its start, and the lead-in cannot yet, since the preset that times
+   the divider's first edge runs with the switch open (closing it earlier
+   moved that edge by a ring period at ``slow``). The next step is to run
+   the preset and the lead-in alike with the switch closed from the start.
+   The slope stays open in ``signoff/pending`` after these four starts,
+   with the figures of that run.
 
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
@@ -375,7 +391,10 @@ stated.
    same state and the step is the only stimulus. With the replica
    amplifier of 5.13 as well, the clean-clone run of eb00535 gives
    ``agree_peak`` within 0.15 to 0.60% and ``agree_settle`` within 1.3 to
-   7.8% at the five corners, and ``static_phase`` 96 ps at worst.
+   7.8% at the five corners, and ``static_phase`` 96 ps at worst; with the
+   folded-cascode hold buffer (5.14) and the bank's resistors (4.7), the
+   clean-clone run of 4960f12 gives 0.05 to 0.57%, 0.97 to 5.55% and
+   99.7 ps.
 
 5.10 Hold buffer slower than the loop
    The buffer that holds the steering node ``hold`` at ``vsense`` had a

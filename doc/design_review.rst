@@ -38,8 +38,8 @@ part is not built yet points at its row in ``signoff/pending``.
      - serious
      - R1 is 16 kΩ. Worked with the delay, the window is ×0.70 to ×1.58.
      - ``agree_peak`` and ``agree_settle``, both met at every corner in
-       the clean-clone run of eb00535. The transistor loop prints its step
-       peak and settling time.
+       the clean-clone runs of eb00535 and 4960f12. The transistor loop
+       prints its step peak and settling time.
    * - R3
      - Half the ring current from ``vctrl`` gives 870 MHz/V and ×2.5 per
        band.
@@ -225,9 +225,11 @@ run that covers it.
        that sit at the filter voltage, by −Δf/Kvco at the restart.
      - ``loop.window_slope_ps``, the phase slope over the window's first
        three cycles, printed with every loop run, and ``det_jitter``. Each
-       lead-in now starts from the difference of the two clocks' high times
-       and lasts 15 cycles; the slope is met at ``slow`` only and stays
-       open in ``signoff/pending`` (design notes 5.7).
+       lead-in now starts from the settling run's end and lasts 15 cycles,
+       and the ring's band bank no longer creeps after enable (design notes
+       4.7). The slope is met at ``slow`` only (+0.72 ps a cycle, +1.45 to
+       +3.27 elsewhere, clean-clone run of 4960f12) and stays open in
+       ``signoff/pending`` after four starts (design notes 5.7).
    * - L3
      - A preset within 0.3% and a release up to 1.5 ns before the first
        reference edge put a frequency step and a DN-only kick on top of the
@@ -276,10 +278,13 @@ run that covers it.
        and divider fitted at the corner around the transistor bias,
        detector and filter, and a transistor run started in lock with a
        10-cycle window at 200 steps. Each run prints its CPU minutes.
-     - The minutes stated in the README for the named run: 33.8 to 38.9
-       CPU minutes a corner with every core busy, so the aim of 25 is not
-       met. The 15-cycle lead-in and the settling run's tighter tolerance
-       added about five (design notes 5.7 and 7.5).
+     - The minutes stated in the README for the named run: 41.7 to 47.2
+       CPU minutes and 48 to 54 minutes of wall time a corner, against a
+       limit of 60, on a host on which every bench took more CPU time than
+       in the run before (27.5 to 30.8 CPU minutes there, and 27.2 at
+       ``slow`` while designing), so the aim of 25 is not met. The 15-cycle
+       lead-in and the settling run's tighter tolerance added about five
+       (design notes 5.7 and 7.5).
    * - L8
      - ``make lock`` ran 80 minutes and stopped with an error, because
        ``signoff sim`` exits non-zero while a row is missed, and it never
@@ -288,10 +293,10 @@ run that covers it.
      - ``make lock`` runs the ring and loop benches at the typical corner,
        writes both plots, and prints the table of what is met and open
        whatever the verdict.
-     - A run of ``make lock`` on a fresh clone of eb00535: exit 0, both
-       plots and the table written, in 45 minutes of wall time beside a
+     - A run of ``make lock`` on a fresh clone of 4960f12: exit 0, both
+       plots and the table written, in 50 minutes of wall time beside a
        clean-clone CI run on the same cores. The 30 minutes asked for was
-       not shown alone, and the loop bench took 35.9 CPU minutes in it.
+       not shown alone, and the loop bench took 43.9 CPU minutes in it.
    * - P1
      - OUTSEL written 1 then 2 and a reset back to 0 send no request toggle,
        so the post-divider keeps 200 MHz.
