@@ -67,7 +67,7 @@ The run ended SIGNOFF OPEN for both configurations and caught the three
 planted faults, and `.ci/run` passed in 83 minutes of wall time, beside
 the run of `make lock` named below.
 
-Three circuits have changed since the previous results. The detector's
+Two circuits have changed since the previous results. The detector's
 hold buffer, which holds the pumps' steering node at `vsense`, now has a
 folded-cascode first stage, so its input pair keeps its headroom at the top
 of the control window, and an output that can always pull `hold` above the
