@@ -252,14 +252,14 @@ def open_loop(corner, band, vctrl, steps, name, periods=PRESET_PERIODS):
 def trim_preset(corner, band, vctrl, kvco):
     """vctrl that puts the open-loop ring within PRESET_TOLERANCE of 800 MHz at 50 steps a cycle.
 
-    Returns the voltage, the open-loop first div_i edge, the frequency over
-    PRESET_PERIODS and over STEP_PERIODS, and the name of the accepted run.
+    Returns the voltage, the open-loop first div_i edge, and the frequency
+    over PRESET_PERIODS and over STEP_PERIODS.
     """
     for attempt in range(PRESET_ATTEMPTS):
         name = f"preset{attempt}"
         first_edge, frequency, short = open_loop(corner, band, vctrl, FREQUENCY_STEPS, name)
         if abs(frequency / F_OUT - 1) < PRESET_TOLERANCE:
-            return vctrl, first_edge, frequency, short, name
+            return vctrl, first_edge, frequency, short
         vctrl += (F_OUT - frequency) / kvco
     raise BenchError(f"the preset is still {(frequency / F_OUT - 1) * 1e6:.0f} ppm off 800 MHz "
                      f"after {PRESET_ATTEMPTS} trims")
@@ -499,14 +499,14 @@ def settle_figures(corner):
 def lead_figures(corner, start_error):
     """Phase error at the first and last reference edges of a lead-in, to show how far the loop moved before the window.
 
-    The lead-in starts `start_error` from its first div_i edge. A divider
+    Each lead-in starts `start_error` from its first div_i edge. A divider
     edge retimed a ring period away from the preset's would start it a ring
     period off, which no window should hide.
     """
     lead = read_raw(corner.folder / "lead.raw")
     _, start = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
     if abs(start[0] - start_error) > 0.5 / F_OUT:
-        raise BenchError(f"the lead-in starts {start[0] * 1e12:.0f} ps from div_i, not {start_error * 1e12:.0f} ps: "
+        raise BenchError(f"this lead-in starts {start[0] * 1e12:.0f} ps from div_i, not {start_error * 1e12:.0f} ps: "
                          "its first divider edge moved by a ring period")
     return {"lead_start_ps": float(start[0]) * 1e12, "lead_end_ps": float(start[-1]) * 1e12}
 
@@ -626,7 +626,7 @@ def main():
     print(f"cpu_blocks_minutes = {cpu_minutes():.1f}")
 
     # Preset within PRESET_TOLERANCE at 50 steps a cycle
-    vctrl, first_edge, frequency, short, _ = trim_preset(corner, band, vctrl, kvco)
+    vctrl, first_edge, frequency, short = trim_preset(corner, band, vctrl, kvco)
     print(f"preset_f_mhz = {frequency / 1e6:.4f}")
     print(f"preset_error_ppm = {(frequency / F_OUT - 1) * 1e6:.1f}")
 

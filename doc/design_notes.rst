@@ -131,7 +131,7 @@ stated.
    regulated ring supply of later work more worthwhile.
 
 4.7 Band bank nodes settling for microseconds after enable
-   The lead-ins of the clean-clone run of 13dce59 at ``slow`` started from
+   Each lead-in of the clean-clone run of 13dce59 at ``slow`` started from
    the settling run's end and still ran 350 ppm fast, and the loop pulled
    ``vctrl`` down by 1.5 mV in fifteen cycles. The detector is not the
    cause: an open-loop run of the whole core at ``slow`` with ``vctrl``
@@ -264,7 +264,7 @@ stated.
    ``slow``, so each lead-in keeps the preset's conditions up to the
    release.
    The settling runs of that same run ended at −38 to +21 ps at every
-   corner, far from the −110 to −267 ps at which the lead-ins started:
+   corner, far from the −110 to −267 ps at which each lead-in started:
    the high-time difference was the wrong guess, and the settling run,
    2 µs long with the transistor detector and filter, had found the
    loop's state. Each lead-in now starts from that run's end: the filter's
@@ -272,18 +272,18 @@ stated.
    reference as far from ``div_i`` as the settling run's last phase
    error. In the loop bench at ``slow_cold`` while designing (on the
    detector of the clean-clone run of eb00535) the settling run ended at
-   +20.9 ps, the lead-in moved from +0.6 to −44.5 ps, and the window's
+   +20.9 ps, its lead-in moved from +0.6 to −44.5 ps, and the window's
    slope over its first three cycles was −0.44 ps a cycle, against +4.2
    before; its deterministic jitter fell from 9.6 to 2.0 ps. The loop
    with the transistor ring and divider still sits some 70 ps from the
-   fitted loop's phase there. The lead-in checks that its first reference
+   fitted loop's phase there. Each lead-in checks that its first reference
    edge comes where it was set, to within half a ring period, since a
    divider edge retimed a ring period away would start it 1.25 ns off.
    The clean-clone run of 13dce59 ran it at the five corners: the window's
    slope was +3.5, −4.85, +2.84, −0.40 and +1.78 ps a cycle at tt,
    ``slow``, ``fast``, ``slow_cold`` and ``fast_hot``, against +4.7, −0.58,
-   +4.0, +4.3 and +3.5 with the lead-in of the high-time difference. At
-   ``slow`` the lead-in ran from −0.2 to −99.5 ps at about −7 ps a cycle
+   +4.0, +4.3 and +3.5 with a lead-in from the high-time difference. At
+   ``slow`` its lead-in ran from −0.2 to −99.5 ps at about −7 ps a cycle
    and the window went on to −142 ps. The cause is the ring's band bank,
    which settles over microseconds after the ring starts and runs it some
    0.1% faster than the preset measured (4.7), so no start taken from the
@@ -299,10 +299,10 @@ stated.
    cycles, and was coming back at 3 to 5 ps a cycle when the window began.
    That swing starts at the release, where the filter's hold switch closes
    on C2 and C3 and the pumps start; the settling run closes the switch
-   from its start, and the lead-in cannot yet, since the preset that times
+   from its start, and each lead-in cannot yet, since the preset that times
    the divider's first edge runs with the switch open (closing it earlier
    moved that edge by a ring period at ``slow``). The next step is to run
-   the preset and the lead-in alike with the switch closed from the start.
+   the preset and each lead-in alike with the switch closed from the start.
    The slope stays open in ``signoff/pending`` after these four starts,
    with the figures of that run.
 
@@ -489,17 +489,26 @@ stated.
    eighth of MFN, and MQ6) twelve times over: 98 to 123 µA at tt,
    ``slow_cold`` and ``fast_hot``, about 1.45 times the FD sink of 68 to 85
    µA there, so the buffer pulls ``hold`` up even with the FD source cut
-   off. MB5 keeps MN1's current density, the Miller capacitor is 0.4 pF and
-   RZ 1.4 squares. The follower .ac at the five corners, 0.5, 0.9 and 1.3
-   V, pumping and standby, on the netlist from the schematic, gave 24.9 to
-   55.5 MHz with no peaking and offsets within −0.5 to +0.1 mV; the
-   operating points of those runs, and the transient operating points in
-   standby at the five corners, are at ``vsense``; standby transients with
-   ``hold``, ``cp``, ``fd`` and ``x`` started at 0.1 V (five corners) and
-   at 1.7 V (tt, ``slow_cold``, ``fast_hot``) were within 21 mV of
-   ``vsense`` after 1 µs and within 1 mV after 5 µs. The buffer draws about
+   off. The Miller capacitor first had a 1.4-square resistor in series; in
+   the detector-pump bench at ``slow_cold`` with 20 mismatch samples, two
+   samples failed because that resistor's body expression overflowed during
+   gmin stepping of a standby operating point, so the capacitor, 18 by 18
+   µm (about 0.65 pF), now goes straight to ``hold``. The tail went to
+   twelve units to keep the bandwidth, the mirror MN1, MN2 to 4 by 2 µm for
+   matching, and RC to 17 squares for the larger fold current. The follower
+   .ac at the five corners, 0.5, 0.9 and 1.3 V, pumping and standby, on the
+   netlist from the schematic, gave 28.3 to 58.6 MHz with at most 0.67 dB
+   of peaking and offsets within 0 to 0.3 mV; the operating points of those
+   runs, and the transient operating points in standby at the five corners,
+   are at ``vsense``; standby transients with ``hold``, ``cp``, ``fd`` and
+   ``x`` started at 0.1 V (five corners) and at 1.7 V (tt, ``slow_cold``,
+   ``fast_hot``) were within 5.1 mV of ``vsense`` after 1 µs and within 0.4
+   mV after 5 µs; mismatch operating points at tt with 13 seeds converged
+   with offsets of −7.3 to +9.6 mV, as the old buffer's were at
+   ``slow_cold`` (−16.2 to +8.6 mV with six seeds). The buffer draws about
    0.13 mA more at tt than before. All of these are design-time decks, not
-   benches of the project.
+   benches of the project; the clean-clone run of 4960f12 gave 28.3 to 55.6
+   MHz and at most 0.67 dB in the detector-pump bench.
 
 6 Behavioural loop
 ------------------
