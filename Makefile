@@ -12,7 +12,7 @@ CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
 PLOTS      := doc/plots
 
-.PHONY: all netlists test lock lock-ring lock-loop ring crossings behav clean
+.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep pullin behav clean
 
 all: netlists
 
@@ -68,6 +68,13 @@ ring: netlists
 crossings: netlists
 	-signoff sim $(CROSSINGS) ring pdcp --corner ss_low_rc,ff_high_rc,ff_hot --samples 0 --out build/crossings
 	@echo; cat build/crossings/spec/table.md
+
+# Ring starts from the stopped state over the ranges, outside CI
+# The second pass adds 1.1 V, where the false operating point of the
+# control resistor was found.
+startup-sweep: netlists
+	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep --jobs 4
+	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep_1v1 --jobs 4 --controls 1.1
 
 behav:
 	cd benches && ngspice -b loop_behav.spice

@@ -10,10 +10,8 @@ Vdd      vdd        0          {vdd}
 Vss      vss        0          0
 
 * Reference and divided clocks
-* The control section rewrites the divided clocks for each phase. At
-* phase 0 their 50% points at the sources line up with the reference,
-* and div_q leads div_i by 5 ns. div_q starts high, so the first
-* reference edge already puts the FD flip-flops in their locked state.
+* The control section moves the divided clocks for each phase. div_q
+* starts high, so the first reference edge leaves Q2 high as in lock.
 Vref     ref_src    vss        PULSE(0 {vdd} 2n 200p 200p 9.8n 20n)
 Rref     ref_src    ref        500
 Vdivi    divi_src   vss        PULSE(0 {vdd} 2.06n 80p 80p 9.92n 20n)
@@ -22,21 +20,20 @@ Vdivq    divq_src   vss        PULSE({vdd} 0 7.06n 80p 80p 9.92n 20n)
 Rdivq    divq_src   div_q      300
 
 * Pump enable
-* Low at the operating point and up to the first reference edge, so the
-* FD pump never starts from the flip-flops' power-up state.
+* Low up to the first reference edge, so the FD pump never starts from
+* the flip-flops' power-up state.
 Vpump    pump_src   vss        PULSE(0 {vdd} 4n 200p 200p 1 2)
 Rpump    pump_src   pump_en    1k
 
 * Held filter voltage
-* Rcp and Rfd join the sources to cp and fd. They are 1 mohm except in
-* the standby .ac runs, where 1 Tohm leaves cp and fd to the detector.
+* Rcp and Rfd go to 1 Tohm in the standby .ac runs.
 Vcp      cp_src     vss        0.9
 Rcp      cp_src     cp         1m
 Vfd      fd_src     vss        0.9
 Rfd      fd_src     fd         1m
 Vctrl    vctrl      vss        0.9 AC 0
 
-* Filter's hold control: low, switches closed, except in standby
+* Filter hold control
 Vfhold   fhold      vss        0
 
 * ----------------------------------------------------------------------
@@ -49,7 +46,7 @@ xdet     vdd vss ref div_i div_q pump_en ib_pump ib_ota vctrl
 * ----------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------
-* Filter with its hold switches closed (open in standby) and precharge off
+* Filter, precharge off
 xfilt    vdd vss cp fd vctrl fhold vss vmid                          filter
 
 * Ring bias input
@@ -64,61 +61,18 @@ Cw_ibp   ib_pump    vss        {10f*wire}
 Cw_ibo   ib_ota     vss        {10f*wire}
 
 * Replica loop probes
-* Iinj drives the replica node x for the .ac runs and carries no current
-* in the transients. Cbrk stays at 1 aF except in the open-loop .ac run,
-* where 1 F shorts vbp to ac ground and so cuts the loop at the gate of
-* the replica source.
+* Cbrk is 1 F in the open-loop .ac run only, which cuts the loop at the
+* replica source's gate.
 Iinj     vss        xdet.x     DC 0 AC 1
 Cbrk     xdet.vbp   vss        1e-18
 
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* Replica loop gain
-* With the loop closed, v(x)/i = 1/(Y + G), where Y is the admittance of
-* x and G the loop's transadmittance back into x. With vbp at ac ground
-* it is 1/Y, so the loop gain G/Y is the ratio of the two responses less
-* one. Both runs are at the operating point with the clocks static,
-* first with the pumps enabled and the filter on cp and fd, then in
-* standby: pumps off, the filter's hold switches open, and cp and fd left
-* to the detector, which holds them at vsense. While pumping fd is held,
-* so the state of the FD flip-flops at that point does not reach the
-* loop. The margin is the worst of the two modes and three voltages.
-*
-* Hold buffer
-* The buffer that holds the steering node hold follows vsense, which is
-* vctrl here. With the clocks static, vctrl alone carries an ac source
-* and v(hold) is the follower's closed-loop response in each mode: its
-* -3 dB frequency is the bandwidth, its largest gain the peaking. The
-* worst of the two modes and three voltages is printed.
-*
-* Phase search
-* Each point is one transient from the operating point, which already
-* holds the replica loop at its DC balance. The pumps start at 4 ns, two
-* cycles settle, and the net charge into the held filter is integrated
-* over the next three whole cycles, from 12 ns after a reference edge,
-* where no switch moves. At tt and 0.5 V this window read within about
-* 0.1 fC (5 ps) of the cycles that followed in a 1 us run. The phase of the divided
-* clocks is searched by secant, two iterations from 0 and 200 ps. The
-* charge is linear in phase while the pulses last, so the second
-* iteration lands on the zero, and it is computed from the two points
-* nearest to it without a further run.
-*
-* Tolerance
-* reltol is 1e-4, because at 1e-3 the time step across the switching
-* edges left up to 0.5 fC (25 ps) of error in the charge of a cycle.
-*
-* Net charge
-* The summed current is integrated with integ() and read at the window's
-* ends. meas integ on the same vector read tens of fC off the trapezoidal
-* sum in ngspice 45, so it is not used.
-
-* Operating points
-* itl1=400 gives Newton room to converge directly. In one mismatch sample
-* the dynamic gmin stepping that follows a failed Newton drove the body
-* expression of the OTA's xhigh_po resistor out of range, and ngspice
-* reports that as an error although the run then converges. The fixed
-* gmin ladder avoided it there but failed at slow_cold.
+* Tolerance and operating points
+* reltol is 1e-4, since at 1e-3 a cycle's charge was off by up to 0.5 fC
+* (25 ps). itl1=400 lets Newton converge without gmin stepping, which
+* overflowed an xhigh_po resistor's body expression in one sample.
 .control
 set num_threads=1
 option noinit reltol=1e-4 itl1=400
@@ -142,6 +96,8 @@ foreach vfilt 0.5 0.9 1.3
 * ----------------------------------------------------------------------
 * Replica loop and hold buffer, .ac, pumping (1) and in standby (2)
 * ----------------------------------------------------------------------
+* The loop gain is the closed-loop response of x over its response with
+* vbp at ac ground, less one.
   foreach mode 1 2
     if $mode = 1
       alter @vpump[pulse] = [ $vsup $vsup 4n 200p 200p 1 2 ]
@@ -203,6 +159,7 @@ foreach vfilt 0.5 0.9 1.3
 * ----------------------------------------------------------------------
 * Phase search, transient
 * ----------------------------------------------------------------------
+* Secant from 0 and 200 ps, the third point solved from the two nearest
   set phase_1 = 0
   set phase_2 = 200e-12
   foreach point 1 2 3
@@ -230,6 +187,8 @@ foreach vfilt 0.5 0.9 1.3
 * ----------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------
+* Net charge over three whole cycles from 12 ns after a reference edge,
+* read from integ() at the ends because meas integ misreads it.
     let held = integ(i(vcp) + i(vfd) + i(vctrl))
     meas tran held_start find held at=54n
     meas tran held_end find held at=114n

@@ -72,6 +72,9 @@ xota     ib_ota  ib_ota  vss vss  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=
 * expected period. The control voltage steps down, so each point expects
 * the period of the point before, each band the period of the band
 * before at its first point, and the first point 700 ps.
+* A point below 100 MHz, an eighth of the target, is written with the
+* mark "below" and ends the sweep at once, so a ring started into a
+* slow mode fails in a minute instead of running out the time-out.
 .control
 set num_threads=1
 option noinit
@@ -81,6 +84,8 @@ set fastest = 0
 set slowest = 7
 set period  = 700p
 set first   = 700p
+set floor   = 100e6
+set stopped = 0
 echo "# band vctrl_v freq_hz" > ring_table.txt
 
 foreach band $bands
@@ -120,9 +125,12 @@ foreach band $bands
 * is run again, with the period that its rises show or three times as
 * long, and so is a run whose step was coarser than a fortieth of the
 * period found. The period is taken over two cycles from the second
-* rise, after the start-up.
+* rise, after the start-up. A window grows to 4.5 periods at the floor
+* at most. If it still holds fewer than three rises, the point is given
+* an upper bound instead, one rise more than it holds over its length.
     set tries = 0
     set span = 4.5
+    set below = 0
     while $tries < 8
       let step = $period/50
       let stop = 500p + $span*$period
@@ -155,18 +163,43 @@ foreach band $bands
           let cycle = late - early
           set period = "$&cycle"
         else
+          let reach = $span*$period
+          if reach*$floor > 4.499
+            let bound = (rises + 1)/reach
+            set freq = "$&bound"
+            set below = 1
+            destroy all
+            break
+          end
           let longer = 3*$span
+          let widest = 4.5/($floor*$period)
+          if longer > widest
+            let longer = widest
+          end
           set span = "$&longer"
         end
       end
       destroy all
     end
 
+    if $freq > 0
+      if $freq < $floor
+        set below = 1
+      end
+    end
+    if $below = 1
+      echo "$band $volts $freq below" >> ring_table.txt
+      set stopped = 1
+      break
+    end
     echo "$band $volts $freq" >> ring_table.txt
     if $opening = 1
       set first = $period
       set opening = 0
     end
+  end
+  if $stopped = 1
+    break
   end
 end
 

@@ -20,11 +20,22 @@ FASTEST, SLOWEST = BANDS[0], BANDS[-1]
 LOCK_LOW, LOCK_HIGH = 760.0, 840.0
 WINDOW_LOW, WINDOW_HIGH = 0.5, 1.3
 TARGET = 800.0
+FLOOR = 100.0
+BELOW = "below"
 SUPPLY_LINE = re.compile(r"#\s*vdd\s+(\S+)\s*$")
 
 
 class TableError(Exception):
     pass
+
+
+class BelowRange(TableError):
+    """A point ran below the bench's floor, so the sweep stopped there."""
+
+    def __init__(self, band, control, mhz):
+        self.band, self.control, self.mhz = band, control, mhz
+        super().__init__("band %d at %g V ran at %.3g MHz at most, below the %g MHz floor, so the sweep stopped there"
+                         % (band, control, mhz, FLOOR))
 
 
 def table_path(argv):
@@ -59,11 +70,15 @@ def read_table(path):
 
     # Points
     table = {}
+    below = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         fields = text.split()
+        marked = len(fields) == 4 and fields[3] == BELOW
+        if marked:
+            fields = fields[:3]
         if len(fields) != 3:
             raise TableError("line %d: expected band, vctrl and frequency, got %r" % (number, text))
         try:
@@ -81,6 +96,16 @@ def read_table(path):
         if key in table:
             raise TableError("line %d: band %d, vctrl %s V given twice" % (number, band, fields[1]))
         table[key] = freq / 1e6
+        if marked and table[key] >= FLOOR:
+            raise TableError("line %d: band %d at %s V is marked below the floor at %s Hz"
+                             % (number, band, fields[1], fields[2]))
+        if table[key] < FLOOR:
+            below.append(key)
+
+    # Slowest point below the floor
+    if below:
+        band, control = min(below, key=lambda point: table[point])
+        raise BelowRange(band, control, table[(band, control)])
 
     missing = [point for point in points if point not in table]
     if missing:
@@ -154,6 +179,10 @@ def main(argv):
     path = table_path(argv)
     try:
         results = figures(*read_table(path))
+    except BelowRange as error:
+        print("below_range_mhz = %.2f" % error.mhz)
+        print("ring_post: %s: %s" % (path, error), file=sys.stderr)
+        return 1
     except TableError as error:
         print("ring_post: %s: %s" % (path, error), file=sys.stderr)
         return 1

@@ -5,7 +5,10 @@
 
 Each logic case runs as a simulation of its own, with its own model
 parameters. A case that crashes or stops before its end line counts as
-missed and makes the command fail, so it is never read as a pass.
+missed and makes the command fail, so it is never read as a pass. The
+cases that start from a band search at a corner's parameters, with the
+reference within 0.1% of 50 MHz, each print their pull-in from pump enable
+to lock, and the worst of them is a figure of the bench.
 """
 
 import os
@@ -30,30 +33,63 @@ CASES = ROOT / "tests" / "cases"
 # table scaled, as each file's header states.
 CORNERS = ["tt", "slow", "fast", "slow_cold", "fast_hot"]
 TYPICAL = "logic_params_tt.txt"
+SWEEP_PPM = range(-1000, 1001, 125)
+RESET_POINTS = range(10)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    params: str
+    plusargs: tuple = ()
+    pullin: bool = False
+
+
+def ppm_name(ppm):
+    return f"m{-ppm}" if ppm < 0 else f"p{ppm}"
+
 
 LOGIC_CASES = (
-    [(f"cold_{corner}", f"logic_params_{corner}.txt", []) for corner in CORNERS]
+    [Case(f"cold_{corner}", f"logic_params_{corner}.txt", pullin=True) for corner in CORNERS]
     + [
-        ("ref_slow", TYPICAL, ["+ref_mhz=25"]),
-        ("ref_fast", TYPICAL, ["+ref_mhz=100"]),
-        ("count_wrap", TYPICAL, []),
-        ("end7_inside", "logic_params_end7_inside.txt", []),
-        ("end7_outside", "logic_params_end7_outside.txt", []),
-        ("end0_inside", "logic_params_end0_inside.txt", []),
-        ("end0_outside", "logic_params_end0_outside.txt", []),
-        ("search_off", "logic_params_off5.txt", []),
-        ("ref_stop_high", TYPICAL, []),
-        ("ref_stop_low", TYPICAL, []),
-        ("dead_ring", TYPICAL, []),
-        ("standby_in_search", TYPICAL, []),
-        ("standby_hold", TYPICAL, []),
-        ("failed_relock_auto", TYPICAL, ["+ref_mhz=35"]),
-        ("failed_relock_manual", TYPICAL, ["+ref_mhz=35"]),
-        ("recal_park", TYPICAL, []),
-        ("override_park", TYPICAL, ["+override=4"]),
-        ("outsel", TYPICAL, []),
-        ("reset_random", TYPICAL, []),
-        ("invalid_writes", TYPICAL, []),
+        Case("ref_slow", TYPICAL, ("+ref_mhz=25",)),
+        Case("ref_fast", TYPICAL, ("+ref_mhz=100",)),
+        Case("count_wrap", TYPICAL),
+        Case("end7_inside", "logic_params_end7_inside.txt"),
+        Case("end7_outside", "logic_params_end7_outside.txt"),
+        Case("end0_inside", "logic_params_end0_inside.txt"),
+        Case("end0_outside", "logic_params_end0_outside.txt"),
+        Case("search_off", "logic_params_off5.txt"),
+        Case("ref_stop_high", TYPICAL),
+        Case("ref_stop_low", TYPICAL),
+        Case("dead_ring", TYPICAL),
+        Case("standby_in_search", TYPICAL),
+        Case("standby_hold", TYPICAL),
+        Case("failed_relock_auto", TYPICAL, ("+ref_mhz=35",)),
+        Case("failed_relock_manual", TYPICAL, ("+ref_mhz=35",)),
+        Case("recal_park", TYPICAL),
+        Case("override_park", TYPICAL, ("+override=4",)),
+        Case("override_in_search", TYPICAL, ("+override=4",)),
+        Case("outsel", TYPICAL),
+        Case("reset_random", TYPICAL),
+        Case("reset_before_edge", TYPICAL, pullin=True),
+        Case("reset_after_edge", TYPICAL, pullin=True),
+        Case("invalid_writes", TYPICAL),
+        Case("retry_search", TYPICAL),
+        Case("retry_count_reset", TYPICAL),
+        Case("retry_override", TYPICAL, ("+override=7",)),
+        Case("override_timeout", TYPICAL, ("+override=7",)),
+    ]
+    + [
+        Case(f"pull_{corner}_{ppm_name(ppm)}", f"logic_params_{corner}.txt", (f"+ref_ppm={ppm}",), pullin=True)
+        for corner in CORNERS
+        for ppm in SWEEP_PPM
+    ]
+    + [
+        Case(f"search_reset_{corner}_{point}", f"logic_params_{corner}.txt", (f"+reset_point={point}",),
+             pullin=True)
+        for corner in CORNERS
+        for point in RESET_POINTS
     ]
 )
 
@@ -70,6 +106,7 @@ BENCH_LINE = re.compile(r"^bench:\s*(.*)$")
 START = re.compile(r"^start (\w+)$")
 MISS = re.compile(r"^miss (\w+) at (\S+) ns: (.+)$")
 RESULT = re.compile(r"^result (\w+) (\w+) = (\d+) (\w+) = (\d+)$")
+PULLIN = re.compile(r"^pullin (\w+) = (\d+)$")
 END = re.compile(r"^end (\w+)$")
 
 
@@ -106,17 +143,23 @@ class CaseResult:
     checks: int
     failed: int
     misses: list = field(default_factory=list)
+    pullin: int | None = None
 
     @property
     def passed(self):
         return self.failed == 0
 
 
-def parse_case(text, name):
-    """Return the CaseResult of one logic case from its simulation output."""
+def parse_case(text, name, pullin=False):
+    """Return the CaseResult of one logic case from its simulation output.
+
+    A case that measures a pull-in prints exactly one pull-in line before
+    its result, and any other case prints none.
+    """
     started = ended = False
     result = None
     misses = []
+    cycles = None
     for line in text.splitlines():
         match = BENCH_LINE.match(line)
         if match is None:
@@ -132,6 +175,14 @@ def parse_case(text, name):
             if miss.group(1) != name or not started or result is not None:
                 raise BenchError(f"case {name}: misplaced miss line {line!r}")
             misses.append(f"{miss.group(2)} ns: {miss.group(3)}")
+        elif (measured := PULLIN.match(body)) is not None:
+            if measured.group(1) != name or not started or result is not None:
+                raise BenchError(f"case {name}: misplaced pull-in line {line!r}")
+            if not pullin:
+                raise BenchError(f"case {name} measures no pull-in but printed {line!r}")
+            if cycles is not None:
+                raise BenchError(f"case {name}: pull-in printed twice")
+            cycles = int(measured.group(2))
         elif (summary := RESULT.match(body)) is not None:
             if summary.group(1) != name or not started or result is not None:
                 raise BenchError(f"case {name}: misplaced result line {line!r}")
@@ -153,7 +204,18 @@ def parse_case(text, name):
         raise BenchError(f"case {name} made no check")
     if result["failed"] != len(misses) or result["failed"] > result["checks"]:
         raise BenchError(f"case {name}: {result['failed']} failed checks reported against {len(misses)} listed")
-    return CaseResult(name, result["checks"], result["failed"], misses)
+    if pullin and cycles is None:
+        raise BenchError(f"case {name} printed no pull-in")
+    return CaseResult(name, result["checks"], result["failed"], misses, cycles)
+
+
+def worst_pullin(results):
+    """Return (cycles, case name) of the longest pull-in among the results."""
+    measured = [result for result in results if result.pullin is not None]
+    if not measured:
+        raise BenchError("no case measured a pull-in")
+    worst = max(measured, key=lambda result: result.pullin)
+    return worst.pullin, worst.name
 
 
 # ----------------------------------------------------------------------
@@ -209,12 +271,13 @@ def build_logic_bench(folder):
     return objects / "Vbundl_logic_tb"
 
 
-def logic_case(binary, folder, name, params, plusargs):
-    path = CASES / params
+def logic_case(binary, folder, case):
+    path = CASES / case.params
     if not path.is_file():
-        raise BenchError(f"case {name}: parameter file tests/cases/{params} is missing")
-    output = run([binary, f"+case={name}", f"+model_params={path}", *plusargs], folder, f"case_{name}.log")
-    return parse_case(output, name)
+        raise BenchError(f"case {case.name}: parameter file tests/cases/{case.params} is missing")
+    output = run([binary, f"+case={case.name}", f"+model_params={path}", *case.plusargs], folder,
+                 f"case_{case.name}.log")
+    return parse_case(output, case.name, case.pullin)
 
 
 # ----------------------------------------------------------------------
@@ -242,20 +305,24 @@ def main():
 
     if binary is not None:
         missed = []
+        results = []
         failed_checks = 0
-        for name, params, plusargs in LOGIC_CASES:
+        for case in LOGIC_CASES:
             try:
-                result = logic_case(binary, folder, name, params, plusargs)
+                result = logic_case(binary, folder, case)
             except BenchError as error:
                 errors.append(str(error))
-                missed.append(name)
-                print(f"case {name}: could not run or finish")
+                missed.append(case.name)
+                print(f"case {case.name}: could not run or finish")
                 continue
+            results.append(result)
             failed_checks += result.failed
             if not result.passed:
-                missed.append(name)
+                missed.append(case.name)
             state = "pass" if result.passed else "MISS"
-            print(f"case {name}: {state}, {result.checks - result.failed} of {result.checks} checks held")
+            held = f"{result.checks - result.failed} of {result.checks} checks held"
+            pullin = "" if result.pullin is None else f", pull-in {result.pullin} cycles"
+            print(f"case {case.name}: {state}, {held}{pullin}")
             for miss in result.misses[:10]:
                 print(f"    {miss}")
 
@@ -264,6 +331,18 @@ def main():
         print(f"cases = {len(LOGIC_CASES)}")
         for name in missed:
             print(f"missed case: {name}")
+
+        # Worst pull-in, only when every case that measures one has run
+        measured = {result.name for result in results}
+        unmeasured = [case.name for case in LOGIC_CASES if case.pullin and case.name not in measured]
+        try:
+            if unmeasured:
+                raise BenchError(f"no pull-in from {', '.join(unmeasured)}")
+            cycles, name = worst_pullin(results)
+            print(f"worst pull-in: case {name}, of {sum(case.pullin for case in LOGIC_CASES)} cases that measure one")
+            print(f"worst_pullin_cycles = {cycles}")
+        except BenchError as error:
+            errors.append(f"worst pull-in: {error}")
 
     for error in errors:
         print(f"error: {error}", file=sys.stderr)

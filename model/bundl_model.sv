@@ -54,6 +54,7 @@ module bundl_model (
     localparam int BANDS      = 8;
     localparam int RING_MAX   = 16;
     localparam int PUMP_COUNT = 3;
+    localparam int FD_SLIP    = 4;          // FD cycles at the start of a slip
 
     // ------------------------------------------------------------------
     // Parameters from the file
@@ -84,6 +85,12 @@ module bundl_model (
 
     bit  up_on, dn_on, fd_on, fd_dir, pre_on, ring_on, hold_on;
     bit  q1 = 1'b0;
+
+    // FD slip register, dwell count and enable, as the detector's flip-flops
+    bit  [FD_SLIP-1:0] slip = '0;   // armed in-window edges, newest in bit 0
+    bit  [2:0] dwell = 3'd0;        // edges in the quadrant next to the exit
+    bit  dwell_pump = 1'b0;
+    bit  en_last = 1'b0;
 
     // Divider: four output edges a sequence, four ring cycles apart
     bit  counting  = 1'b0;
@@ -451,14 +458,15 @@ module bundl_model (
     // Switch states
     // ==================================================================
     // UP = ref AND div_q and DN = div_i AND div_q. The FD pump runs while
-    // Q2 is low, up while Q3 is high. Both pumps reach the filter only
-    // with the hold switch closed.
+    // Q2 is low and either the slip register or the dwell pulse is set, up
+    // while Q3 is high. Both pumps reach the filter only with the hold
+    // switch closed.
     task automatic update_switches;
         bit pumps;
         pumps   = pump_en && !hold && bias_en;
         up_on   = pumps && ref_clk && div_q;
         dn_on   = pumps && div_i && div_q;
-        fd_on   = pumps && !q2;
+        fd_on   = pumps && !q2 && (slip != '0 || dwell_pump);
         fd_dir  = q3;
         pre_on  = pre && vmid_en;
         hold_on = hold;
@@ -474,19 +482,35 @@ module bundl_model (
     // Frequency detector
     // ==================================================================
 
-    // FD flip-flops: Q1 and Q2 sample div_i and div_q on the rising
-    // reference edge, and Q3 takes Q1 on the rising edge of Q2. Q1 and Q2
-    // change together, so Q3 gets the Q1 of the edge before, as the
-    // transistors do. Below 25% of frequency error both give the same sign.
+    // FD flip-flops, all on the rising reference edge. Q1 and Q2 sample
+    // div_i and div_q, and Q2 is low while the phase is outside the PD's
+    // window. While Q2 is high Q3 takes the inverse of Q1, so through a
+    // slip it holds the side the phase left by, high (up) for the early
+    // side, where the ring is slow. The slip register shifts in Q2 AND the
+    // pump enable of the edge before. The pump runs while Q2 is low and a
+    // one is still in the register, so a slip gets its first FD_SLIP
+    // cycles, and none unless it began a whole cycle after the pumps were
+    // enabled. Pumping to the end of a slip would turn the frequency error
+    // round instead of removing it. The dwell count runs while the phase
+    // stays in the quadrant next to the side it left by, and every eighth
+    // edge there gives one more cycle, which frees a phase that the PD
+    // holds outside the window.
     always @(posedge ref_clk) begin : frequency_detector
-        bit sample_i, sample_q;
-        sample_i = div_i;
-        sample_q = div_q;
+        bit sample_i, sample_q, sample_en, run, dwell_next;
+        sample_i   = div_i;
+        sample_q   = div_q;
+        sample_en  = pump_en;
+        run        = !q2 && !slip[0] && q1 != q3 && en_last;
+        dwell_next = run && dwell == 3'd7;
         #(fd_delay * 1e9);
         advance();
-        if (!q2 && sample_q) q3 = q1;
-        q1 = sample_i;
-        q2 = sample_q;
+        if (q2) q3 = !q1;
+        slip       = {slip[FD_SLIP-2:0], q2 && en_last};
+        dwell      = run ? dwell + 3'd1 : 3'd0;
+        dwell_pump = dwell_next;
+        en_last    = sample_en;
+        q1         = sample_i;
+        q2         = sample_q;
         update_switches();
     end
 

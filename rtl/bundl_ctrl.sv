@@ -41,6 +41,7 @@ module bundl_ctrl (
   localparam logic [8:0]  SETTLE_CYCLES    = 9'd4;
   localparam logic [8:0]  ACQUIRE_CYCLES   = 9'd256;
   localparam logic [6:0]  LOCK_CYCLES      = 7'd64;
+  localparam logic [1:0]  RETRY_LIMIT      = 2'd3;
 
   localparam logic [11:0] COUNT_TARGET     = 12'd64;
   localparam logic [11:0] COUNT_LOW        = 12'd63;
@@ -323,6 +324,7 @@ module bundl_ctrl (
   logic [6:0]  q2_run,        q2_run_d;
   logic        relock,        relock_d;
   logic        recal_pending, recal_pending_d;
+  logic [1:0]  retries,       retries_d;
   logic [11:0] count_last_d;
   logic [2:0]  band_d;
   logic        lock_d, lol_d, cal_fail_d;
@@ -343,6 +345,8 @@ module bundl_ctrl (
   logic        lol_set;
   logic        start_recal;
   logic        start_standby;
+  logic        retry;
+  logic        request;
   logic [2:0]  neighbour;
   logic [2:0]  pick;
   logic [11:0] pick_count;
@@ -352,13 +356,18 @@ module bundl_ctrl (
 
   assign standby_request = standby_sync[1] || ctrl_standby;
 
+  // Requests that keep lock from being raised, including writes of this cycle
+  assign request = standby_request || recal_pending || recal_write || (write_ctrl && reg_wdata[0]);
+
   assign window_sum   = {1'b0, window_count} + {6'b0, ring_step};
   assign window_total = window_sum[12] ? 12'hfff : window_sum[11:0];
   assign window_run   = (state == S_TRIAL && timer >= SETTLE_CYCLES)
                      || state == S_ACQUIRE || state == S_LOCKED;
   assign window_end   = window_run && window_cycle == 6'd63;
 
-  assign lock_ok   = window_valid && in_range(count_last) && q2_run == LOCK_CYCLES;
+  // The count of a window that ends in this cycle is used at once
+  assign lock_ok   = q2_run == LOCK_CYCLES
+                  && (window_end ? in_range(window_total) : window_valid && in_range(count_last));
   assign lock_lost = (!q2_fall && !q2_last) || (window_end && !in_range(window_total));
 
   always_comb begin
@@ -374,6 +383,7 @@ module bundl_ctrl (
     final_count_d   = final_count;
     relock_d        = relock;
     recal_pending_d = recal_pending || recal_write;
+    retries_d       = retries;
     band_d          = band_q;
     lock_d          = lock_q;
     cal_fail_d      = cal_fail;
@@ -388,6 +398,7 @@ module bundl_ctrl (
     lol_set         = 1'b0;
     start_recal     = 1'b0;
     start_standby   = 1'b0;
+    retry           = 1'b0;
     neighbour       = '0;
     pick            = band_q;
     pick_count      = '0;
@@ -533,17 +544,27 @@ module bundl_ctrl (
         end
 
       // Closed loop, loss of lock frozen until lock or time-out
+      // Lock is raised and park released on the same edge, and neither
+      // while a request is pending, so lock never rises over a parked
+      // clk_out. A time-out after a search or an override is retried up to
+      // three times with automatic recalibration on. A time-out after
+      // standby starts a search that is not counted.
       S_ACQUIRE:
         if (ref_back) begin
           start_recal = 1'b1;
         end else if (lock_ok) begin
-          lock_d     = 1'b1;
           cal_fail_d = 1'b0;
+          retries_d  = '0;
           state_d    = S_LOCKED;
+          if (!request) begin
+            lock_d = 1'b1;
+            park_d = 1'b0;
+          end
         end else if (timer == ACQUIRE_CYCLES - 9'd1) begin
           lol_set = 1'b1;
-          if (relock && ctrl_auto) begin
+          if (ctrl_auto && (relock || retries != RETRY_LIMIT)) begin
             start_recal = 1'b1;
+            retry       = !relock;
           end else begin
             cal_fail_d = 1'b1;
             pump_d     = 1'b0;
@@ -553,15 +574,14 @@ module bundl_ctrl (
           end
         end
 
-      // Park released a cycle after lock, unless standby or a
-      // recalibration takes the state away at once
+      // A request pending at lock is taken here with clk_out still parked
       S_LOCKED: begin
-        park_d = 1'b0;
         if (ref_back || lock_lost) begin
           lol_set = 1'b1;
           lock_d  = 1'b0;
-        end else if (!lock_q && lock_ok) begin
+        end else if (!lock_q && lock_ok && !request) begin
           lock_d = 1'b1;
+          park_d = 1'b0;
         end
 
         if (ref_back || (lock_lost && ctrl_auto))
@@ -642,6 +662,7 @@ module bundl_ctrl (
       lock_d          = 1'b0;
       cal_fail_d      = 1'b0;
       recal_pending_d = 1'b0;
+      retries_d       = retry ? retries + 2'd1 : '0;
       timer_d         = '0;
       state_d         = S_PARK;
     end
@@ -681,6 +702,7 @@ module bundl_ctrl (
       q2_run        <= '0;
       relock        <= 1'b0;
       recal_pending <= 1'b0;
+      retries       <= '0;
       band_q        <= FIRST_TRIAL;
       lock_q        <= 1'b0;
       lol_q         <= 1'b0;
@@ -711,6 +733,7 @@ module bundl_ctrl (
       q2_run        <= q2_run_d;
       relock        <= relock_d;
       recal_pending <= recal_pending_d;
+      retries       <= retries_d;
       band_q        <= band_d;
       lock_q        <= lock_d;
       lol_q         <= lol_d;
@@ -729,49 +752,71 @@ module bundl_ctrl (
   // ----------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------
-  // The analog controls are retimed without a reset, so rst_n gates the ring
-  // and the pumps at the next reference edge, after the park that it asserts
-  // at once.
-  logic       bias_out;
-  logic       vmid_out;
-  logic       ring_out;
-  logic       divrst_out;
-  logic       pump_out;
-  logic       hold_out;
-  logic       pre_out;
-  logic [2:0] band_out;
-  logic       park_out;
+  typedef struct packed {
+    logic       bias;
+    logic       vmid;
+    logic       ring;
+    logic       divrst;
+    logic       pump;
+    logic       hold;
+    logic       pre;
+    logic [2:0] band;
+  } controls_t;
 
+  controls_t controls_q;
+  controls_t controls_out;
+  logic      reset_seen;
+  logic      keep;
+  logic      park_out;
+  logic      lock_out;
+
+  assign controls_q = {bias_q, vmid_q, ring_q, divrst_q, pump_q, hold_q, pre_q, band_q};
+
+  // Analog controls, retimed
+  // rst_n clears the sequencer at once, so the controls keep their state at
+  // the first reference edge after the reset and take the reset values at
+  // the second. The ring, band, divider reset and pumps then hold for at
+  // least a whole reference cycle, whatever the phase of rst_n, and the
+  // post-divider completes the park that rst_n asserts at once. reset_seen
+  // samples the first synchronizer stage, which clears with reset_n,
+  // because reset_n drives asynchronous resets.
+  assign keep = !reset_n && !reset_seen;
+
+  // reset_seen has no reset and powers up unknown. An unknown keep takes the
+  // load branch, so at power-up the controls take the reset values at the
+  // first edge in simulation; in silicon they may keep their power-up state
+  // one edge longer.
   always_ff @(posedge ref_clk) begin
-    bias_out   <= bias_q;
-    vmid_out   <= vmid_q;
-    ring_out   <= ring_q;
-    divrst_out <= divrst_q;
-    pump_out   <= pump_q;
-    hold_out   <= hold_q;
-    pre_out    <= pre_q;
-    band_out   <= band_q;
+    reset_seen <= !reset_sync[0];
+    if (keep)
+      controls_out <= controls_out;
+    else
+      controls_out <= controls_q;
   end
 
+  // Lock is retimed with park, so the two pins move on the same edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       park_out <= 1'b1;
-    else
+      lock_out <= 1'b0;
+    end else begin
       park_out <= park_q;
+      lock_out <= lock_q;
+    end
   end
 
   // A stopped reference halts the sequencer, so the loss flag from the
   // div_i domain acts on the pins directly.
-  assign bias_en = bias_out;
-  assign vmid_en = vmid_out;
-  assign ring_en = ring_out;
-  assign div_rst = divrst_out;
-  assign hold    = hold_out;
-  assign pre     = pre_out;
-  assign band    = band_out;
-  assign pump_en = pump_out && !ref_lost;
+  assign bias_en = controls_out.bias;
+  assign vmid_en = controls_out.vmid;
+  assign ring_en = controls_out.ring;
+  assign div_rst = controls_out.divrst;
+  assign hold    = controls_out.hold;
+  assign pre     = controls_out.pre;
+  assign band    = controls_out.band;
+  assign pump_en = controls_out.pump && !ref_lost;
   assign park    = park_out || ref_lost;
-  assign lock    = lock_q && !ref_lost;
+  assign lock    = lock_out && !ref_lost;
   assign lol     = lol_q;
 
 endmodule

@@ -19,6 +19,7 @@ module bundl_logic_tb;
   localparam logic [7:0] CTRL_AUTO     = 8'h04;
   localparam logic [7:0] CTRL_OVERRIDE = 8'h08;
 
+  localparam logic [3:0] S_ACQUIRE = 4'd6;
   localparam logic [3:0] S_LOCKED  = 4'd7;
   localparam logic [3:0] S_FAILED  = 4'd8;
   localparam logic [3:0] S_STANDBY = 4'd10;
@@ -28,6 +29,9 @@ module bundl_logic_tb;
   localparam int ACQUIRE_CYCLES = 256;
   localparam int COLD_CYCLES    = 96 + 2 + 4 * 68 + ACQUIRE_CYCLES + 40;
   localparam int RECAL_CYCLES   = 2 + 64 + 4 * 68 + ACQUIRE_CYCLES + 40;
+
+  // A pull-in may run through three retries, so it is followed that long
+  localparam int PULLIN_CYCLES  = 4 * RECAL_CYCLES;
 
   localparam real LIVE_LIMIT_HZ = 840e6;
 
@@ -113,6 +117,7 @@ module bundl_logic_tb;
     M_LOCK_LOOP,
     M_LOCK_COUNT,
     M_LIVE_RING,
+    M_LOCK_PARK,
     MONITORS
   } monitor_t;
 
@@ -129,6 +134,7 @@ module bundl_logic_tb;
       M_LOCK_LOOP:     return "lock flagged with the loop open";
       M_LOCK_COUNT:    return "lock flagged off frequency";
       M_LIVE_RING:     return "live clk_out above 840 MHz";
+      M_LOCK_PARK:     return "lock flagged with clk_out parked";
       default:         return "unknown monitor";
     endcase
   endfunction
@@ -247,6 +253,9 @@ module bundl_logic_tb;
       if (now_pins.lock && !(now_pins.pump_en && !now_pins.hold && !now_pins.pre && now_pins.ring_en
                              && !now_pins.div_rst))
         flag(M_LOCK_LOOP, "lock with pumps, hold, pre, ring or divider reset wrong");
+
+      if (now_pins.lock && now_pins.park)
+        flag(M_LOCK_PARK, "lock and park both high");
     end
   end
 
@@ -254,6 +263,11 @@ module bundl_logic_tb;
 
   always @(posedge ref_clk)
     ref_edges++;
+
+  int acquisitions = 0;
+
+  always @(posedge pump_en)
+    acquisitions++;
 
   // Divided edges over windows of 64 reference cycles in which lock is held
   int window_cycles   = 0;
@@ -379,23 +393,118 @@ module bundl_logic_tb;
     return count >= 8'd63 && count <= 8'd65;
   endfunction
 
+  // Reference cycles from the first pump enable to lock, printed as the
+  // case's pull-in. A case that never locks prints the cycles it waited.
+  task automatic measure_pullin(output bit locked);
+    longint  start;
+    int      pullin;
+    int      earlier;
+    status_t status;
+
+    earlier = acquisitions;
+    start   = ref_edges;
+    while (pump_en !== 1'b1 && ref_edges - start < longint'(COLD_CYCLES))
+      @(posedge ref_clk);
+    check(pump_en === 1'b1, "the pumps were never enabled");
+    $display("pumps enabled %0d cycles after the start, band %0d", ref_edges - start, band);
+
+    start = ref_edges;
+    while (lock !== 1'b1 && ref_edges - start < longint'(PULLIN_CYCLES))
+      @(posedge ref_clk);
+    pullin = int'(ref_edges - start);
+    locked = lock === 1'b1;
+    $display("bench: pullin %s = %0d", case_name, pullin);
+    if (locked) begin
+      $display("lock %0d cycles after the pumps, band %0d, vctrl %.3f V", pullin, band, vctrl);
+      check(acquisitions == earlier + 1,
+            $sformatf("lock in acquisition %0d, after time-outs", acquisitions - earlier));
+    end else begin
+      read_status(status);
+      check(1'b0, $sformatf("no lock %0d cycles after the pumps (state %0d cal_fail %b lol %b)", pullin,
+                            status.state, status.cal_fail, status.lol));
+    end
+  endtask
+
+  // Lock qualified without a time-out, then held
+  task automatic hold_lock(input int count);
+    status_t status;
+
+    read_status(status);
+    check(status.lock && !status.lol && !status.cal_fail && status.state == S_LOCKED,
+          $sformatf("STATUS lock %b lol %b cal_fail %b state %0d", status.lock, status.lol, status.cal_fail,
+                    status.state));
+    cycles(count);
+    check(lock === 1'b1 && lol === status.lol && park === 1'b0, $sformatf("lock not held for %0d cycles", count));
+  endtask
+
+  // Retimed analog controls
+  typedef struct packed {
+    logic       bias_en;
+    logic       vmid_en;
+    logic       ring_en;
+    logic       div_rst;
+    logic       pump_en;
+    logic       hold;
+    logic       pre;
+    logic [2:0] band;
+  } controls_t;
+
+  localparam controls_t RESET_CONTROLS = '{bias_en: 1'b0, vmid_en: 1'b0, ring_en: 1'b0, div_rst: 1'b1,
+                                           pump_en: 1'b0, hold: 1'b1, pre: 1'b0, band: 3'd4};
+
+  function automatic controls_t controls();
+    return '{bias_en: bias_en, vmid_en: vmid_en, ring_en: ring_en, div_rst: div_rst, pump_en: pump_en,
+             hold: hold, pre: pre, band: band};
+  endfunction
+
+  // rst_n falls now: park at once, the controls kept for a whole reference
+  // cycle and at their reset values after the second reference edge
+  task automatic reset_and_watch();
+    controls_t kept;
+    realtime   fall;
+    realtime   moved;
+    longint    edges;
+    bit        park_low;
+
+    kept     = controls();
+    fall     = $realtime;
+    edges    = ref_edges;
+    moved    = -1.0;
+    park_low = 1'b0;
+    rst_n    = 1'b0;
+    #0.05;
+    check(park === 1'b1 && lock === 1'b0 && lol === 1'b0, "park, lock or lol not set at once by reset");
+
+    while ($realtime - fall < 2.0 * ref_half) begin
+      if (moved < 0.0 && controls() !== kept)
+        moved = $realtime - fall;
+      if (park !== 1'b1)
+        park_low = 1'b1;
+      #0.05;
+    end
+    check(moved < 0.0, $sformatf("controls moved %.2f ns after rst_n fell, %0d reference edges later", moved,
+                                 ref_edges - edges));
+    check(!park_low, "park fell during the reset");
+
+    while (ref_edges < edges + 2)
+      @(posedge ref_clk);
+    #0.5;
+    check(controls() === RESET_CONTROLS, "controls not at their reset values after the second reference edge");
+  endtask
+
   // ----------------------------------------------------------------------
   // Cases
   // ----------------------------------------------------------------------
   // Cold start to lock, held for 600 cycles
   task automatic case_cold();
     bit         locked;
-    int         waited;
     status_t    status;
     logic [7:0] data;
 
     power_on();
-    wait_lock(COLD_CYCLES, waited);
-    locked = lock === 1'b1;
-    check(locked, $sformatf("no lock %0d cycles after reset", COLD_CYCLES));
+    measure_pullin(locked);
     if (!locked)
       return;
-    $display("lock %0d cycles after reset, band %0d, vctrl %.3f V", waited, band, vctrl);
 
     read_status(status);
     check(status.lock && !status.lol && !status.cal_fail && status.state == S_LOCKED,
@@ -562,7 +671,8 @@ module bundl_logic_tb;
     check(!pump_seen && !lock_seen, "pumps enabled or lock flagged on a dead ring");
   endtask
 
-  // Standby requested during the search waits for its end
+  // Standby requested during the search waits for lock to be qualified,
+  // and lock is never flagged
   task automatic case_standby_in_search();
     int         waited;
     logic [2:0] kept;
@@ -571,16 +681,40 @@ module bundl_logic_tb;
     power_on();
     cycles(96 + 2 + 80);
     standby = 1'b1;
-    wait (ring_en === 1'b0 || lock === 1'b1);
-    check(lock === 1'b1, "standby taken before lock");
+    wait (pump_en === 1'b1);
     kept = band;
-    wait_state(S_STANDBY, 40, waited, status);
-    check(status.state == S_STANDBY, "standby not taken after lock");
+    wait_state(S_STANDBY, ACQUIRE_CYCLES + 40, waited, status);
+    check(status.state == S_STANDBY, "standby not taken after the search");
+    check(!lock_seen, "lock flagged while standby was pending");
+    check(pump_fall - pump_rise >= 64 && !status.lol && !status.cal_fail,
+          $sformatf("standby taken %0d cycles after the pumps, lol %b cal_fail %b", pump_fall - pump_rise,
+                    status.lol, status.cal_fail));
     check(band == kept, "band changed on standby entry");
     cycles(200);
     standby = 1'b0;
     wait_lock(ACQUIRE_CYCLES + 10, waited);
     check(lock === 1'b1 && band == kept, "no relock on the kept band");
+    cycles(4);
+    check(park === 1'b0, "park held after lock");
+  endtask
+
+  // Band override written during the search: the search ends, lock is
+  // qualified without being flagged, and the override band is taken
+  task automatic case_override_in_search(input logic [2:0] code);
+    int waited;
+
+    power_on();
+    wait (div_rst === 1'b0);
+    cycles(40);
+    write_reg(BAND, {5'b0, code});
+    write_reg(CTRL, CTRL_OVERRIDE);
+    check(pump_en === 1'b0 && pre === 1'b1, "override written after the search");
+    wait_lock(COLD_CYCLES + RECAL_CYCLES, waited);
+    check(lock === 1'b1, "no lock after the override");
+    check(band == code, $sformatf("first lock on band %0d with the override at %0d", band, code));
+    check(acquisitions == 2, $sformatf("%0d acquisitions, not the search's and the override's", acquisitions));
+    cycles(4);
+    check(park === 1'b0 && lol === 1'b0, "park held or lol set after lock");
   endtask
 
   // Standby entry, 1 ms hold and exit with relock
@@ -798,7 +932,6 @@ module bundl_logic_tb;
   task automatic case_reset_random();
     int   seed = 16_01_2026;
     int   waited;
-    logic ring_before;
 
     power_on();
     for (int k = 0; k < 10; k++) begin
@@ -807,17 +940,8 @@ module bundl_logic_tb;
       seed = seed + 7;
       cycles(run);
       #($urandom(seed) % 19 + 0.37);
-      ring_before = ring_en;
-      rst_n = 1'b0;
-      #0.1;
-      check(park === 1'b1, "park not asserted at once by reset");
-      check(ring_en === ring_before, "ring gated before the next reference edge");
-      @(posedge ref_clk);
-      #0.5;
-      check(ring_en === 1'b0 && pump_en === 1'b0 && div_rst === 1'b1 && lock === 1'b0 && lol === 1'b0
-            && bias_en === 1'b0 && pre === 1'b0 && hold === 1'b1,
-            "outputs not at their reset values a cycle after reset");
-      cycles(2 + $urandom(seed) % 5);
+      reset_and_watch();
+      cycles(1 + $urandom(seed) % 5);
       #($urandom(seed) % 17 + 0.71);
       rst_n = 1'b1;
     end
@@ -862,6 +986,172 @@ module bundl_logic_tb;
     check(band == kept && sel_req == request && lock === 1'b1, "an invalid write moved the band, sel or lock");
   endtask
 
+  // Cold start with the reference off 50 MHz, automatic recalibration on
+  task automatic case_pull(input real ppm);
+    bit locked;
+
+    set_reference(50.0 * (1.0 + ppm * 1e-6));
+    power_on();
+    cycles(4);
+    write_reg(CTRL, CTRL_AUTO);
+    measure_pullin(locked);
+    if (locked)
+      hold_lock(300);
+  endtask
+
+  // Reset at one point of the band search, then a cold start, automatic
+  // recalibration on
+  task automatic case_search_reset(input int point);
+    bit locked;
+
+    power_on();
+    cycles(4);
+    write_reg(CTRL, CTRL_AUTO);
+    wait (div_rst === 1'b0);
+    cycles(3 + 20 * point);
+    #(0.37 + 1.9 * point);
+    check(ring_en === 1'b1 && pump_en === 1'b0 && pre === 1'b1, $sformatf("reset point %0d outside the search",
+                                                                          point));
+    reset_and_watch();
+    cycles(2);
+    #3.3;
+    rst_n = 1'b1;
+    cycles(4);
+    write_reg(CTRL, CTRL_AUTO);
+    measure_pullin(locked);
+    if (locked)
+      hold_lock(300);
+  endtask
+
+  // Reset while locked, rst_n just before or just after a reference edge
+  task automatic case_reset_edge(input bit ahead);
+    bit locked;
+
+    lock_from_cold(locked);
+    if (!locked)
+      return;
+    cycles(100);
+    @(posedge ref_clk);
+    #(ahead ? 2.0 * ref_half - 0.1 : 0.1);
+    reset_and_watch();
+    cycles(2);
+    #3.3;
+    rst_n = 1'b1;
+    measure_pullin(locked);
+    if (locked)
+      hold_lock(100);
+  endtask
+
+  // Acquisitions from now until the state is failed or locked, each
+  // checked for cal_fail clear while it runs
+  task automatic count_acquisitions(input int limit, output int count, output status_t status);
+    longint start;
+
+    count = 0;
+    start = ref_edges;
+    status.state = S_ACQUIRE;
+    while (pump_en === 1'b1 && ref_edges - start < longint'(limit))
+      @(posedge ref_clk);
+    while (status.state != S_FAILED && status.state != S_LOCKED && ref_edges - start < longint'(limit)) begin
+      while (pump_en !== 1'b1 && ref_edges - start < longint'(limit))
+        @(posedge ref_clk);
+      if (pump_en !== 1'b1)
+        break;
+      count++;
+      read_status(status);
+      check(!status.cal_fail && status.state == S_ACQUIRE,
+            $sformatf("acquisition %0d: cal_fail %b state %0d", count, status.cal_fail, status.state));
+      while (pump_en === 1'b1 && lock !== 1'b1 && ref_edges - start < longint'(limit))
+        @(posedge ref_clk);
+      cycles(8);
+      read_status(status);
+    end
+  endtask
+
+  // Searches that cannot lock: three retries with automatic recalibration,
+  // then cal_fail
+  task automatic case_retry_search();
+    int      count;
+    status_t status;
+
+    set_reference(100.0);
+    power_on();
+    cycles(4);
+    write_reg(CTRL, CTRL_AUTO);
+    count_acquisitions(COLD_CYCLES + 4 * RECAL_CYCLES, count, status);
+    check(count == 4, $sformatf("%0d acquisitions before the failure, not 4", count));
+    check(status.state == S_FAILED && status.cal_fail && status.lol,
+          $sformatf("state %0d cal_fail %b lol %b after the retries", status.state, status.cal_fail, status.lol));
+    cycles(20);
+    check(!lock_seen && pump_en === 1'b0 && park === 1'b1, "lock seen, pumps on or clk_out live after the failure");
+  endtask
+
+  // The retry count starts again once lock is qualified
+  task automatic case_retry_count_reset();
+    int      count;
+    int      waited;
+    status_t status;
+
+    set_reference(100.0);
+    power_on();
+    cycles(4);
+    write_reg(CTRL, CTRL_AUTO);
+
+    // The second acquisition runs at 50 MHz on band 0, which cannot reach
+    // 800 MHz, so lock comes from the second or third retry
+    for (int k = 0; k < COLD_CYCLES + RECAL_CYCLES && acquisitions < 2; k++)
+      @(posedge ref_clk);
+    check(acquisitions == 2, $sformatf("%0d acquisitions at 100 MHz, not 2", acquisitions));
+    set_reference(50.0);
+    wait_lock(3 * RECAL_CYCLES, waited);
+    check(lock === 1'b1 && acquisitions >= 3, $sformatf("lock %b after %0d acquisitions", lock, acquisitions));
+    read_status(status);
+    check(status.lol && !status.cal_fail, "lol clear or cal_fail set after the lock on a retry");
+    cycles(100);
+
+    // A recalibration that cannot lock gets three retries again. The
+    // reference moves only once clk_out is parked.
+    write_reg(CTRL, CTRL_AUTO | CTRL_RECAL);
+    wait (park === 1'b1);
+    set_reference(100.0);
+    count_acquisitions(5 * RECAL_CYCLES, count, status);
+    check(count == 4, $sformatf("%0d acquisitions in the recalibration, not 4", count));
+    check(status.state == S_FAILED && status.cal_fail, $sformatf("state %0d cal_fail %b after the retries",
+                                                                 status.state, status.cal_fail));
+  endtask
+
+  // Override band that cannot lock: retried with automatic recalibration,
+  // failed at once without it, and left by clearing the override
+  task automatic case_override_timeout(input logic [2:0] code, input bit auto_recal);
+    bit         locked;
+    int         count;
+    int         waited;
+    logic [2:0] kept;
+    status_t    status;
+    logic [7:0] base;
+
+    base = auto_recal ? CTRL_AUTO : 8'h00;
+    lock_from_cold(locked);
+    if (!locked)
+      return;
+    write_reg(CTRL, base);
+    cycles(100);
+    kept = band;
+
+    write_reg(BAND, {5'b0, code});
+    write_reg(CTRL, base | CTRL_OVERRIDE);
+    wait (lock === 1'b0);
+    count_acquisitions((auto_recal ? 4 : 1) * RECAL_CYCLES + 100, count, status);
+    check(count == (auto_recal ? 4 : 1), $sformatf("%0d acquisitions on the override band", count));
+    check(status.state == S_FAILED && status.cal_fail && status.lol && band == code,
+          $sformatf("state %0d cal_fail %b lol %b band %0d", status.state, status.cal_fail, status.lol, band));
+
+    write_reg(CTRL, base);
+    wait_lock(RECAL_CYCLES, waited);
+    check(lock === 1'b1 && band == kept, $sformatf("lock %b on band %0d after the override, %0d before", lock,
+                                                   band, kept));
+  endtask
+
   // ----------------------------------------------------------------------
   // Case selection and limits
   // ----------------------------------------------------------------------
@@ -877,6 +1167,17 @@ module bundl_logic_tb;
     if ($value$plusargs("override=%d", code))
       return 3'(code);
     return 3'd3;
+  endfunction
+
+  function automatic int plusarg_count(input string name);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value))
+      $fatal(1, "bench: case %s needs +%s", case_name, name);
+    return value;
+  endfunction
+
+  function automatic bit starts_with(input string text, input string head);
+    return text.len() > head.len() && text.substr(0, head.len() - 1) == head;
   endfunction
 
   // Simulated-time limit of every case, far past its own waits
@@ -937,10 +1238,29 @@ module bundl_logic_tb;
         case_reset_random();
       "invalid_writes":
         case_invalid_writes();
-      default: begin
-        $display("bench: unknown case %s", case_name);
-        $finish;
-      end
+      "override_in_search":
+        case_override_in_search(override_code());
+      "reset_before_edge":
+        case_reset_edge(1'b1);
+      "reset_after_edge":
+        case_reset_edge(1'b0);
+      "retry_search":
+        case_retry_search();
+      "retry_count_reset":
+        case_retry_count_reset();
+      "retry_override":
+        case_override_timeout(override_code(), 1'b1);
+      "override_timeout":
+        case_override_timeout(override_code(), 1'b0);
+      default:
+        if (starts_with(case_name, "pull_"))
+          case_pull(real'(plusarg_count("ref_ppm")));
+        else if (starts_with(case_name, "search_reset_"))
+          case_search_reset(plusarg_count("reset_point"));
+        else begin
+          $display("bench: unknown case %s", case_name);
+          $finish;
+        end
     endcase
 
     for (int m = 0; m < MONITORS; m++)

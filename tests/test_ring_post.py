@@ -182,6 +182,57 @@ def test_garbled_line_fails(tmp_path, line, message):
         ring_post.read_table(write(tmp_path / "t.txt", linear_table(CENTRED), extra=line + "\n"))
 
 
+def stopped_table(path, marks, vdd=1.8):
+    """A sweep that stopped early: band 0 over its first points, then the marked lines."""
+    table = linear_table(CENTRED, vdd=vdd)
+    lines = ["# band vctrl_v freq_hz"]
+    lines += [f"0 {v:g} {table[(0, v)] * 1e6:.6e}" for v in (vdd, 1.3)]
+    lines += marks
+    lines.append(f"# vdd {vdd}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_point_below_floor_gives_its_figure(tmp_path, capsys):
+    # Fewer than three rises in 45 ns bound band 0 at 1.1 V by 3 / 45 ns
+    path = stopped_table(tmp_path / "ring_table.txt", ["0 1.1 6.666667e+07 below"])
+    assert ring_post.main(["ring_post.py", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.strip() == "below_range_mhz = 66.67"
+    assert "band 0 at 1.1 V" in captured.err and "floor" in captured.err
+
+
+@pytest.mark.parametrize("order", ["slowest first", "slowest last"])
+def test_slowest_point_below_floor_is_named(tmp_path, order):
+    marks = ["0 1.1 4.0e+07 below", "1 1.1 1.2e+07 below"]
+    if order == "slowest first":
+        marks = marks[::-1]
+    with pytest.raises(ring_post.BelowRange) as raised:
+        ring_post.read_table(stopped_table(tmp_path / "t.txt", marks))
+    assert (raised.value.band, raised.value.control) == (1, 1.1)
+    assert raised.value.mhz == pytest.approx(12.0)
+
+
+def test_measured_point_below_floor_counts_as_below(tmp_path):
+    # A slow mode that the bench measured rather than bounded
+    with pytest.raises(ring_post.BelowRange) as raised:
+        ring_post.read_table(stopped_table(tmp_path / "t.txt", ["0 1.1 9.5e+06"]))
+    assert raised.value.mhz == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("0 1.1 2.5e7 slow", "expected band"),
+    ("0 1.1 2.5e7 below 3", "expected band"),
+    ("0 1.1 abc below", "not a number"),
+    ("0 1.1 5e8 below", "marked below the floor"),
+    ("0 0.45 2.5e7 below", "no such point"),
+])
+def test_garbled_below_line_fails(tmp_path, line, message):
+    with pytest.raises(ring_post.TableError, match=message) as raised:
+        ring_post.read_table(stopped_table(tmp_path / "t.txt", [line]))
+    assert not isinstance(raised.value, ring_post.BelowRange)
+
+
 def test_top_point_off_the_supply_fails(tmp_path):
     # The sweep's top point is VDD, so a 1.71 V table swept to 1.8 V is refused
     table = linear_table(CENTRED, vdd=1.8)
@@ -278,3 +329,18 @@ def test_bench_measures_small_ring(tmp_path, case, low, high):
     for volts, freq in found:
         assert low < freq < high
         assert freq == pytest.approx(reference_frequency(tmp_path, text, volts, freq), rel=0.01)
+
+
+def test_bench_stops_at_a_ring_below_floor(tmp_path):
+    # At 0.2 V the slow ring's starving devices are far below threshold, so
+    # the bench bounds that point below 100 MHz and writes nothing after it
+    text = (CASES / "ring_slow.spice").read_text()
+    title, body = text.split("\n", 1)
+    log = run(tmp_path, "\n".join([title, models(), body, bench_control("0.9 0.2 0.8"), ".end", ""]))
+    assert not re.search(r"(?im)^\s*(error|.*failed!)", log), log[-2000:]
+
+    rows = [line.split() for line in (tmp_path / "ring_table.txt").read_text().splitlines()
+            if not line.startswith("#")]
+    assert [row[:2] for row in rows] == [["0", "1.8"], ["0", "0.9"], ["0", "0.2"]]
+    assert [len(row) for row in rows] == [3, 3, 4] and rows[2][3] == "below"
+    assert 0 < float(rows[2][2]) < ring_post.FLOOR * 1e6

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bundl.rtl_bench import BenchError, parse_case, parse_reset
+from bundl.rtl_bench import CORNERS, LOGIC_CASES, BenchError, CaseResult, parse_case, parse_reset, worst_pullin
 
 # ----------------------------------------------------------------------
 # Reset test
@@ -110,6 +110,97 @@ def test_case_pass():
 def test_case_bad_output_fails(text):
     with pytest.raises(BenchError):
         parse_case(text, "cold_tt")
+
+
+# ----------------------------------------------------------------------
+# Pull-in
+# ----------------------------------------------------------------------
+PULL_OK = """\
+bench: start pull_tt_m125
+pumps enabled 306 cycles after the start, band 3
+bench: pullin pull_tt_m125 = 94
+lock 94 cycles after the pumps, band 3, vctrl 0.863 V
+bench: result pull_tt_m125 checks = 12 failed = 0
+bench: end pull_tt_m125
+"""
+
+
+def test_pullin_read():
+    result = parse_case(PULL_OK, "pull_tt_m125", pullin=True)
+    assert (result.pullin, result.passed) == (94, True)
+
+
+def test_pullin_of_a_missed_case_is_kept():
+    text = PULL_OK.replace("bench: pullin pull_tt_m125 = 94", "bench: pullin pull_tt_m125 = 2536").replace(
+        "lock 94 cycles after the pumps, band 3, vctrl 0.863 V",
+        "bench: miss pull_tt_m125 at 58297.3 ns: no lock 2536 cycles after the pumps",
+    ).replace("failed = 0", "failed = 1")
+    result = parse_case(text, "pull_tt_m125", pullin=True)
+    assert (result.pullin, result.passed) == (2536, False)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        PULL_OK.replace("bench: pullin pull_tt_m125 = 94\n", ""),
+        PULL_OK.replace("= 94", "= x"),
+        PULL_OK.replace("= 94", "= 94.5"),
+        PULL_OK.replace("= 94", "= -94"),
+        PULL_OK.replace("= 94", "94"),
+        PULL_OK.replace("pullin pull_tt_m125", "pullin pull_tt_p125"),
+        PULL_OK.replace("pullin pull_tt_m125", "pull-in pull_tt_m125"),
+        PULL_OK.replace("bench: pullin pull_tt_m125 = 94\n", "bench: pullin pull_tt_m125 = 94\n" * 2),
+        PULL_OK.replace("bench: pullin pull_tt_m125 = 94\n", "").replace(
+            "bench: end", "bench: pullin pull_tt_m125 = 94\nbench: end"),
+    ],
+    ids=["missing", "letter", "fraction", "negative", "no sign", "other case", "misspelt", "twice", "after result"],
+)
+def test_pullin_bad_output_fails(text):
+    with pytest.raises(BenchError):
+        parse_case(text, "pull_tt_m125", pullin=True)
+
+
+def test_pullin_from_a_case_that_measures_none_fails():
+    with pytest.raises(BenchError):
+        parse_case(PULL_OK, "pull_tt_m125", pullin=False)
+
+
+def test_worst_pullin():
+    results = [
+        CaseResult("cold_tt", 15, 0, pullin=94),
+        CaseResult("outsel", 17, 0),
+        CaseResult("pull_fast_hot_m125", 12, 1, ["20802.6 ns: STATUS lock 1 lol 1 cal_fail 0 state 7"], 660),
+        CaseResult("search_reset_fast_3", 17, 0, pullin=592),
+    ]
+    assert worst_pullin(results) == (660, "pull_fast_hot_m125")
+    assert worst_pullin(list(reversed(results))) == (660, "pull_fast_hot_m125")
+
+
+def test_worst_pullin_of_no_measurement_fails():
+    with pytest.raises(BenchError):
+        worst_pullin([CaseResult("outsel", 17, 0)])
+    with pytest.raises(BenchError):
+        worst_pullin([])
+
+
+# ----------------------------------------------------------------------
+# Case list
+# ----------------------------------------------------------------------
+def test_sweeps_cover_every_corner():
+    for corner in CORNERS:
+        pulls = [case for case in LOGIC_CASES if re.fullmatch(rf"pull_{corner}_[mp]\d+", case.name)]
+        ppms = sorted(int(case.plusargs[0].removeprefix("+ref_ppm=")) for case in pulls)
+        assert len(ppms) >= 16 and ppms[0] == -1000 and ppms[-1] == 1000
+        assert max(b - a for a, b in zip(ppms, ppms[1:])) <= 125
+        resets = [case for case in LOGIC_CASES if re.fullmatch(rf"search_reset_{corner}_\d+", case.name)]
+        assert len({case.plusargs for case in resets}) >= 10
+        for case in pulls + resets:
+            assert case.pullin and case.params == f"logic_params_{corner}.txt"
+
+
+def test_case_names_are_unique():
+    names = [case.name for case in LOGIC_CASES]
+    assert len(names) == len(set(names))
 
 
 # ----------------------------------------------------------------------

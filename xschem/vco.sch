@@ -57,6 +57,10 @@ C {devices/lab_pin.sym} 4240 -840 0 0 {name=l21 lab=vsum}
 C {devices/lab_pin.sym} 4280 -810 0 1 {name=l22 lab=vsum}
 C {devices/lab_pin.sym} 4280 -840 0 1 {name=l23 lab=vdd}
 T {summing diode; W = 40 um keeps vsum near 0.74 V for the control device} 4200 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 5020 -840 0 0 {name=DCLAMP model=diode_pd2nw_05v5 area=0.25 perim=2 spiceprefix=X}
+C {devices/lab_pin.sym} 5020 -870 0 1 {name=l755 lab=vdd}
+C {devices/lab_pin.sym} 5020 -810 0 1 {name=l756 lab=csrc}
+T {0.5 x 0.5 um clamp, holds csrc within a diode drop above VDD. The kit's xhigh_po model turns into a negative resistance above about 32 V, and without the clamp the operating point at ss, 1.89 V, -40 C put csrc at 221 V and starved the ring to 10 MHz} 4960 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -640 0 0 {name=MPQM W=120 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -670 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 440 -640 0 0 {name=l25 lab=vsum}
