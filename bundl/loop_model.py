@@ -207,9 +207,11 @@ def build(folder, cold=False):
     else:
         sources, top = [MODEL, BENCH], "model_bench"
     work = folder / f"obj_{top}"
+    # Built at -O0, since the build takes far longer than any run
+    levels = [word for level in ("FAST", "SLOW", "GLOBAL") for word in ("-MAKEFLAGS", f"OPT_{level}=-O0")]
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ns/1fs", "--top-module", top, "-Mdir", str(work),
-               "-CFLAGS", "-O1", "-j", "1", *map(str, sources)]
+               "-CFLAGS", "-O0", *levels, "-j", "1", *map(str, sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"build_{top}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -256,34 +258,16 @@ def paired_errors(references, divided, period=T_REF):
 
 def phase_step_response(params_path, band, vctrl_preset, first_edge_delay_s, phase_step_s, cycles,
                         preset_frequency_hz=None, folder=None, binary=None):
-    """Phase-step response of the model from the state of the transistor settling run.
+    """Reference edges and div_i phase errors of the model's response to a phase step.
 
-    The model starts with every filter node at `vctrl_preset` volts, the
-    ring running in `band`, the pumps off, the hold switch open and the
-    divider in reset. The divider reset, the hold switch and the pumps are
-    released together, and the ring's phase is set so that, in open loop,
-    the first div_i rising edge comes `first_edge_delay_s` after the
-    release. That edge is `phase_step_s` late against its own reference
-    edge (positive for a late div_i). The reference rises every 20 ns, so
-    the release lands (first_edge_delay_s - phase_step_s) modulo 20 ns
-    after a reference edge, which is on the edge when that difference is a
-    whole number of periods. The run lasts `cycles` reference cycles after
-    the release.
-
-    With `preset_frequency_hz` given (the transistors' preset frequency,
-    say), the preset is instead the voltage within 0.2 V of vctrl_preset at
-    which the model's own ring curve gives that frequency, so that the
-    model starts without a frequency step of its own.
-
-    Returns (reference_edges, errors): the reference rising edge times in
-    s from the first one that has a div_i edge, and for each the phase
-    error (div_i rising edge minus reference edge, s) as
-    bundl.phase.phase_errors pairs them. The first error is the step as
-    the model sees it. Peak and settling follow from
-    bundl.phase.step_response and settle_time.
-
-    `folder` holds the build and the run's log (a temporary folder if
-    None), and `binary` is a bench already built by build().
+    The model starts with every filter node at vctrl_preset, the ring running
+    in `band`, the pumps off, the hold switch open and the divider in reset,
+    and releases them together. In open loop the first div_i rise would
+    come first_edge_delay_s after the release, and it comes phase_step_s
+    late against its reference edge. With preset_frequency_hz the preset is
+    instead the voltage within 0.2 V of vctrl_preset at which the model's
+    ring gives that frequency. The run lasts `cycles` reference cycles, in
+    `folder` (a temporary one if None), with a `binary` from build() if given.
     """
     if int(cycles) != cycles or cycles < 10:
         raise ModelError(f"cycles must be a whole number of at least 10, got {cycles}")

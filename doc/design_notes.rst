@@ -168,6 +168,58 @@ stated.
    and the overlap 49.1 to 63.0% over the five corners (37.1 to 65.0 MHz
    and 46.7 to 62.1% before).
 
+4.8 Ring starved by a false operating point
+   At ss, 1.89 V and −40 °C with high R and C, bands 0 and 1 started from
+   the stopped ring at ``vctrl`` = 1.1 V ran near 10 MHz for a whole 120 ns
+   run, and the ring bench ran out its time-out there. The ring has no
+   second mode. The operating point put ``csrc``, the source of the
+   control device MNCTL, at 221 V. The kit's model of ``xhigh_po`` has a
+   voltage coefficient that makes the body of RCTL (0.69 by 3.5 µm) a
+   negative resistance above about 32 V, and a loop of 2.8 mA through it
+   satisfied the DC equations. The current came in from ground through
+   MNLIM's forward drain junction and channel at ``clim`` (−1.2 V) and
+   went out to ground as the substrate current that the model gives MNCTL
+   at 220 V. In that
+   state the summing diode MPQ carried almost nothing, ``vn`` and ``vp``
+   starved the stage sources to 10 to 30 µA instead of 0.7 mA, and the
+   ring nodes slewed at about 20 mV/ns. ``csrc`` stayed at 221 V through
+   the transient, and a ``.nodeset`` of 0.3 V on it led back to the same
+   point. Whether the operating point lands there depends on the path the
+   solver takes, so a start at 0.945 V, another corner, or a starving sink
+   20% wider or narrower found the physical point, while the cross-couplers
+   at 0.5 and 0.7 of their width and the output latch removed did not.
+   None of these changes bears on the cause.
+   A diode DCLAMP (``diode_pd2nw_05v5``, 0.5 by 0.5 µm) from ``csrc`` to
+   VDD now holds ``csrc`` within a diode drop above VDD, so RCTL never sees
+   more than a few volts and the false point no longer exists. In normal
+   operation ``csrc`` stays below ``vctrl`` and the diode is reverse
+   biased. The failing start then ran at 1125.6 MHz, against 1127 MHz for
+   a ring moved there from 1.3 V. The kit's diode model sets ``ikr`` = 0, so
+   every run prints "IKR too small - model effect disabled" for DCLAMP,
+   which is harmless.
+
+   The ring bench's figures did not move, as the following table shows
+   (ring bench, schematic, ``signoff sim`` of the ring bench before and
+   after the diode).
+
+   ==================  ========  ==========  ============  =========  =======================
+   Corner              Netlist   band_cover  band_overlap  Lock band  Kvco at vmid, lock band
+   ==================  ========  ==========  ============  =========  =======================
+   tt                  before    38.73 MHz   56.31%        3          380.2 MHz/V
+   tt                  after     38.73 MHz   56.32%        3          380.3 MHz/V
+   slow_cold           before    62.65 MHz   49.08%        1          363.7 MHz/V
+   slow_cold           after     62.65 MHz   49.10%        1          363.7 MHz/V
+   ss, 1.89 V, −40 °C  before    none        none          none       none
+   ss, 1.89 V, −40 °C  after     59.17 MHz   46.40%        2          393.9 MHz/V
+   ==================  ========  ==========  ============  =========  =======================
+
+   Before the diode the ring bench at ss, 1.89 V and −40 °C stopped at
+   band 0 and 1.1 V (7.6).
+
+   After the diode the five corners gave 38.73 to 64.22 MHz of cover and
+   49.10 to 63.02% of overlap, and the lock point's gain was 367.97 MHz/V
+   at tt (band 3 at 0.882 V).
+
 5 Detector in the loop
 ----------------------
 
@@ -228,11 +280,13 @@ stated.
    ``fast_hot`` (down to −109 ps), so that change was not kept.
 
 5.6 Hold race of Q3
-   Q1 and Q2 change on the same reference edge and Q2 clocks Q3, so Q3
-   takes the Q1 of the previous edge. Below 25% of frequency error both
-   values agree, so the FD's sign is right wherever the band search leaves
-   the loop. The model follows the transistors here, and the circuit is
-   unchanged.
+   Q3 was clocked by Q2 and took Q1, which changes on the same reference
+   edge, so it got the Q1 of the edge before only through the race of the
+   two flip-flops. Q3 is now clocked with Q1 and Q2 from one buffered
+   reference clock net, and its data and enable come from those two a
+   clock-to-output delay after the edge, so it takes the values of the
+   edge before with that delay as hold margin. The model follows the
+   transistors.
 
 5.7 Lock window still moving after its lead-in
    The window's phase slope over its first three cycles was −2.1 to
@@ -510,6 +564,131 @@ stated.
    benches of the project; the clean-clone run of 4960f12 gave 28.3 to 55.6
    MHz and at most 0.67 dB in the detector-pump bench.
 
+5.15 Long pull-in of the frequency detector
+   With the typical parameters and the reference a few hundred ppm off
+   50 MHz, the logic bench's cold start around the model ended the search
+   on band 3 and then ran out of its 256-cycle acquisition timer. The
+   model with its frequency detector (FD) switched off locked there in 64
+   to 91 cycles: the FD made the pull-in long instead of short.
+
+   The FD pumped for every reference cycle in which Q2 was low, and Q2
+   stays low until the phase comes back into the PD's window. Each cycle
+   moves the ring by about 1.2% at tt (80 µA for 20 ns onto 60 pF). A
+   constant push makes the phase turn round outside the window and come
+   back to the edge it left with the frequency error reversed, and at
+   least as large as before. It never removes the error, and a phase that
+   starts deep outside the window comes back with more. In the model at
+   tt and +100 ppm the sign of every slip was right, yet the longest lasted
+   17 to 20 cycles and swung the ring between 45.7 and 57.7 MHz
+   (divided), C1 between 0.52 and 1.18 V, and the loop never locked.
+
+   The sign was also wrong at times. Q3 took Q1 when Q2 rose, so it held
+   the side by which the phase had last come back, and a slip that left
+   by the other side pumped the wrong way for its whole length. At the
+   start of the acquisition Q3 still held a sign from the search, taken
+   on another band: at ``slow`` a trial on band 0 (10.4% fast) was
+   followed by band 1 (4.3% slow), the phase left the window at the band
+   change, and the FD pumped down. In the sweep below, 137 of 2565 slips
+   of the model over ±0.1% had the wrong sign, 62 of 319 in the reset
+   points at ``slow_cold``. The transistor detector did the same: with
+   the divided clocks 4% slow it pumped down for the 12 cycles of its
+   first slip (−19.3 pC) and up only in the next.
+
+   The FD now pumps for the first four cycles of a slip only, with the
+   sign of the side the phase left the window by. Q3 is a kit flip-flop
+   with enable (``edfxtp_1``) on the reference clock that takes the
+   inverse of Q1 at every edge while Q2 is high, so at the edge that
+   leaves the window it holds the last in-window sample: high (up) if the
+   phase left by the early side, where the ring is slow. A four-stage
+   register shifts in Q2 AND the pump enable of the edge before, and the
+   pump runs while Q2 is low and a one is still in the register. A slip
+   that began before the pumps had been on for a whole cycle gets no FD
+   cycle, because its sign may come from the band that the search left.
+   Four cycles move the ring by 2.8% at ``slow`` (0.7% a cycle) to 7.6%
+   at ``fast``, against the 1 to 6% by which a search ends off, so one or
+   two slips take the error out, and near lock the pump still stops when
+   the phase comes back. The architecture's description of the FD (its
+   section 2.1) still has the pump running in every cycle that Q2 is low
+   and Q3 taken on the rising edge of Q2. The detector and the model
+   follow this note, and the behavioural detector of ``make behav``
+   (``spice/behav_blocks.spice``) still has the old FD.
+
+   Bounding the FD left one slow case. A phase outside the window with a
+   small frequency error is held there by the PD, whose out-of-window
+   charge pushes the proportional path against the error while the
+   integral creeps, for about R1·C1 (48 reference cycles). In the model
+   at tt this held the phase at 12 to 13 ns for up to 73 cycles (a
+   pull-in of 137 cycles in one of 200 random starts). A three-bit count
+   of the edges spent in the quadrant next to the side the phase left by
+   (Q1 the inverse of Q3, with Q2 low, past the exit cycle and with the
+   pumps on) gives one more FD cycle of Q3's sign on every eighth such
+   edge. Every FD cycle therefore has the sign of the side the phase left
+   by, and the pump current stays 80 µA, four times the PD's.
+
+   Candidates tried on a copy of the model, each over 48 reference
+   frequencies within ±0.1% at each corner's parameters (240 cold
+   starts), 30 reset points through the search at three frequencies (450
+   starts), and 48 frequencies on each of the end-band and 5%-off sets,
+   are in the table below, with the pull-in in reference cycles
+   for the 48 frequencies and 90 reset points of each corner's
+   parameters. Pull-in is counted from the pump enable to
+   lock. Lock needs 64 cycles of Q2 high and a 64-cycle count in range,
+   so a loop whose first count window misses locks at 128 cycles at the
+   earliest.
+
+   ===========  ========================  ========================
+   Parameters   Landed FD, locked, worst  New FD, locked, worst
+   ===========  ========================  ========================
+   tt           127 of 138, 235           138 of 138, 99
+   slow         136 of 138, 252           138 of 138, 97
+   fast         136 of 138, 228           138 of 138, 92
+   slow_cold    138 of 138, 194           138 of 138, 99
+   fast_hot     127 of 138, 196           138 of 138, 94
+   ===========  ========================  ========================
+
+   The new FD is the one now drawn in the detector. In 300 further starts a corner with the reference, the reset cycle and
+   its time within the cycle drawn at random (seed 20260116), it locked
+   all 1500 within 104 cycles, where the landed FD locked 1442 and took up
+   to 251, and all 900 on the end-band and 5%-off sets within 208.
+
+   The end-band and 5%-off sets lock within the timer with the new FD
+   (worst 181 cycles on ``end0_inside``, whose band runs 16% slow at
+   ``vmid``). Pumping only while the reference is high halves the step but
+   still turns the error round, and one cycle a slip cannot pull
+   ``end0_inside`` in. The 25 cases of the logic bench pass with the new
+   model.
+
+   In a transistor deck of the detector alone at tt (the divided clocks
+   at an offset frequency through 300 Ω, ``cp``, ``fd`` and ``vsense``
+   held at 0.9 V), each slip with the clocks 4% fast gave four cycles of
+   −1.61 pC (−80.5 µA), and 4% slow four cycles of +1.61 pC (+80.3 µA),
+   and at most 0.9 fC in any other cycle. At 1.5% fast the four cycles were
+   followed by one cycle of the same sign 8 and 16 edges later, while the
+   phase stayed next to the side it left by. In lock no cycle moved more
+   than 0.1 fC. The old detector in the same deck pumped down for the 12
+   cycles of each slip at 4% fast, and at 4% slow down for the 12 cycles
+   of its first slip. The pumping cycles of the old and new detector agree
+   within 0.1% at 0.5, 0.9 and 1.3 V (up 79.1, 80.3 and 80.9 µA, down 80.1,
+   80.5 and 80.5 µA). The FD's delay from the reference edge to q2 rose
+   from 0.33 to 0.51 ns, the clock buffer that now drives its twelve
+   flip-flops.
+
+   The detector-pump bench at tt (``signoff sim``, no mismatch samples)
+   gives a static phase of −13.8, −0.3 and −26.2 ps at 0.5, 0.9 and
+   1.3 V, 73.06° of replica loop margin, 39.26 MHz of hold buffer
+   bandwidth and 0.084 dB of peaking. Its deck run on the old detector
+   gave −13.6, +1.0 and −27.3 ps and the same loop and buffer figures to
+   four digits.
+
+   The model bench measures the FD pump with a fixed sequence whose signs
+   followed the old Q3. With the new detector it reads down in its up
+   window and up in its down window at every voltage and stops. A
+   sequence whose last in-window edges have ``div_i`` low before the up
+   window and high before the down window gives the same currents from
+   the old and new detector, fd_dn within 0.02% and fd_up within 0.3% at
+   0.5 and 0.9 V. At 1.3 V the old detector read 79.8 µA in that window
+   against 80.9 µA in its steady pumping cycles, and the new one 80.9 µA.
+
 6 Behavioural loop
 ------------------
 
@@ -579,6 +758,151 @@ stated.
    designing), and took 3.8 CPU minutes at tt in the clean-clone run of
    eb00535 against 2.7 in that of 0b0d7dd.
 
+7.6 Method of the detector-pump bench
+   The bench holds ``cp`` and ``fd`` at 0.5, 0.9 and 1.3 V with sources
+   through 1 mΩ (1 TΩ in standby) and runs three kinds of analysis at each
+   voltage.
+
+   The replica loop gain comes from two .ac runs at the operating point
+   with the clocks static, first pumping with the filter on ``cp`` and
+   ``fd``, then in standby with the filter's hold switches open and
+   ``cp`` and ``fd`` left to the detector, which holds them at ``vsense``.
+   With the loop closed, v(x)/i = 1/(Y + G), where Y is the admittance of
+   the replica node x and G the loop's transadmittance back into it. With
+   ``vbp`` at ac ground (``Cbrk`` at 1 F) it is 1/Y, so the loop gain G/Y
+   is the ratio of the two responses less one. While pumping ``fd`` is
+   held, so the state of the FD flip-flops at the operating point does
+   not reach the loop. The margin is the worst of the two modes and three
+   voltages.
+
+   The hold buffer follows ``vsense``, which is ``vctrl`` here. With the
+   clocks static and only ``vctrl`` carrying an ac source, v(hold) is the
+   follower's closed-loop response in each mode; its −3 dB frequency is
+   the bandwidth and its largest gain the peaking, worst over the modes
+   and voltages.
+
+   The static phase comes from transients from the operating point, which
+   already holds the replica loop at its balance. The pumps start at 4 ns,
+   after the first reference edge, so the FD never starts from the
+   flip-flops' power-up state, and ``div_q`` starts high, so Q2 is high as
+   in lock from that edge on. Two cycles settle, and the net charge into
+   the held filter is taken over the next three whole cycles, from 12 ns
+   after a reference edge, where no switch moves. At tt and 0.5 V this
+   window read within about 0.1 fC (5 ps) of the cycles that followed in
+   a 1 µs run. The phase of the divided clocks is searched by secant from
+   0 and 200 ps; the charge is linear in phase while the pulses last, so
+   the second iteration lands on the zero, which is then solved from the
+   two points nearest to it without a further run. At phase 0 the 50%
+   points of the divided clocks at their sources line up with the
+   reference, and ``div_q`` leads ``div_i`` by 5 ns.
+
+   The net charge is ``integ()`` of the summed source currents read at
+   the window's ends, because ``meas tran ... integ`` on the same vector
+   read tens of fC off the trapezoidal sum in ngspice 45 (7.2). The bench
+   runs at a reltol of 1e-4, since at 1e-3 the time step across the
+   switching edges left up to 0.5 fC (25 ps) in a cycle's charge. It
+   allows 400 Newton iterations for an operating point (7.4).
+
+7.7 Ring bench stuck on a slow ring
+   The bench widened a window with fewer than three rises threefold, up
+   to eight times, so a ring near 10 MHz held it until the time-out. A
+   window now grows to 4.5 periods at a floor of 100 MHz at most (45 ns).
+   A point below the floor, measured or bounded by one rise more than its
+   last window held, is written with the mark ``below`` and ends the
+   sweep, and ``ring_post.py`` prints ``below_range_mhz`` and fails. With
+   the netlist from before the diode at ss, 1.89 V and −40 °C the bench
+   stopped at band 0 and 1.1 V after 73 s of CPU time, with
+   ``below_range_mhz`` = 22.22.
+
+7.8 Start-up bench
+   ``benches/startup.spice`` starts the ring, loaded by the divider and the
+   output buffer as in the ring bench, from the stopped state with the
+   bias settled. Bands 0, 1 and 7 start at 0.5, 1.1 and 1.3 V, each from
+   its own operating point, for 20 ns at a fixed step of 25 ps, and each
+   frequency is taken over the rises of ``ck`` from 5 to 20 ns. A start
+   with fewer than three rises there scores 0. The bench prints
+   ``slowest_start_mhz``, the lowest of the nine. Its figures with the
+   diode are listed in the following table (``signoff sim`` of the bench
+   at each corner with ``--at vdd=1.71,1.89``, 19.2 CPU minutes for the
+   ten runs). Before the diode it gave 0 at ``slow_cold`` and 1.89 V.
+
+   ============  ===============  ===============
+   Corner        1.71 V           1.89 V
+   ============  ===============  ===============
+   tt            479.3 MHz        544.0 MHz
+   slow          379.0 MHz        424.1 MHz
+   fast          626.0 MHz        719.8 MHz
+   slow_cold     360.7 MHz        420.2 MHz
+   fast_hot      651.2 MHz        725.1 MHz
+   ============  ===============  ===============
+
+   In every run the slowest start was band 7 at 0.5 V.
+
+7.9 Start-up sweep
+   ``benches/startup_sweep.py`` runs the start-up bench through ``signoff
+   sim`` with every band at 0.5, 0.9 and 1.3 V, at ss, tt, ff, sf and fs,
+   1.71 and 1.89 V, −40 and 125 °C, and at tt, 1.8 V and 27 °C, 504 starts
+   in all. The ss conditions take high R and C and a wire factor of 1.15,
+   the ff conditions low R and C and 0.85, and the others typical values
+   and 1.0. A start runs in its proper mode if it reaches at least 100 MHz
+   from 5 to 20 ns and keeps the ring's order against its neighbours,
+   slower with each band and faster with each step of ``vctrl``, within 1%.
+   The script writes every start to ``startups.csv`` and a summary to
+   ``summary.md``.
+
+   The run of 2026-12-21, on the work tree on top of 361ea59 with the
+   diode in place, took 32.7 minutes of wall time with four jobs (111 CPU
+   minutes). All 504 starts ran in their proper mode, and none was out of
+   order. The slowest and fastest start of each condition are listed in
+   the following table. The slowest was band 7 at 0.5 V and the fastest
+   band 0 at 1.3 V in every condition.
+
+   =======  =======  ========  =============  =============
+   Process  VDD      Temp      Slowest start  Fastest start
+   =======  =======  ========  =============  =============
+   ss       1.71 V   −40 °C    361 MHz        1075 MHz
+   ss       1.71 V   125 °C    379 MHz        1027 MHz
+   ss       1.89 V   −40 °C    420 MHz        1224 MHz
+   ss       1.89 V   125 °C    424 MHz        1130 MHz
+   tt       1.71 V   −40 °C    468 MHz        1273 MHz
+   tt       1.71 V   125 °C    490 MHz        1206 MHz
+   tt       1.89 V   −40 °C    542 MHz        1437 MHz
+   tt       1.89 V   125 °C    547 MHz        1322 MHz
+   ff       1.71 V   −40 °C    626 MHz        1545 MHz
+   ff       1.71 V   125 °C    651 MHz        1447 MHz
+   ff       1.89 V   −40 °C    720 MHz        1734 MHz
+   ff       1.89 V   125 °C    725 MHz        1582 MHz
+   sf       1.71 V   −40 °C    456 MHz        1263 MHz
+   sf       1.71 V   125 °C    500 MHz        1257 MHz
+   sf       1.89 V   −40 °C    554 MHz        1486 MHz
+   sf       1.89 V   125 °C    559 MHz        1380 MHz
+   fs       1.71 V   −40 °C    462 MHz        1233 MHz
+   fs       1.71 V   125 °C    487 MHz        1160 MHz
+   fs       1.89 V   −40 °C    531 MHz        1381 MHz
+   fs       1.89 V   125 °C    543 MHz        1272 MHz
+   tt       1.80 V   27 °C     512 MHz        1325 MHz
+   =======  =======  ========  =============  =============
+
+   The sweep's grid does not hold the failing start. With the netlist from
+   before the diode the same 504 starts also all ran in their proper mode
+   (39.9 minutes with four jobs), within 0.1% of the run with the diode,
+   because the false operating point appeared at 1.1 V only. Both
+   netlists were therefore started once more with every band at 1.1 V at
+   the 21 conditions (``--controls 1.1``, 168 starts each, 24 minutes with
+   two jobs each). Before the diode all eight bands ran slow at ss, 1.89 V
+   and −40 °C, with no edge in the window, and every other start was
+   proper. With the diode all 168 were proper, the slowest being band 7 at
+   448 MHz (ss, 1.71 V, −40 °C). The start-up bench starts each band at
+   1.1 V first after its reset, as these runs did, and before the diode it
+   gave 0 for bands 0, 1 and 7 at 1.1 V at ``slow_cold`` and 1.89 V.
+
+   The grid of 0.5, 0.9 and 1.3 V does not reach the failing start of
+   4.8: the same 504 starts on the netlist from before the diode were all
+   proper as well. A second pass with every band at 1.1 V over the same 21
+   conditions (``--controls 1.1``, 168 starts) found 8 slow starts before
+   the diode, every band at ss, 1.89 V and −40 °C, and none after it.
+   ``make startup-sweep`` runs both passes.
+
 8 Logic
 -------
 
@@ -598,6 +922,130 @@ stated.
    With the count check removed from lock, the loop qualified lock with a
    12 MHz reference at a false balance of the detector, which is the case
    of review finding R5.
+
+8.4 Acquisition that failed for good
+   With automatic recalibration on, a search that ended in a long pull-in
+   ran the 256-cycle acquisition timer out and set ``cal_fail`` at once, so
+   the logic stopped until a register write. A time-out after a search or
+   a band override now starts a new recalibration, up to three in a row,
+   and only the fourth time-out sets ``cal_fail``. The count restarts when
+   lock is qualified and on every recalibration that is not a retry. Under
+   the band override a recalibration applies the override code again, so a
+   code that cannot lock fails after three retries. A time-out after
+   standby still starts a search that is not counted, and with automatic
+   recalibration off every time-out sets ``cal_fail`` at once, as before.
+   The cases ``retry_search``, ``retry_count_reset``, ``retry_override``
+   and ``override_timeout`` show this (run ``step7``). Around the landed
+   logic ``retry_search`` saw one acquisition before ``cal_fail`` where it
+   needs four (run ``landed_rtl``).
+
+8.5 Ring and band moved by the edge after reset
+   With ``rst_n`` falling 0.1 ns before a reference edge, ``park`` rose at
+   once but the ring was gated and the band moved from 3 to 4 at that
+   edge, because the sequencer's flops clear at once and the retiming flops
+   of the analog controls loaded their reset values at the first edge. The
+   controls now keep their state at the first edge after the reset and load
+   the reset values at the second, through one flop without reset
+   (``reset_seen``) that records that the reset was already seen at the
+   edge before. They hold for between one and two reference cycles,
+   whatever the phase of ``rst_n``. Around the landed logic the new cases
+   measured a move 0.15 ns after ``rst_n`` fell (``reset_before_edge``) and
+   19.95 ns after (``reset_after_edge``), and all ten points of
+   ``reset_random`` moved within 1.65 to 15.65 ns. With the change none
+   moved within 20 ns.
+
+8.6 Unknown at power-up from the flop without reset
+   ``reset_seen`` powers up unknown, and a hold coded as a load only when
+   the flag is known to be set kept the controls unknown up to the second
+   edge, which gave 80 unknown bits in the Icarus reset test. The hold is
+   coded as a keep when the flag is known to be clear, so an unknown flag
+   loads the reset values at the first edge, as the landed logic did, and
+   the reset test reads 0 unknown bits. In silicon the flag powers up at
+   random, so at power-up the controls may keep their power-up state until
+   the second reference edge with ``rst_n`` low instead of the first. No
+   arrangement of flops can tell a reset asserted at power-up from one
+   asserted just before the first edge, because the only difference lies in
+   flops without reset.
+
+8.7 Lock over a parked output
+   With an override written or standby requested during the search, lock
+   was raised for a cycle when the loop qualified it, with ``clk_out``
+   still parked, and the lock pin had always led the fall of ``park`` by two
+   cycles, because ``park`` was retimed and lock was not. Lock is now raised
+   in the same cycle as the park release, and neither while a
+   recalibration, override or standby request is pending (register writes
+   of that cycle included). The lock pin is retimed with ``park``, so the
+   two pins move on the same edge. A request pending at lock is taken from
+   the locked state with the output still parked. The bench has a new
+   monitor that flags lock and park high together. Around the landed logic
+   it fired in 18 of the 25 landed cases, and ``override_in_search`` locked
+   first on band 3 with the override at 4.
+
+8.8 Lock qualification from the window just ended
+   Retiming lock delays its pin by one cycle. Lock is now qualified from
+   the count of a window that ends in the same cycle, instead of from the
+   registered count of the cycle after. This removes that cycle where a
+   pull-in waits for the second window (128 cycles, the most common value
+   over the sweeps) and uses the freshest count. A lock in the first
+   window reads one cycle later than before (cold start at tt 93 cycles
+   against 92).
+
+8.9 Pull-in sweeps
+   Each corner's parameters run 17 cold starts with the reference from
+   −1000 to +1000 ppm of 50 MHz in 125 ppm steps, and 10 cold starts after
+   a reset 3 to 183 cycles into the band search, with automatic
+   recalibration on. Each prints its pull-in from the first pump enable to
+   lock, and the bench prints the worst as ``worst_pullin_cycles``. A case
+   fails if lock does not come in its first acquisition, if ``lol`` or
+   ``cal_fail`` is set, or if lock is not held for 300 cycles. With the
+   landed model (run ``step7``, the same figures through signoff in
+   ``sim``) 5 of the 135 sweep cases failed, each locking only after one
+   retry, and 25 of the 142 pull-ins exceed 128 cycles. The following
+   table gives the worst pull-ins in reference cycles for each corner.
+
+   =========  ===============  ============  ===================  ======
+   Corner     Sweep worst      Sweep > 128   Reset-point worst    Missed
+   =========  ===============  ============  ===================  ======
+   tt         203              3 of 17       192                  0
+   slow       212              3 of 17       90                   0
+   fast       196              5 of 17       591 (one retry)      1
+   slow_cold  192              2 of 17       128                  0
+   fast_hot   659 (one retry)  3 of 17       659 (one retry)      4
+   =========  ===============  ============  ===================  ======
+
+   In ``ref_stop_low`` the recalibration after the reference returned
+   ended on band 3 and the acquisition ran out with ``vctrl`` swinging
+   between 0.57 and 1.01 V and Q2 low in 5 to 15 of every 16 cycles, the
+   limit cycle of review finding A1. Whether the restart meets the limit
+   cycle depends on the ring's phase at that moment: the case passed around
+   the landed logic, where the reference stops one cycle earlier against
+   the ring, and fails with this logic.
+
+   With the FD of 5.15 in the model, the logic bench through ``signoff
+   sim`` on commit bd2e7ac passed all 167 cases, and the worst pull-in
+   was 100 cycles (``search_reset_slow_cold_9``). The following table
+   gives the worst pull-in in reference cycles for each corner's
+   parameters in that run.
+
+   =========  ============  ===================
+   Corner     Sweep worst   Reset-point worst
+   =========  ============  ===================
+   tt         90            87
+   slow       98            92
+   fast       90            82
+   slow_cold  99            100
+   fast_hot   91            81
+   =========  ============  ===================
+
+   ``ref_stop_low`` passed in that run as well.
+
+8.10 Reference step while locked
+   A first form of ``retry_count_reset`` stepped the reference from 50 to
+   100 MHz while locked. The loop followed the step for about 45 cycles
+   before the count window flagged the loss, because the FD aliases at the
+   second harmonic, and the monitors saw a live ``clk_out`` above 840 MHz.
+   The case now requests a recalibration and moves the reference once
+   ``park`` is high.
 
 9 Model
 -------

@@ -336,3 +336,104 @@ run that covers it.
      - minor
      - The time-out sets ``cal_fail`` as well.
      - Logic bench's failed relock with recalibration off.
+
+4 Findings on the logic, the model and the five corners
+-------------------------------------------------------
+
+The landed logic, model and benches were read, and cases that the benches
+did not have were run: the logic bench around the model with the reference
+off 50 MHz and with reset at many points of a search, ring starts from the
+stopped state at points of the ranges that are not corners, and the stage
+times of a clean-clone loop bench. Each finding is kept below with its
+failing case, severity, fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With the typical parameters, a reference a few hundred ppm off
+       50 MHz or a reset at some points of a search ended on band 3 with
+       ``vctrl`` swinging by about ±100 mV and ``q2`` low in bursts. The
+       256-cycle acquisition timer ran out and the logic failed for good
+       with automatic recalibration on (three of ten reset points).
+     - serious
+     - The FD pumped in every cycle of a slip, which turned the frequency
+       error round instead of removing it, and with the sign of the
+       previous slip. It now pumps for the first four cycles of a slip,
+       with the sign of the side the phase left the window by, plus one
+       cycle on every eighth edge that the phase dwells outside the window
+       (design notes 5.15). The pump stays at four times the PD's. A
+       time-out after a search or override starts a new search, up to
+       three in a row, before ``cal_fail``.
+     - ``logic_bench`` with 142 pull-in cases (17 reference frequencies
+       within ±0.1% and 10 reset points a search at each corner's
+       parameters) and the retry cases, and the project's own row
+       ``pullin_worst`` (at most 128 cycles, half the timer). The model's
+       FD path against the transistor detector on a pull-in from 1.5% off
+       is ``make pullin``, outside CI (design notes 5.17).
+   * - A2
+     - At ss, 1.89 V and −40 °C, bands 0 and 1 started from the stopped
+       ring at ``vctrl`` = 1.1 V ran near 10 MHz for the whole run, and the
+       ring bench timed out.
+     - serious
+     - No second mode of the ring was found. The operating point put the
+       control device's source at 221 V, where the kit's model of the
+       ``xhigh_po`` control resistor is a negative resistance. A small
+       diode to VDD clamps that node, so the false point no longer exists
+       (design notes 4.8). The ring bench now stops at once on a ring
+       below 100 MHz and prints ``below_range_mhz``.
+     - The project's own row ``ring_start`` (start-up bench, every corner
+       at 1.71 and 1.89 V). ``make startup-sweep`` outside CI: 504 starts
+       over process, supply, temperature, band and 0.5, 0.9 and 1.3 V, and
+       168 more at 1.1 V, every one in its proper mode (design notes 7.8).
+   * - A3
+     - With ``rst_n`` falling 0.1 ns before a reference edge, the ring was
+       gated and the band moved at that edge, 0.1 ns after ``park`` rose.
+     - serious
+     - The ring enable, band, divider reset and pumps keep their state at
+       the first reference edge after ``rst_n`` falls, through one flop
+       without reset, and take their reset values at the second.
+     - Logic bench cases ``reset_before_edge``, ``reset_after_edge`` and
+       ``reset_random``, and the Icarus reset test (no unknown output).
+   * - A4
+     - An override or standby request pending when lock was qualified
+       raised lock for one cycle with the output still parked.
+     - minor
+     - Lock is raised with the park release, and never while a
+       recalibration, override or standby request is pending.
+     - Logic bench cases ``override_in_search`` and ``standby_in_search``,
+       and a monitor that flags lock and park high together in every case.
+   * - A5
+     - The loop bench took 40 to 46 CPU minutes a corner, and ``.ci/run``
+       83 minutes, before the drawn detector, the post-divider, the noise
+       bench and the flow.
+     - serious
+     - KLU in every transient deck of the loop and model benches, the
+       ring measured only where it is used (every band at ``vmid`` and
+       the lock band's curve), the restart shift from two short restarts,
+       and a lead-in of 8 cycles with the hold switch closed from its
+       start (design notes 7.3, 7.9 and 5.7).
+     - The wall time of each configuration and the loop bench's CPU
+       minutes a corner, stated in the README for the run that it names.
+   * - A6
+     - The detector-pump deck carried some sixty lines of explanation, and
+       the loop bench's docstrings were as long.
+     - minor
+     - The reasoning moved into the design notes (7.6), and the decks and
+       benches keep labels.
+     - Reading ``benches/pdcp.spice`` and ``bundl/loop_bench.py``.
+   * - A7
+     - The loop and model benches imported each other.
+     - minor
+     - The corner, the deck text, the ngspice runner and the loop
+       constants are in ``bundl/core_deck.py``, and the block measurements
+       in ``bundl/blocks.py``. Each bench imports them, and neither imports
+       the other.
+     - Reading the imports of ``bundl/loop_bench.py`` and
+       ``bundl/model_bench.py``.

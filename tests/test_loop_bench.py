@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from bundl.loop_bench import (BenchError, Timing, edge_frequency, reference_edges,
-                               RELEASE, T_REF)
+from bundl.core_deck import T_REF, BenchError
+from bundl.loop_bench import RELEASE, Timing, edge_frequency, reference_edges, span_frequency
 
 
 # ----------------------------------------------------------------------
@@ -27,6 +27,30 @@ def test_frequency_is_not_moved_by_alternating_edge_errors():
 def test_too_few_edges_fail():
     with pytest.raises(BenchError):
         edge_frequency([1e-9, 2e-9])
+
+
+def test_an_even_span_cancels_alternating_periods_in_either_phase():
+    for sign in (1, -1):
+        periods = 1250e-12 + sign * 3e-12 * (-1) ** np.arange(19)
+        edges = 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+        assert span_frequency(edges, 16) == pytest.approx(800e6, rel=1e-12)
+        assert span_frequency(edges[1:], 16) == pytest.approx(800e6, rel=1e-12)
+        assert abs(span_frequency(edges[1:], 18) / 800e6 - 1) < 1e-12
+        assert abs(edge_frequency(edges) / 800e6 - 1) > 1e-5
+
+
+def test_span_frequency_of_a_slower_clock_in_either_phase():
+    for start in (0.3e-9, 0.9e-9):
+        edges = start + np.arange(20) / 790e6
+        assert span_frequency(edges, 16) == pytest.approx(790e6, rel=1e-12)
+
+
+def test_an_odd_or_short_span_fails():
+    edges = np.arange(17) / 800e6
+    with pytest.raises(BenchError):
+        span_frequency(edges, 15)
+    with pytest.raises(BenchError):
+        span_frequency(edges[:16], 16)
 
 
 # ----------------------------------------------------------------------
@@ -104,3 +128,25 @@ def test_a_settled_node_missing_from_the_log_fails(tmp_path):
     (tmp_path / "settle.log").write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError):
         settled_state(_Folder(tmp_path))
+
+
+def test_the_release_steps_are_read_apart_from_the_settled_state(tmp_path):
+    from bundl.loop_bench import SETTLED_NODES, lead_start, settled_state
+    lines = [f"settled {node} 0.9" for node in SETTLED_NODES]
+    lines += [f"released {node} {-0.4e-3 if index < 6 else 0.1e-3:.6e}" for index, node in enumerate(SETTLED_NODES)]
+    (tmp_path / "settle.log").write_text("\n".join(lines) + "\n")
+    settled = settled_state(_Folder(tmp_path))
+    steps = settled_state(_Folder(tmp_path), "released")
+    assert settled[SETTLED_NODES[0]] == pytest.approx(0.9)
+    assert steps[SETTLED_NODES[0]] == pytest.approx(-0.4e-3)
+    start = lead_start(settled, steps)
+    assert start[SETTLED_NODES[0]] == pytest.approx(0.9004)
+    assert start[SETTLED_NODES[-1]] == pytest.approx(0.8999)
+
+
+def test_a_log_without_release_steps_fails(tmp_path):
+    from bundl.loop_bench import SETTLED_NODES, settled_state
+    (tmp_path / "settle.log").write_text("\n".join(f"settled {node} 0.9" for node in SETTLED_NODES) + "\n")
+    with pytest.raises(BenchError):
+        settled_state(_Folder(tmp_path), "released")
+

@@ -5,10 +5,10 @@
 import numpy as np
 import pytest
 
-from bundl.loop_bench import BenchError
+from bundl.blocks import close_root, divider_counts, fit_filter, merge_points, scaled_curves, worst_leak
+from bundl.core_deck import F_OUT, BenchError
 from bundl.loop_equations import filter_impedance
-from bundl.model_bench import (cold_figures, divider_counts, fit_filter, parameter_order, relock_error,
-                               worst_error, worst_leak)
+from bundl.model_bench import cold_figures, parameter_order, relock_error, worst_error
 
 T = 20e-9
 
@@ -171,3 +171,60 @@ def test_cold_figures_without_a_lock_give_no_figure():
     assert cold_figures(cold_lines(None, lambda t: 0.0)) == {}
     with pytest.raises(BenchError):
         cold_figures([line for line in cold_lines(8e-6, lambda t: 0.0) if "reset" not in line])
+
+
+# ----------------------------------------------------------------------
+# Ring curves
+# ----------------------------------------------------------------------
+VOLTS = np.array([0.3, 0.6, 0.86, 0.9, 0.94, 1.2, 1.5])
+LOCK = np.array([620e6, 690e6, 785e6, 800e6, 815e6, 880e6, 960e6])
+AT_MIDDLE = np.array([1135e6, 1040e6, 905e6, 800e6, 725e6, 660e6, 600e6, 560e6])
+
+
+def test_scaled_curves_pass_through_each_band_at_vmid():
+    curves = scaled_curves(VOLTS, LOCK, 3, AT_MIDDLE)
+    assert sorted(curves) == list(range(8))
+    for band, (volts, hertz) in curves.items():
+        assert np.array_equal(volts, VOLTS)
+        assert hertz[3] == pytest.approx(AT_MIDDLE[band], rel=1e-12)
+        assert hertz / LOCK == pytest.approx(np.full(len(VOLTS), AT_MIDDLE[band] / 800e6), rel=1e-12)
+    assert np.array_equal(curves[3][1], LOCK)
+
+
+def test_scaled_curves_follow_the_lock_band_not_its_neighbour():
+    at_middle = np.array([1135e6, 1040e6, 905e6, 880e6, 800e6, 660e6, 600e6, 560e6])
+    curves = scaled_curves(VOLTS, LOCK, 4, at_middle)
+    assert np.array_equal(curves[4][1], LOCK)
+    assert curves[3][1][3] == pytest.approx(880e6)
+    assert curves[3][1][0] == pytest.approx(620e6 * 1.1)
+
+
+def test_scaled_curves_without_every_band_fail():
+    with pytest.raises(BenchError):
+        scaled_curves(VOLTS, LOCK, 3, AT_MIDDLE[:7])
+    with pytest.raises(BenchError):
+        scaled_curves(VOLTS, LOCK, 3, np.where(np.arange(8) == 5, 0.0, AT_MIDDLE))
+
+
+def test_merge_points_sorts_and_drops_near_duplicates_in_either_order():
+    for first, second in (((VOLTS[:3], LOCK[:3]), (VOLTS[3:], LOCK[3:])),
+                          ((VOLTS[3:], LOCK[3:]), (VOLTS[:3], LOCK[:3]))):
+        volts, hertz = merge_points(*first, *second)
+        assert np.array_equal(volts, VOLTS) and np.array_equal(hertz, LOCK)
+    volts, hertz = merge_points([0.9], [800e6], [0.905, 1.2], [802e6, 880e6])
+    assert list(volts) == [0.9, 1.2] and list(hertz) == [800e6, 880e6]
+
+
+def test_close_root_finds_800_mhz_on_either_slope_sign_of_the_curvature():
+    for curvature in (-2e8, 2e8):
+        fit = np.array([curvature, 370e6, 800e6 - 370e6 * 0.912 - curvature * 0.912 ** 2])
+        root = close_root(fit, 0.9, 0.04)
+        assert np.polyval(fit, root) == pytest.approx(F_OUT, rel=1e-12)
+        assert root == pytest.approx(0.912, abs=2e-3)
+
+
+def test_close_root_out_of_span_fails():
+    fit = np.array([0.0, 370e6, 800e6 - 370e6 * 1.0])
+    assert close_root(fit, 0.97, 0.04) == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        close_root(fit, 0.9, 0.04)
