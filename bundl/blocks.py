@@ -324,7 +324,6 @@ def pump_deck(corner):
         "Cw_ibo   ib_ota     0  {10f*wire}",
         "",
         "* Analysis",
-        SOLVER,
         ".control",
         "set num_threads=1",
     ]

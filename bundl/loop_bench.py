@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from bundl.blocks import measure_blocks
-from bundl.core_deck import (DIVIDE, F_OUT, F_REF, SOLVER, T_REF, BenchError, Corner, band_levels, core_deck,
+from bundl.core_deck import (DIVIDE, F_OUT, F_REF, T_REF, BenchError, Corner, band_levels, core_deck,
                              cpu_minutes, preset_lines, pwl_step, simulate, source, vector)
 from bundl.edges import count_low_samples, crossings
 from bundl.jitter import dj_pp, spur_dbc
@@ -27,7 +27,7 @@ RING_START = 2e-9
 FLOP_EDGE = 1e-9
 SETTLE_TIME = 2e-6
 SETTLE_STEP = 100e-12
-LEAD_CYCLES = 8
+LEAD_CYCLES = 5
 LOCK_CYCLES = 10
 END_BEFORE_EDGE = 3e-9
 PAIR_MARGIN = 2e-9
@@ -254,7 +254,6 @@ def settle(corner, vctrl, timing, ring):
         f"+        bundl_settle_core {fitted}",
         "",
         "* Analysis",
-        SOLVER,
         preset_lines(vctrl)[0],
         "* reltol 1e-4, as in the detector-pump bench, since at 1e-3 the time step",
         "* across the pump edges leaves errors of tens of ps in the tail",
