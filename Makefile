@@ -12,7 +12,7 @@ CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
 PLOTS      := doc/plots
 
-.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep pullin behav clean
+.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep behav clean
 
 all: netlists
 

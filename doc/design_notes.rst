@@ -360,6 +360,62 @@ stated.
    The slope stays open in ``signoff/pending`` after these four starts,
    with the figures of that run.
 
+   The preset still holds the filter (hold switch open). With the switch
+   closed and the pumps off, the hold buffer's offset (about 0.18 mV) drives
+   C3 through R2, and ``vctrl`` rose by 0.62 mV in the 62.5 ns of a preset
+   run (about 290 ppm of ring frequency). A settling run fitted to such a
+   preset ended 0.5 mV low, its lead-in started 380 ppm slow and ran to
+   +48 ps, and the window after it sloped at +5.1 ps a cycle (runs
+   ``dev_tt1``, ``w_a``).
+
+   Each lead-in now closes the hold switch from its start, as the settling
+   run does, so the release is an edge of ``pump_en`` alone. At tt the
+   lead-in then started 3.6 ps from where it was set (28.6 ps before, from
+   the switch's channel charge) and its phase rose from −5.9 to +10.7 ps
+   over ten cycles, against a swing to −72.8 ps and back to −17.4 ps in
+   fifteen before. The divider's first edge can differ from the preset's,
+   whose switch is open, only through the ring's phase at the release,
+   which moved by well under a picosecond here, and each lead-in still
+   checks its first edge.
+
+   What still moved the loop is the pump release itself: ``vctrl`` fell by
+   0.39 mV between the release and the next reference edge in the settling
+   run, and by 0.50 mV in the lead-in, and the ring ran 100 to 200 ppm slow
+   for the first three cycles. The settling run now reads each node of its
+   slow state (the filter and the replica node) 2 ns before the first
+   ``div_i`` edge of the preset and prints the step since its start, and
+   each lead-in starts from the settled voltages less those steps. With the
+   step taken out at tt (0.39 mV on every node, run ``k1``) the lead-in's
+   phase read −10.4, −10.5, −9.7, −7.3, −6.4, −6.8, −7.0 and −6.6 ps over
+   its eight cycles and the ring ran 13 to 63 ppm slow.
+
+   The lead-in now lasts 5 reference cycles (15 before). The window's phase
+   slope over its first three cycles at tt was:
+
+   ==========================================  ==========  ==============
+   Lead-in                                     Slope       Run
+   ==========================================  ==========  ==============
+   15 cycles, switch closing at the release    +3.27 ps    ``tt0``
+   15 cycles, switch closed, no compensation   +0.97 ps    ``w_e``
+   8 cycles, switch closed, no compensation    +2.08 ps    ``ab_after``
+   8 cycles, switch closed, compensated        +1.48 ps    ``k1``
+   5 cycles, switch closed, compensated        +1.44 ps    ``k2``
+   ==========================================  ==========  ==============
+
+   Runs ``w_e``, ``k1`` and ``k2`` are the lead-in and window alone from the
+   preset and settling run of ``e1`` and ``ab_after``. The slope that is
+   left comes from the restart: in each of these windows ``vctrl`` sits
+   0.1 mV below the 0.88840 V at which the ring runs at 800 MHz at 200
+   steps, and the ring runs 50 to 60 ppm slow. The closed loop at 50 steps
+   holds the ring that much slower than the open-loop restart at the same
+   ``vctrl``, which the step shift does not see.
+
+   Tried and not kept: the window restarted with the filter's nodes and the
+   replica node put back to the settling run's end and the reference placed
+   at the settled phase, after a lead-in of 4 cycles (runs ``w_b``,
+   ``w_c``). ``vctrl`` fell by 0.2 mV after the restart and the slope was
+   +3.9 and +4.0 ps a cycle.
+
 5.8 Loop bench time
    The first loop bench settled the whole transistor core over 2 µs at 50
    steps a ring cycle. In a run of that form at tt while designing, 1.2 µs
@@ -689,6 +745,58 @@ stated.
    0.5 and 0.9 V. At 1.3 V the old detector read 79.8 µA in that window
    against 80.9 µA in its steady pumping cycles, and the new one 80.9 µA.
 
+5.16 Trapezoidal step at the restart
+   At 50 steps a cycle the ring's periods alternate between about 1247 and
+   1253 ps, while at 200 steps they agree within 0.03 ps. The restart shift
+   compared a run at 200 steps with one at 50, each from the stopped ring,
+   by a least-squares fit over 16 periods from 20 ns, and read 990 ppm at
+   tt (run ``tt0``). It now comes from two open-loop runs restarted from
+   every node at the end of the accepted preset run, with the filter held
+   as in the preset, at 50 and 200 steps a cycle. Each is timed over an
+   even span of periods from 2.5 ns after the restart (16 at 50 steps, 8 at
+   200), which cancels the alternation; the first two periods after a
+   restart stand apart from the rest and are left out. At tt this gave
+   976.8 ppm. The windows of seven runs at tt (``tt0``, ``dev_tt1``,
+   ``w_a`` to ``w_e``) lie on one line of 382 MHz/V that crosses 800 MHz at
+   0.88840 V (0.5 kHz rms about it), and the restarted 200-step run at the
+   preset's 0.89049 V gives 800.798 MHz, which puts that crossing at
+   0.88839 V.
+
+5.17 Pull-in through the FD, transistors against the model
+   The cold-start and relock rows rely on the model's FD path. A
+   design-time run compared it with the transistor bias, detector and
+   filter around the fitted ring of the settling run, at tt, started 5%
+   below 800 MHz (the filter's nodes at 0.7736 V, where the fitted curve
+   gives 760 MHz) and run for 400 reference cycles, against the model
+   started from the same frequency (0.7679 V on its own ring curve) with
+   the same measured blocks. Lock was taken as the first reference edge
+   from which the phase stays within 250 ps and ``q2`` high for 64
+   cycles. The following table gives
+   the figures of that run (a copy of the project with this detector and
+   model, 48.8 CPU minutes for the transistor run).
+
+   =====================================  ============  =========
+   Figure                                 Transistors   Model
+   =====================================  ============  =========
+   Cycles with ``q2`` low                 10            7
+   Cycles with the FD pumping, all up     5             4
+   First and last FD cycle                7 and 16      7 and 10
+   Lock, reference cycles from release    127           76
+   =====================================  ============  =========
+
+   The FD acts with the same sign and nearly the same count, and its
+   first cycle comes on the same edge, but the transistors take a fifth
+   FD cycle nine edges after the first four (a dwell cycle of 5.15) and
+   lock 51 cycles (1.02 µs) later. The model is therefore optimistic on
+   a pull-in by about 50 cycles at tt, which the cold-start row (7.4 µs
+   against 20 µs) and the pull-in row of the logic bench (at most 100 of
+   128 cycles) do not absorb with the same margin: the latter could reach
+   about 150 cycles if the transistors' extra time carried over. The
+   comparison from 1.5% off, which the cold start needs, did not finish:
+   both its runs passed the 60-minute limit of their bench. The bench is
+   not in the project yet, and the comparison is open in
+   ``signoff/pending``.
+
 6 Behavioural loop
 ------------------
 
@@ -732,11 +840,31 @@ stated.
    was wrong by up to 0.5 fC (25 ps) and not monotonic in phase, so the
    bench runs at 1e-4.
 
-7.3 Ring table of the model bench
-   The 56 points of the ring table would take about 30 minutes in the whole
-   core. The stated load moved the ring by under 0.01% at tt, so the table
-   is measured on the bias, ring, divider and buffer, five points a band
-   and three near the lock point.
+7.3 Ring measurements of the block benches
+   The block benches measured all eight bands at five control voltages
+   (a scout and 40 points) and three close points, while the loop and the
+   model use the bands' frequencies at ``vmid`` (the band choice and the
+   logic's band search) and the lock band's curve (Kvco, the preset, the
+   fitted ring and the relock). The ring is now measured in three decks:
+   every band at ``vmid`` (``ring_bands``, a scout and 8 points), the lock
+   band at 1.5, 1.2, 0.6 and 0.3 V (``ring_curve``, a scout and 4 points,
+   the 0.6 V point sized from the band's period at ``vmid``), and three
+   close points about 800 MHz (``ring_kvco``, the first sized from 1.25 ns
+   with no scout). Every other band takes the lock band's curve scaled by
+   the ratio of their frequencies at ``vmid``, since a band changes the
+   ring's load capacitance at the same current. In the full table of run
+   ``tt0`` the ratio of band 0 to band 3 ran from 0.7183 at 1.5 V to 0.7066
+   at 0.3 V (0.7102 at ``vmid``), and that of band 7 to band 3 from 1.3912
+   to 1.4088 (1.4036), so a scaled curve is within about 1% of the measured
+   one at the ends of the range and exact at ``vmid``, where the search
+   counts. The parameter file keeps its format.
+
+   The 800 MHz point is now solved again on the quadratic through the close
+   points. It came from the five-point curve alone before, and at tt the
+   close point there ran at 798.77 MHz. The model bench at tt (run
+   ``dev_model1``) gave a phase margin of 60.51° (60.46 in run ``model0``
+   before), a bandwidth of 1.951 MHz (1.961), a relock error at 125 °C of
+   36.7 ps (37.1) and a cold lock in 7.40 µs (7.44).
 
 7.4 Operating point of one mismatch sample
    In one of the twenty mismatch samples of the detector-pump bench, the
@@ -903,6 +1031,83 @@ stated.
    the diode, every band at ss, 1.89 V and −40 °C, and none after it.
    ``make startup-sweep`` runs both passes.
 
+7.10 Stage times of the loop bench
+   The loop bench of commit 361ea59 (``ab_before``) and the bench after the
+   changes below (``ab_after``, with 8 lead-in cycles and no release
+   compensation, both described below) ran side by side at tt on the same
+   netlists, so that both met the same load. The following table gives
+   their stage times in CPU minutes, from the bench's ``cpu_*_minutes``
+   figures and, for the lead-in and window of ``ab_before``, which prints
+   none for them, from the times of its files.
+
+   =========================  =========  ========
+   Stage                      Before     After
+   =========================  =========  ========
+   Block measurements         7.8        4.0
+   Preset and step shift      7.0        4.8
+   Settling run               4.7        4.2
+   Lead-in                    6.9        3.9
+   Lock window                13.9       10.2
+   Model run and figures      0.8        0.4
+   Whole bench                41.1       27.5
+   =========================  =========  ========
+
+   Within the blocks, the ring decks took 2.4 minutes against 5.9, the pump
+   deck 0.9 against 1.0, and the divider, filter and leakage decks 0.9
+   against 1.1. The bench as it landed (5-cycle lead-in, release
+   compensation, half-length first preset run, 8-period fine restart and a
+   window of 205.5 ns) was then run from the project's tree on the netlists
+   of commit bd2e7ac (run ``tt1``, see the end of these notes).
+
+   The same bench on the detector of 5.15 (run ``tt1``, commit 5c06d06,
+   KLU in every deck, with every core of the machine busy) took 5.3 CPU
+   minutes for its blocks, 5.7 for the preset, 11.9 for the settling run,
+   4.5 for the lead-in and 17.5 for the window, 44.9 in all. The settling
+   run and the window hold the FD's twelve kit flip-flops and their clock
+   buffer, which switch at every reference edge, and took 2.8 and 1.7
+   times as long as with the old FD. The bench's budget of 25 CPU minutes
+   a corner is therefore not met, and the stage that grew is the
+   detector's logic, not the loop's length.
+
+7.11 Preset, window and shared modules of the loop bench
+   The first preset run lasts 16 periods from 20 ns and only trims, since
+   the ring's start in the core runs some tenths of a percent off the block
+   measurement (at tt 797.84 MHz at the close points' 800 MHz voltage, of
+   which 0.14% is the ring's own settling after its start in the block
+   deck and the rest the core). Each later run is the full 32 periods and
+   can be accepted. At tt two runs were needed before and after.
+
+   The window now ends 2.5 ns after its eleventh reference edge (205.5 ns
+   against 223 ns), and a reference edge is paired with ``div_i`` when it
+   comes at least 2 ns before the end of the run. The figures are taken on
+   the same 11 reference edges as before, and the settling run and lead-in,
+   which end 3 ns before a reference edge, pair the same edges as before.
+
+   The corner, the loop constants that both benches use (``F_REF``,
+   ``T_REF``, ``DIVIDE``, ``F_OUT``), the bench error, the deck text of the
+   core, the solver option and the ngspice runner are in
+   ``bundl/core_deck.py``. The block measurements (ring, divider, pumps,
+   filter, leakage and ``measure_blocks``) are in ``bundl/blocks.py``. The
+   loop bench and the model bench each import these and neither imports
+   the other.
+
+7.12 Release sequence of the loop bench
+   - The divider, the pumps and the hold switch were released on one
+     reference edge while ``div_i`` and ``div_q`` are both high from reset,
+     so UP and DN start together as in lock (5.4). One earlier edge sets the
+     FD's flops to their locked state.
+   - The settling run closes the hold switch from its start because its
+     channel charge on C2 and C3 at the release is a kick that the model has
+     no part for (5.9). Each lead-in now does the same.
+   - Each lead-in checks that its first reference edge comes within half a
+     ring period of where it was set, since a divider edge retimed one ring
+     period away would start it 1.25 ns off (5.7).
+   - The model's phase-step run takes the release delay as the first edge
+     delay less the step, modulo 20 ns, so the release lands on a reference
+     edge when that difference is a whole number of periods. It returns the
+     reference edges from the first that has a ``div_i`` edge, and the first
+     error is the step as the model sees it.
+
 8 Logic
 -------
 
@@ -1056,3 +1261,26 @@ stated.
    wake-up cost a hundred times the run time, so the model waits on a
    level. Icarus reads ``"\r"`` as a plain ``r`` and mishandles ``case`` on
    strings, so the parameter reader uses byte codes and ``if`` chains.
+
+9.2 Sparse solver and model build
+   Every transient deck of the two benches was first given ``.options klu``.
+   The filter deck (operating point and AC) stays on the default solver,
+   and a noise deck must not use KLU. Run one after the other, twice each,
+   the pump, close-point and divider decks took 54 to 57, 22 and 23 to 24
+   CPU seconds with KLU against 61, 21 to 25 and 26 to 28 without. The
+   lock window took 10.2 CPU minutes against 13.9 in the side-by-side runs
+   (its points fell from 35 819 to 34 379 with the shorter window), and
+   the settling run 4.2 against 4.7.
+
+   The loop model and its benches are now built at -O0 (``OPT_FAST``,
+   ``OPT_SLOW`` and ``OPT_GLOBAL`` as well as ``-CFLAGS``). The build of
+   ``model_bench`` took 37 CPU seconds against 55, and a relock run 1.4 s
+   against 0.4 s, with the same output to the last digit.
+
+   KLU later stalled in the clean-clone run of commit 5c06d06: the pump
+   deck at ``slow`` ran over 20 CPU minutes in its 1.3 V pass, where the
+   same deck on SPARSE 1.3 finished in under two (a copy of the deck with
+   signoff's start-up file, while designing). Every deck that holds the
+   detector (pumps, leakage, preset, restarts, settling run, lead-in and
+   window) is therefore back on SPARSE, and KLU stays only on the ring and
+   divider decks, which ran with it at every corner in that run.

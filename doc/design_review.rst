@@ -375,8 +375,9 @@ failing case, severity, fix and the test or run that covers it.
        within ±0.1% and 10 reset points a search at each corner's
        parameters) and the retry cases, and the project's own row
        ``pullin_worst`` (at most 128 cycles, half the timer). The model's
-       FD path against the transistor detector on a pull-in from 1.5% off
-       is ``make pullin``, outside CI (design notes 5.17).
+       FD path against the transistor detector was compared once from 5%
+       off while designing (design notes 5.17). The comparison from 1.5%
+       off is open in ``signoff/pending``.
    * - A2
      - At ss, 1.89 V and −40 °C, bands 0 and 1 started from the stopped
        ring at ``vctrl`` = 1.1 V ran near 10 MHz for the whole run, and the
@@ -391,7 +392,7 @@ failing case, severity, fix and the test or run that covers it.
      - The project's own row ``ring_start`` (start-up bench, every corner
        at 1.71 and 1.89 V). ``make startup-sweep`` outside CI: 504 starts
        over process, supply, temperature, band and 0.5, 0.9 and 1.3 V, and
-       168 more at 1.1 V, every one in its proper mode (design notes 7.8).
+       168 more at 1.1 V, every one in its proper mode (design notes 7.9).
    * - A3
      - With ``rst_n`` falling 0.1 ns before a reference edge, the ring was
        gated and the band moved at that edge, 0.1 ns after ``park`` rose.
@@ -414,11 +415,14 @@ failing case, severity, fix and the test or run that covers it.
        83 minutes, before the drawn detector, the post-divider, the noise
        bench and the flow.
      - serious
-     - KLU in every transient deck of the loop and model benches, the
-       ring measured only where it is used (every band at ``vmid`` and
-       the lock band's curve), the restart shift from two short restarts,
-       and a lead-in of 8 cycles with the hold switch closed from its
-       start (design notes 7.3, 7.9 and 5.7).
+     - The ring measured only where it is used (every band at ``vmid``
+       and the lock band's curve), KLU on the ring's decks, the restart
+       shift from two short restarts, a first preset run of half length,
+       a window that ends 2.5 ns after its last edge, and a lead-in of 5
+       cycles with the hold switch closed and the release's step taken
+       out (design notes 5.7, 5.16, 7.3, 7.10, 7.11 and 9.2). KLU stalled
+       on the pump deck at ``slow``, so decks that hold the detector stay
+       on SPARSE.
      - The wall time of each configuration and the loop bench's CPU
        minutes a corner, stated in the README for the run that it names.
    * - A6
