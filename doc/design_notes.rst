@@ -1067,7 +1067,10 @@ stated.
    buffer, which switch at every reference edge, and took 2.8 and 1.7
    times as long as with the old FD. The bench's budget of 25 CPU minutes
    a corner is therefore not met, and the stage that grew is the
-   detector's logic, not the loop's length.
+   detector's logic, not the loop's length. In the clean-clone run of
+   37f1dd6 the loop benches were still in their settling runs 45 minutes
+   after they started, so the bench's time-out was raised from 60 to 90
+   minutes of wall time.
 
 7.11 Preset, window and shared modules of the loop bench
    The first preset run lasts 16 periods from 20 ns and only trims, since

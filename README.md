@@ -98,7 +98,8 @@ window 17.5. KLU, which gave part of the gain, stalled on the pump deck at
 `slow` in the first clean-clone run of this revision, so every deck that
 holds the detector is back on SPARSE. The architecture's 25 CPU minutes a
 corner and the 45 minutes asked of `.ci/run` are therefore not met, and
-both are listed in `signoff/pending`. The same clean-clone run
+both are listed in `signoff/pending`. The loop bench's time-out is 90
+minutes of wall time a corner. The same clean-clone run
 showed the bench at 6.2 to 9.4 CPU minutes for its block measurements
 alone with every core busy. The window's phase slope over its first three
 cycles was +3.16 ps a cycle at tt in the loop run above, against 1, and
