@@ -1070,7 +1070,10 @@ stated.
    detector's logic, not the loop's length. In the clean-clone run of
    37f1dd6 the loop benches were still in their settling runs 45 minutes
    after they started, so the bench's time-out was raised from 60 to 90
-   minutes of wall time.
+   minutes of wall time. The detector-pump deck grew in the same way, from
+   3.5 to 9.5 minutes at tt beside other runs while designing, and its
+   mismatch samples passed the bench's 10-minute time-out in that run, so
+   that time-out is now 30 minutes.
 
 7.11 Preset, window and shared modules of the loop bench
    The first preset run lasts 16 periods from 20 ns and only trims, since
