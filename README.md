@@ -36,8 +36,11 @@ control logic's retries, reset hold and lock qualification (sections 8.4
 to 8.8). The typical-corner figures below come from `signoff sim` runs of
 one bench at one corner on these circuits, made on 2026-12-21 while
 designing, each named in its line. The clean-clone run of `.ci/run` on
-commit 37f1dd6, started at 15:48 with all five corners, had not finished
-when this README was written, so its figures are not given here. Every
+commit 37f1dd6 was stopped after 46 minutes, with its loop benches still in
+their settling runs and its detector-pump mismatch samples passing their
+time-out, so no clean-clone figures of this revision are given here. Its
+ring benches met both ring rows at all five corners (38.7 to 64.2 MHz of
+cover, 49.1 to 63.0% of overlap). Every
 analog figure is from the schematics with junction areas and the estimated
 wire loads of `spice/bundl_core.spice`, or from the loop model fed by block
 benches on those schematics. No block is drawn yet, so no figure is from an
