@@ -280,13 +280,11 @@ stated.
    ``fast_hot`` (down to −109 ps), so that change was not kept.
 
 5.6 Hold race of Q3
-   Q3 was clocked by Q2 and took Q1, which changes on the same reference
-   edge, so it got the Q1 of the edge before only through the race of the
-   two flip-flops. Q3 is now clocked with Q1 and Q2 from one buffered
-   reference clock net, and its data and enable come from those two a
-   clock-to-output delay after the edge, so it takes the values of the
-   edge before with that delay as hold margin. The model follows the
-   transistors.
+   Q1 and Q2 change on the same reference edge and Q2 clocks Q3, so Q3
+   takes the Q1 of the previous edge. Below 25% of frequency error both
+   values agree, so the FD's sign is right wherever the band search leaves
+   the loop. The detector's circuit is unchanged. The model's FD no longer
+   follows it since 5.15.
 
 5.7 Lock window still moving after its lead-in
    The window's phase slope over its first three cycles was −2.1 to
@@ -745,6 +743,21 @@ stated.
    0.5 and 0.9 V. At 1.3 V the old detector read 79.8 µA in that window
    against 80.9 µA in its steady pumping cycles, and the new one 80.9 µA.
 
+   The drawn FD was taken back out of the detector's schematic before
+   it landed. Its twelve kit flip-flops and their clock buffer made the
+   detector-pump deck about 2.7 times as long (9.5 against 3.5 minutes at
+   tt beside other runs) and the loop bench about 1.6 times (7.10), and a
+   clean-clone CI run of it passed the benches' time-outs, with the whole
+   run heading past CI's 120 minutes. The schematic keeps the FD of
+   before, so the transistor detector still pumps in every cycle of a
+   slip with the sign of the previous slip, while the model and the
+   logic bench have the new FD. The rows that the transistor loop judges
+   are taken in lock, where both FDs are silent, but the cold-start and
+   pull-in figures are the new FD's and not the circuit's. A circuit of
+   the same function with fewer devices (for example one counter in
+   place of the slip register and the dwell count) is open in
+   ``signoff/pending`` as ``fd_circuit``.
+
 5.16 Trapezoidal step at the restart
    At 50 steps a cycle the ring's periods alternate between about 1247 and
    1253 ps, while at 200 steps they agree within 0.03 ps. The restart shift
@@ -772,8 +785,9 @@ stated.
    the same measured blocks. Lock was taken as the first reference edge
    from which the phase stays within 250 ps and ``q2`` high for 64
    cycles. The following table gives
-   the figures of that run (a copy of the project with this detector and
-   model, 48.8 CPU minutes for the transistor run).
+   the figures of that run (a copy of the project with the drawn FD of
+   5.15 in the detector and the model, 48.8 CPU minutes for the
+   transistor run).
 
    =====================================  ============  =========
    Figure                                 Transistors   Model

@@ -368,9 +368,12 @@ failing case, severity, fix and the test or run that covers it.
        previous slip. It now pumps for the first four cycles of a slip,
        with the sign of the side the phase left the window by, plus one
        cycle on every eighth edge that the phase dwells outside the window
-       (design notes 5.15). The pump stays at four times the PD's. A
-       time-out after a search or override starts a new search, up to
-       three in a row, before ``cal_fail``.
+       (design notes 5.15). The pump stays at four times the PD's. The
+       model has this FD. Its drawn circuit made the detector's benches
+       too long for CI and was taken back out, so the transistor detector
+       keeps the old FD (open as ``fd_circuit``). A time-out after a
+       search or override starts a new search, up to three in a row,
+       before ``cal_fail``.
      - ``logic_bench`` with 142 pull-in cases (17 reference frequencies
        within ±0.1% and 10 reset points a search at each corner's
        parameters) and the retry cases, and the project's own row

@@ -11,8 +11,11 @@ It is a dual-loop ring PLL: a 50 MHz reference drives a linear phase detector
 merged with its V/I converter and a sampling frequency detector side by side.
 The phase detector's pump feeds a third-order passive filter through R1, and
 the frequency detector's pump, four times stronger, feeds the top plate of C1
-directly for the first four reference cycles of each cycle slip, with the
-sign of the side by which the phase left the detector's window. The filter's output tunes a three-stage current-starved ring with a
+directly. In the loop model the frequency detector pumps for the first four
+reference cycles of each cycle slip, with the sign of the side by which the
+phase left the detector's window. The transistor detector still pumps in
+every cycle of a slip, because the drawn circuit of the new detector made
+its benches too long for CI (design notes, section 5.15). The filter's output tunes a three-stage current-starved ring with a
 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
@@ -29,11 +32,11 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-The circuits changed in this revision are the frequency detector (design
-notes, section 5.15), a clamp diode in the ring's control path against a
-false operating point of the kit's resistor model (section 4.8), and the
-control logic's retries, reset hold and lock qualification (sections 8.4
-to 8.8). The typical-corner figures below come from `signoff sim` runs of
+The parts changed in this revision are the loop model's frequency
+detector (design notes, section 5.15), a clamp diode in the ring's control
+path against a false operating point of the kit's resistor model (section
+4.8), and the control logic's retries, reset hold and lock qualification
+(sections 8.4 to 8.8). The typical-corner figures below come from `signoff sim` runs of
 one bench at one corner on these circuits, made on 2026-12-21 while
 designing, each named in its line. The clean-clone run of `.ci/run` on
 commit 37f1dd6 was stopped after 46 minutes, with its loop benches still in
@@ -52,14 +55,14 @@ typical corner.
 |---|---|---|---|---|
 | band_cover | ≥ 0 MHz | 38.7 MHz | schematic | ring bench, tt, with the clamp (design notes 4.8) |
 | band_overlap | ≥ 20% | 56.3% | schematic | same run |
-| lock_typical | ≤ 50 ps | 4.6 ps | schematic, settling run | loop bench, tt, on 5c06d06's circuits with KLU in every deck |
+| lock_typical | ≤ 50 ps | 3.9 ps | schematic, settling run | loop bench, tt, landed detector, this revision's bench with an 8-cycle lead-in and KLU in every deck (run ab_after while designing, design notes 7.10) |
 | fd_silent | 0 | 0 pulses in 10 cycles | schematic, transistor run | same run |
-| power | ≤ 20 mW | 5.28 mW | schematic, transistor run | same run |
-| ref_spur | ≤ −35 dBc | −68.0 dBc | schematic, transistor run | same run |
-| det_jitter | ≤ 15 ps | 4.0 ps | schematic, transistor run | same run |
+| power | ≤ 20 mW | 5.27 mW | schematic, transistor run | same run |
+| ref_spur | ≤ −35 dBc | −67.1 dBc | schematic, transistor run | same run |
+| det_jitter | ≤ 15 ps | 2.5 ps | schematic, transistor run | same run |
 | agree_peak | ≤ 20% | 0.4% | model against settling run | same run |
-| agree_settle | ≤ 20% | 3.2% | model against settling run | same run |
-| static_phase | ≤ 300 ps | 26.2 ps (no mismatch) | schematic | detector-pump bench, tt, new detector (design notes 5.15) |
+| agree_settle | ≤ 20% | 2.9% | model against settling run | same run |
+| static_phase | ≤ 300 ps | 27.3 ps (no mismatch) | schematic | detector-pump deck of this revision, tt, landed detector (design notes 5.15) |
 | replica_margin (own row) | ≥ 60° | 73.1° | schematic | same run |
 | hold_bandwidth (own row) | ≥ 15 MHz | 39.3 MHz | schematic | same run |
 | hold_peaking (own row) | ≤ 3 dB | 0.08 dB | schematic | same run |
@@ -93,20 +96,23 @@ filter. The transistor run is the whole core with the stated load, started
 from the settling run's end with the hold switch closed. It runs a lead-in
 of five reference cycles at 50 steps a ring cycle and then the window of
 ten at 200. Its stage times fell from 41.1 to 27.5 CPU minutes at tt in two
-runs side by side while designing (design notes 7.10). The new frequency
-detector took most of that gain back: its twelve kit flip-flops switch at
-every reference edge, and in the loop run above the bench took 44.9 CPU
-minutes at tt with every core busy, the settling run 11.9 of them and the
-window 17.5. KLU, which gave part of the gain, stalled on the pump deck at
-`slow` in the first clean-clone run of this revision, so every deck that
-holds the detector is back on SPARSE. The architecture's 25 CPU minutes a
-corner and the 45 minutes asked of `.ci/run` are therefore not met, and
-both are listed in `signoff/pending`. The loop bench's time-out is 90
-minutes of wall time a corner. The same clean-clone run
+runs side by side while designing (design notes 7.10). The drawn new
+frequency detector took most of that gain back: its twelve kit flip-flops
+switch at every reference edge, and a loop run on it at tt (run tt1) took
+44.9 CPU minutes with every core busy, the settling run 11.9 of them and
+the window 17.5. That is why the detector's schematic keeps the old
+frequency detector for now. KLU, which gave part of the gain, stalled on
+the pump deck at `slow` in the first clean-clone run of this revision, so
+every deck that holds the detector is back on SPARSE. The architecture's 25
+CPU minutes a corner and the 45 minutes asked of `.ci/run` were not shown
+in a clean-clone run of this revision, and both are listed in
+`signoff/pending`. The loop bench's time-out is 90 minutes of wall time a
+corner. The same clean-clone run
 showed the bench at 6.2 to 9.4 CPU minutes for its block measurements
 alone with every core busy. The window's phase slope over its first three
-cycles was +3.16 ps a cycle at tt in the loop run above, against 1, and
-stays open in `signoff/pending`.
+cycles was +2.08 ps a cycle at tt in the loop run above and +1.44 with the
+bench's final 5-cycle lead-in (run k2), against 1, and stays open in
+`signoff/pending`.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
