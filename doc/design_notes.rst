@@ -1128,6 +1128,31 @@ stated.
      reference edges from the first that has a ``div_i`` edge, and the first
      error is the step as the model sees it.
 
+7.13 Pump sequence resting on Q3's race
+   The pump stage of the block measurements drove a sequence written for
+   the new FD of 5.15, with ``div_i`` changing 5 ns before the reference
+   edge that raises Q2. On the detector's circuit, where Q3 takes Q1 as Q2
+   rises (5.6), that edge races Q1 against Q3. In the clean-clone run of
+   a7f4d33 Q1 won at ``fast`` and at one more corner that the part of the
+   report kept does not name, Q3 stayed low, and the model and loop
+   benches stopped with "the FD sequence did not set Q3 high then low". The sequence is back to the one that holds
+   ``div_i`` through every edge that raises Q2, and the model bench at
+   ``fast`` passed its pump stage on it (``signoff sim`` while designing,
+   7.4 minutes of wall time for ``fast`` and ``fast_temp_125``).
+
+7.14 Pump-match bench
+   The detector fault with DN drawn at seven units of eight was aimed at
+   ``static_phase``, which reruns the twenty mismatch samples of the
+   detector-pump bench, about two CPU minutes each. The pump bench runs
+   only the pump stage of the block measurements and prints the worst
+   mismatch of UP and DN over the filter at 0.5, 0.9 and 1.3 V. Its row,
+   ``pump_match``, holds it to 1.2%, the share that the static phase
+   budget of the architecture gives to systematic mismatch (60 ps over a
+   5 ns pulse). Run at tt while designing, it took 0.97 CPU minutes and
+   gave 0.23%; with the fault applied to a copy it gave 13.2%. The pump
+   stages of model and loop bench runs while designing gave 0.10 to
+   0.36% at tt, slow and fast, each also at 125 °C.
+
 8 Logic
 -------
 
