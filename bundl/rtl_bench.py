@@ -74,6 +74,7 @@ LOGIC_CASES = (
         Case("reset_random", TYPICAL),
         Case("reset_before_edge", TYPICAL, pullin=True),
         Case("reset_after_edge", TYPICAL, pullin=True),
+        Case("reset_ref_stopped", TYPICAL, pullin=True),
         Case("invalid_writes", TYPICAL),
         Case("retry_search", TYPICAL),
         Case("retry_count_reset", TYPICAL),

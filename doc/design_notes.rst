@@ -1297,6 +1297,23 @@ stated.
    The case now requests a recalibration and moves the reference once
    ``park`` is high.
 
+8.11 Pumps on in reset with the reference stopped
+   The reference-loss watch runs on ``div_i`` and was reset by the
+   synchronized reset, which ``rst_n`` clears at once. With the reference
+   stopped, ``rst_n`` therefore cleared the loss flag while the retimed
+   controls, which move only on reference edges, still held the pumps on.
+   The PD pumped on frozen inputs until the watch counted eight quiet
+   ``div_i`` cycles again, and in the logic bench case
+   ``reset_ref_stopped`` ``vctrl`` moved 185 mV. The watch's reset is now a
+   flop on the reference clock, so ``rst_n`` reaches it only at a reference
+   edge, and with the reference stopped the flag stays set with the pumps
+   off and ``clk_out`` parked. The case checks ``pump_en``, ``park`` and
+   ``lock`` every 5 ns for 2 µs of reset with the reference stopped and
+   ``vctrl`` within 2 mV over the last 1.5 µs, then restores the reference
+   and releases reset; it passed with a pull-in of 81 cycles, and the
+   logic bench passed all 168 cases (``signoff sim``, rtl bench, while
+   designing).
+
 9 Model
 -------
 

@@ -185,9 +185,18 @@ module bundl_ctrl (
 
   assign ref_gray = ref_count ^ (ref_count >> 1);
 
+  // Watch reset
+  // Taken on a reference edge, so rst_n with the reference stopped leaves
+  // the loss flag set and the pumps off. Like controls_out, the flop has no
+  // reset and is unknown only up to the first reference edge.
+  logic watch_reset_n;
+
+  always_ff @(posedge ref_clk)
+    watch_reset_n <= reset_n;
+
   bundl_ref_watch ref_watch (
       .div_i    (div_i),
-      .rst_n    (reset_n),
+      .rst_n    (watch_reset_n),
       .ref_gray (ref_gray),
       .ack      (lost_sync[1]),
       .lost     (ref_lost)

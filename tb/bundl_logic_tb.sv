@@ -1042,6 +1042,45 @@ module bundl_logic_tb;
       hold_lock(100);
   endtask
 
+  // Reset while the reference is stopped
+  // The loss flag must survive rst_n, or the pumps run on a frozen PD.
+  task automatic case_reset_ref_stopped();
+    bit  locked;
+    bit  moved;
+    real held;
+
+    lock_from_cold(locked);
+    if (!locked)
+      return;
+    cycles(100);
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    #250;
+    check(park === 1'b1 && pump_en === 1'b0 && lock === 1'b0, "loss not flagged 250 ns after the reference stopped");
+
+    // The filter settles from the last pump pulse for a few hundred ns
+    moved = 1'b0;
+    rst_n = 1'b0;
+    for (int step = 0; step < 400; step++) begin
+      #5;
+      if (step == 100)
+        held = vctrl;
+      if (pump_en !== 1'b0 || park !== 1'b1 || lock !== 1'b0)
+        moved = 1'b1;
+    end
+    check(!moved, "pumps on, clk_out unparked or lock raised in reset with the reference stopped");
+    check(vctrl - held < 0.002 && held - vctrl < 0.002,
+          $sformatf("vctrl moved %.2f mV in reset with the reference stopped", (vctrl - held) * 1e3));
+
+    ref_run = 1'b1;
+    cycles(4);
+    #3.3;
+    rst_n = 1'b1;
+    measure_pullin(locked);
+    if (locked)
+      hold_lock(100);
+  endtask
+
   // Acquisitions from now until the state is failed or locked, each
   // checked for cal_fail clear while it runs
   task automatic count_acquisitions(input int limit, output int count, output status_t status);
@@ -1244,6 +1283,8 @@ module bundl_logic_tb;
         case_reset_edge(1'b1);
       "reset_after_edge":
         case_reset_edge(1'b0);
+      "reset_ref_stopped":
+        case_reset_ref_stopped();
       "retry_search":
         case_retry_search();
       "retry_count_reset":
