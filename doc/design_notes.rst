@@ -836,6 +836,19 @@ stated.
    edge 17 ring periods after release. Setting them to 1 matches the
    transistor divider's reset state.
 
+6.6 Behavioural FD behind the model
+   The behavioural detector still pumped in every cycle of a slip after
+   the model's FD changed (5.15). Its FD is now XSPICE flops and gates of
+   the same function: Q3 loads the inverse of Q1 while Q2 is high, a
+   four-stage slip register of Q2 and the pump enable of the edge before,
+   and a three-bit dwell count. ``make behav`` gave a phase error of
+   −5.2 ps, lock wander 2.2 ps, no FD pulse and a settling time of 1.22 µs
+   from the 1 ns step, against −4.4 ps, 2.2 ps, none and 1.24 µs with the
+   old FD (45 CPU seconds each, run while designing). That step does not
+   slip. A copy of the deck with the reference 7 ns early, which does,
+   settled in 1.32 µs with a peak of 7.8 ns on the new FD, and in 2.8 µs
+   with a peak of 16.8 ns and three missed edges on the old one.
+
 7 Benches
 ---------
 

@@ -152,17 +152,56 @@ Bcp     vss  cp  I = high(v(pump_diff))*det_icp*high(v(div_q_diff))
 +                  + (1 - high(v(pump_diff)))*2e-5*v(vsense,cp)
 
 * Frequency detector flip-flops
-* Q1 switches 10 ps ahead of Q2, so Q3 always takes the Q1 of the same
-* reference edge and the two never race. Q2 starts high, so the FD is
-* idle until the first reference edge.
-Ain     [ref_diff div_i_diff div_q_diff]  [refd divid divqd]  det_adc
-Aq1     divid  refd  NULL  NULL  q1d  NULL  det_first
-Aq2     divqd  refd  NULL  NULL  q2d  NULL  det_second
-Aq3     q1d    q2d   NULL  NULL  q3d  NULL  det_first
+* Q1 switches 10 ps ahead of Q2. Q2 starts high, so the FD is idle until
+* the first reference edge. Every other flop takes the values from before
+* the edge, as the detector's flops do.
+Ain     [ref_diff div_i_diff div_q_diff pump_diff]  [refd divid divqd pumpd]  det_adc
+Aq1     divid  refd  NULL  NULL  q1d  q1n  det_first
+Aq2     divqd  refd  NULL  NULL  q2d  q2n  det_second
+
+* Exit sign
+* Q3 takes the inverse of Q1 at every edge while Q2 is high, so it keeps
+* the side by which the phase left the window.
+Aq3new  [q2d q1n]  q3load  det_and
+Aq3old  [q2n q3d]  q3keep  det_and
+Aq3d    [q3load q3keep]  q3next  det_or
+Aq3     q3next  refd  NULL  NULL  q3d  NULL  det_state
+
+* Slip register
+* Shifts in Q2 and the pump enable of the edge before, so a slip pumps
+* for its first four cycles and not at all if it began before the pumps.
+Aenl    pumpd  refd  NULL  NULL  enl  NULL  det_state
+Aarm    [q2d enl]  arm  det_and
+Aslip0  arm    refd  NULL  NULL  slip0  slip0n  det_state
+Aslip1  slip0  refd  NULL  NULL  slip1  NULL    det_state
+Aslip2  slip1  refd  NULL  NULL  slip2  NULL    det_state
+Aslip3  slip2  refd  NULL  NULL  slip3  NULL    det_state
+Aslip   [slip0 slip1 slip2 slip3]  slipping  det_or
+
+* Dwell count
+* Counts edges in the quadrant next to the exit side after the exit cycle,
+* and every eighth gives one more FD cycle.
+Aside   [q1d q3d]  outside  det_xor
+Arun    [q2n slip0n outside enl]  run  det_and
+Aw0n    [run dw0n]  dw0next  det_and
+Aw01    [dw0 dw1]  dw01x  det_xor
+Aw1n    [run dw01x]  dw1next  det_and
+Aw01a   [dw0 dw1]  dw01  det_and
+Aw2x    [dw2 dw01]  dw2x  det_xor
+Aw2n    [run dw2x]  dw2next  det_and
+Aw0     dw0next  refd  NULL  NULL  dw0  dw0n  det_state
+Aw1     dw1next  refd  NULL  NULL  dw1  NULL  det_state
+Aw2     dw2next  refd  NULL  NULL  dw2  NULL  det_state
+Apulse  [run dw0 dw1 dw2]  dwnext  det_and
+Adwp    dwnext  refd  NULL  NULL  dwell  NULL  det_state
+
+* FD pump enable
+Aact    [slipping dwell]  armed  det_or
+Afdon   [q2n armed]  fdon  det_and
 
 * Frequency detector pump and outputs
-Aout    [q2d q3d]  [q2_level q3_level]  det_dac
-Bfd     vss  fd  I = high(v(pump_diff))*det_ifd*(1 - v(q2_level))
+Aout    [q2d q3d fdon]  [q2_level q3_level fd_level]  det_dac
+Bfd     vss  fd  I = high(v(pump_diff))*det_ifd*v(fd_level)
 +                    *(v(q3_level)*min(max(v(vdd,fd)/0.05, 0), 1)
 +                      - (1 - v(q3_level))*min(max(v(fd,vss)/0.05, 0), 1))
 +                  + (1 - high(v(pump_diff)))*2e-5*v(vsense,fd)
@@ -174,6 +213,11 @@ Bq3     q3  vss  V = v(vdd,vss)*v(q3_level)
 +                       rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model det_second d_dff(clk_delay=20e-12 set_delay=10e-12 reset_delay=10e-12
 +                       rise_delay=1e-12 fall_delay=1e-12 ic=1)
+.model det_state  d_dff(clk_delay=20e-12 set_delay=10e-12 reset_delay=10e-12
++                       rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model det_and    d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model det_or     d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model det_xor    d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model det_dac    dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
 
 .ends detector_behav
