@@ -182,7 +182,7 @@ foreach vfilt 0.5 0.9 1.3
     set delay_q = "$&delay_q"
     alter @vdivi[pulse] = [ 0 $vsup $delay_i 80p 80p 9.92n 20n ]
     alter @vdivq[pulse] = [ $vsup 0 $delay_q 80p 80p 9.92n 20n ]
-    tran 20p 115n 0 1n
+    tran 20p 95n 0 1n
 
 * ----------------------------------------------------------------------
 * Measurements
@@ -190,8 +190,8 @@ foreach vfilt 0.5 0.9 1.3
 * Net charge over three whole cycles from 12 ns after a reference edge,
 * read from integ() at the ends because meas integ misreads it.
     let held = integ(i(vcp) + i(vfd) + i(vctrl))
-    meas tran held_start find held at=54n
-    meas tran held_end find held at=114n
+    meas tran held_start find held at=34n
+    meas tran held_end find held at=94n
     let charge = held_end - held_start
     let half = $vsup/2
     meas tran ref_rise when v(ref)=half rise=4

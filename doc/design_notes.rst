@@ -940,11 +940,16 @@ stated.
    already holds the replica loop at its balance. The pumps start at 4 ns,
    after the first reference edge, so the FD never starts from the
    flip-flops' power-up state, and ``div_q`` starts high, so Q2 is high as
-   in lock from that edge on. Two cycles settle, and the net charge into
+   in lock from that edge on. One cycle settles, and the net charge into
    the held filter is taken over the next three whole cycles, from 12 ns
    after a reference edge, where no switch moves. At tt and 0.5 V this
    window read within about 0.1 fC (5 ps) of the cycles that followed in
-   a 1 µs run. The phase of the divided clocks is searched by secant from
+   a 1 µs run. The window first began a cycle later, and at tt each of the
+   nine transients gave the same charge within 0.7 aC (0.04 ps) from both
+   starts, so the transients end 20 ns earlier (a copy of the bench at tt
+   while designing). With ``signoff sim`` at tt the static phase went from
+   27.3 to 27.0 ps. The saving, a sixth of each transient, was not
+   measured apart from the load of the machine. The phase of the divided clocks is searched by secant from
    0 and 200 ps; the charge is linear in phase while the pulses last, so
    the second iteration lands on the zero, which is then solved from the
    two points nearest to it without a further run. At phase 0 the 50%
