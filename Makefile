@@ -12,7 +12,7 @@ CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
 PLOTS      := doc/plots
 
-.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep behav clean
+.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep pullin behav clean
 
 all: netlists
 
@@ -75,6 +75,12 @@ crossings: netlists
 startup-sweep: netlists
 	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep --jobs 4
 	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep_1v1 --jobs 4 --controls 1.1
+
+# Pull-in through the FD at tt, transistor detector against the model,
+# outside CI
+pullin: netlists
+	signoff sim benches/pullin.toml pullin --corner tt --out build/pullin
+	@echo; cat build/pullin/spec/pullin/tt/command.log
 
 behav:
 	cd benches && ngspice -b loop_behav.spice
