@@ -505,16 +505,23 @@ def worst_leak(found):
 # ----------------------------------------------------------------------
 # All blocks
 # ----------------------------------------------------------------------
-def measure_blocks(corner):
-    """Model parameters of this corner, and the lock band, vctrl and Kvco with the other findings."""
-    values = {"vdd": corner.vdd}
-    band, v800, kvco, at_middle, curves = ring_curves(corner)
+def ring_parameters(curves):
+    """The model's ring table entries for each band's (volts, hertz) curve."""
+    values = {}
     for index in range(BANDS):
         volts, hertz = curves[index]
         values[f"ring_points_{index}"] = len(volts)
         for k, (v, f) in enumerate(zip(volts, hertz)):
             values[f"ring_v_{index}_{k}"] = float(v)
             values[f"ring_f_{index}_{k}"] = float(f)
+    return values
+
+
+def measure_blocks(corner):
+    """Model parameters of this corner, and the lock band, vctrl and Kvco with the other findings."""
+    values = {"vdd": corner.vdd}
+    band, v800, kvco, at_middle, curves = ring_curves(corner)
+    values |= ring_parameters(curves)
     divider, first_edge = divider_timing(corner, band, v800)
     values |= divider
     values |= pump_currents(corner)

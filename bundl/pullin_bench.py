@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bundl.blocks import divider_timing, filter_elements, pump_currents, ring_curves
+from bundl.blocks import divider_timing, filter_elements, pump_currents, ring_curves, ring_parameters
 from bundl.core_deck import (DIVIDE, F_OUT, FAILURE, T_REF, BenchError, Corner, cpu_minutes, preset_lines,
                              pulse_reference, pwl_step, source, vector)
 from bundl.edges import check_edges, check_positive, crossings
-from bundl.loop_model import (BANDS, BENCH, MODEL, ModelError, edges, pchip, ring_curve, run, voltage_for,
+from bundl.loop_model import (BENCH, MODEL, ModelError, edges, pchip, ring_curve, run, voltage_for,
                               write_params)
 from bundl.raw import read_raw
 
@@ -283,13 +283,7 @@ def measure(corner):
         band, v800, kvco, curves, (divider, _) = ring_job.result()
         pumps, (elements, fit_error) = pump_job.result()
 
-    values = {"vdd": corner.vdd}
-    for index in range(BANDS):
-        volts, hertz = curves[index]
-        values[f"ring_points_{index}"] = len(volts)
-        for k, (v, f) in enumerate(zip(volts, hertz)):
-            values[f"ring_v_{index}_{k}"] = float(v)
-            values[f"ring_f_{index}_{k}"] = float(f)
+    values = {"vdd": corner.vdd} | ring_parameters(curves)
     values |= divider | pumps | elements
     values["leak"] = 0.0
     return values, {"band": band, "vctrl_800": v800, "kvco": kvco, "filter_fit_error": fit_error}

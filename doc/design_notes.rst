@@ -801,15 +801,237 @@ stated.
    The FD acts with the same sign and nearly the same count, and its
    first cycle comes on the same edge, but the transistors take a fifth
    FD cycle nine edges after the first four (a dwell cycle of 5.15) and
-   lock 51 cycles (1.02 µs) later. The model is therefore optimistic on
-   a pull-in by about 50 cycles at tt, which the cold-start row (7.4 µs
-   against 20 µs) and the pull-in row of the logic bench (at most 100 of
-   128 cycles) do not absorb with the same margin: the latter could reach
-   about 150 cycles if the transistors' extra time carried over. The
-   comparison from 1.5% off, which the cold start needs, did not finish:
-   both its runs passed the 60-minute limit of their bench. The bench is
-   not in the project yet, and the comparison is open in
-   ``signoff/pending``.
+   lock 51 cycles (1.02 µs) later.
+
+   The pull-in bench (``make pullin``, method in 7.15) runs the same form
+   from 1.5% below and 1.5% above 800 MHz for 300 reference cycles, each
+   side started with every filter node at the voltage for its frequency
+   and the first ``div_i`` edge 8 ns off its reference edge, late for the
+   slow ring and early for the fast one. At 1.5% the FD acts only from a
+   start outside the PD's window: in the model with this run's
+   parameters every start within 5 ns gave no FD cycle, because the PD
+   turns the phase round before it leaves the window, and every start
+   from 6 ns outward slipped. Lock is the first cycle from which the
+   phase stays within 250 ps and ``q2`` high for 64 cycles, and the
+   ``q2`` figure is the first cycle of the first 64-cycle run of ``q2``
+   high, the lock detector's own condition. Every figure is sampled at
+   the falling reference edge, where the logic samples ``q2``.
+
+   The table below gives the runs at tt on three detectors: the one that
+   pumps in every cycle of a slip (run ``run3``), the drawn FD of 5.15
+   with kit flip-flops (``run_newfd2``), and the clocked-CMOS FD of 5.18
+   (``make pullin`` on a fresh clone of b905d00). The first two ran with
+   the same bench while designing, and the model's figures came out the
+   same in all three.
+
+   ===========================  =============  =============  =============  =====
+   Figure, below / above        Old FD         Kit-cell FD    FD of 5.18     Model
+   ===========================  =============  =============  =============  =====
+   Slips                        6 / 4          2 / 1          2 / 1          2 / 1
+   FD cycles                    56 / 39        10 / 4         10 / 4         9 / 4
+   ``q2`` high from cycle       81 / 59        41 / 7         42 / 7         32 / 8
+   Lock, cycles                 214 / 100      156 / 146      156 / 146      112 / 150
+   ===========================  =============  =============  =============  =====
+
+   The old FD pumped for every cycle of each slip, and by the time the
+   phase came back the error had turned round: in the third slip below,
+   12 cycles up took the ring from about 4% slow to 9% fast, and the 20
+   cycles down of the next to about 15% slow. Its first slip also had the
+   sign that Q3 took when ``q2`` last rose. Counted as the logic counts,
+   with 64 cycles of ``q2`` high, it needed 123 to 145 cycles against the
+   model's 72 to 96, past the 128 that the pull-in row allows. With the
+   new FD the circuit follows the model: above 800 MHz to a cycle, and
+   below with the same two slips and the same four cycles down, then up,
+   on the same edges, but a second slip that lasted longer and took a
+   second dwell cycle, so ``q2`` stayed high 9 cycles later on the
+   kit-cell FD and 10 on the FD of 5.18. Counted as the logic counts,
+   the FD of 5.18 needs 71 and 106 cycles against the model's 72 and 96,
+   within the 128 of the pull-in row, and the model is optimistic by
+   about ten cycles below 800 MHz. That is the
+   side on which the 5% run found the transistors' phase further out
+   than the model's, from the PD's weaker charge just outside the window.
+
+   The bench starts the old detector's three flip-flops in the model's
+   state through ``.ic`` on their slave latches, since its Q3 moves only
+   when Q2 rises. From the operating point instead (run ``run2``, 240
+   cycles) it took 2 and 4 slips and 17 and 35 FD cycles, with no lock
+   above by cycle 240. The new FD needs no preset: its state comes from
+   the edges before the release, as in the model, and its first slip
+   pumps down from the divider's reset state as the model's does.
+
+5.18 Clocked-CMOS circuit of the frequency detector
+   The FD of 5.15 is drawn again in the detector's schematic with the
+   model's function and no kit cells. Its thirteen flip-flops are clocked
+   CMOS (C2MOS) flip-flops: the master is a clocked gate that computes the
+   next state, open while the master phase ``pm`` is high, and the slave a
+   clocked inverter, open while the slave phase ``ps`` is high. The two
+   phases come from delayed copies of ``refclk`` (four inverters and two
+   NOR gates). At the rising edge the slave opens two gate delays after
+   the master has closed, and at the falling edge the master opens two
+   gate delays after the slave has closed, so no path between two
+   flip-flops can race the clock, whatever its depth or sign. A single
+   inverted clock does not give that to a clocked CMOS flip-flop whose
+   output reaches another through an inverter. Q3's master takes ``fq1``,
+   ``fq2`` and ``fq3`` from slaves that open only after it has closed, so
+   the race of 5.6 cannot arise. The PD, V/I, pumps, replica loop, hold
+   buffers and the ports are as before. The architecture plans the FD in
+   kit flip-flops. Twelve of them (5.15) made the detector-pump bench 2.7
+   times and the loop bench 1.6 times as long, so this FD is drawn by
+   hand, and its section of the schematic is written by
+   ``xschem/detector_fd.py`` from a device list with the reason for each
+   size.
+
+   The registers are listed in the table below. Each next state follows a
+   term of the model's ``frequency_detector`` block. The slip register
+   stays a four-stage shift register, and the three-bit dwell count and
+   its pulse become a four-stage twisted-ring count, which needs no adder
+   and whose eighth state (0001) is decoded from two stages.
+
+   =============  ===========================================  ===============
+   Register       Next state at the rising reference edge      Model term
+   =============  ===========================================  ===============
+   ``fq1``        ``div_i``                                    ``q1``
+   ``fq2``        ``div_q``                                    ``q2``
+   ``fen``        ``pump_en``                                  ``en_last``
+   ``fq3``        ``fq2 ? !fq1 : fq3``                         ``q3``
+   ``fs1``        ``fq2 & fen``                                ``slip[0]``
+   ``fs2..fs4``   the stage before                             ``slip[1..3]``
+   ``fj1``        ``run & !fj4``                               ``dwell``
+   ``fj2..fj4``   ``run &`` the stage before                   ``dwell``
+   ``fdw``        ``run & fj4 & !fj3``                         ``dwell_pump``
+   =============  ===========================================  ===============
+
+   ``run`` is ``!fq2 & !fs1 & fen & (fq1 ^ fq3)``, one complex gate. The
+   FD runs while ``fdact`` is high, the NOR of ``fq2``, ``enb`` and
+   ``quiet``, and ``quiet`` is the NOR of ``fs1`` to ``fs4`` and ``fdw``.
+   The gates after ``fdact`` that drive the FD pump's switches (``fdidle``,
+   ``fupb``, ``fup``, ``fdn``, ``fdnb``) keep their function. A design-time
+   script that steps the model's rule and these equations side by side
+   found them equal in every cycle, in 20 runs
+   of 20000 random edges and 20 runs of 20000 edges of a drifting phase
+   with slips, dwells and changes of the pump enable.
+
+   The masters are dynamic: each floats while the slave phase is high,
+   at most half a reference cycle. Each slave output has a keeper, an
+   inverter (where the logic needs one anyway, that one) and a feedback
+   inverter, because at an operating point the reference is low and
+   every slave is closed. The keeper's pull-down (L = 1 µm) is sized to
+   a third of the slave's PMOS stack (W = 1.26 µm) at ``fast`` (ff,
+   −40 °C), where NMOS is strongest. A first keeper of L = 0.3 µm on both
+   sides held ``fq1`` and ``fq2`` at 0.37 V against the slave there.
+
+   The FD has 248 transistors, against 102 in the landed FD (three
+   ``dfxtp_1``, five ``inv_1``, two ``nor2_1``, a ``nand2_1`` and two
+   ``buf_1``) and 438 in the drawn FD of 5.15 (twelve kit flip-flops, a
+   ``clkbuf_2`` and 21 gates). The delay from the reference edge to
+   ``q2``, which the model bench measures as ``fd_delay``, rose from
+   0.33 ns at tt and 0.27 ns at ``fast`` to 0.79 and 0.66 ns, and is
+   1.39 ns at ``slow_cold``: two gate delays of phase separation and the
+   keeper that each slave overrides.
+
+   Function on transistors. A design-time deck of the detector and bias
+   alone (the divided clocks at an offset frequency
+   through 300 Ω, ``cp``, ``fd`` and ``vsense`` held at 0.9 V, 1.3 µs,
+   signoff's start-up file) was run at tt, ``fast`` and ``slow``. A
+   script reads Q1 and Q2 of the circuit after each
+   reference edge and the pump enable at the edge, steps the model's rule
+   on them, and compares each cycle's charge into ``fd`` and ``q3`` with
+   the rule's FD cycle and sign. A cycle's charge is taken between the
+   points where the FD pump switches after two edges (the mean delay of
+   ``fdact`` and 0.3 ns, 1.0 to 1.6 ns). The table below gives the FD
+   cycles of each 64-cycle run by sign, the dwell cycles among them, the
+   charge of an FD cycle, the cycles where circuit and rule disagree, and
+   the largest charge of any other cycle.
+
+   ==========  =======  ========  ==========  ==========  ============  ======  ==========
+   Corner      Clocks   Up        Down        Dwell       Charge        Misses  Other
+   ==========  =======  ========  ==========  ==========  ============  ======  ==========
+   tt          +4%      0         12          0           1.60–1.63 pC  0       13.5 fC
+   tt          −4%      12        0           0           1.60–1.66 pC  0       1.6 fC
+   tt          +1.5%    0         6           2           1.61–1.63 pC  0       8.2 fC
+   ``fast``    +4%      0         12          0           2.02–2.05 pC  0       5.0 fC
+   ``fast``    −4%      12        0           0           2.00–2.06 pC  0       2.0 fC
+   ``fast``    +1.5%    0         6           2           2.01–2.05 pC  0       2.2 fC
+   ``slow``    +4%      0         12          0           1.28–1.30 pC  0       21.4 fC
+   ``slow``    −4%      12        0           0           1.28–1.32 pC  0       4.6 fC
+   ``slow``    +1.5%    0         6           2           1.28–1.30 pC  0       16.6 fC
+   ==========  =======  ========  ==========  ==========  ============  ======  ==========
+
+   Every slip gave four cycles of the sign of the side it left by, and
+   the dwell cycles at +1.5% came 9 and 17 edges after a slip's first,
+   on the rule's edges. The largest other cycles follow a slip's fourth,
+   where the pump turns off later after the edge than it turns on. With
+   the pump enable low from 600 to 633 ns at tt, the two edges before
+   the exit at 642 ns armed nothing, and that slip got only the two
+   cycles that earlier in-window edges had armed, as the rule gives.
+
+   Retention. The +4% deck was run with the reference and the divided
+   clocks at half the frequency, so that each phase lasts a whole 20 ns
+   reference cycle, at ``fast_hot`` (ff, 125 °C, 1.71 V) and at ff,
+   125 °C and 1.89 V. A master floated for up to 18.9 ns, and each run
+   gave four FD cycles a slip and no miss. A master node that started
+   within 0.3 V of a rail ended at least 0.71 V (1.71 V) and 0.77 V
+   (1.89 V) from half the supply, and moved by at most 82 and 105 mV,
+   in Q1 and Q2, whose data inputs switch while they float. The other
+   masters moved by at most 22 mV. A node that starts nearer half the
+   supply is one that sampled ``div_i`` or ``div_q`` on its edge, as Q1
+   does in lock; its slave and keeper resolve it.
+
+   Simulation time. The detector-pump bench at tt without mismatch
+   samples (``signoff sim signoff/bundl.toml pdcp --corner tt --samples
+   0``, which runs only the tt row) ran on the landed detector and on this
+   one side by side, from copies of the project that differ only in the
+   schematic, before the transients were shortened (7.6). The landed
+   deck took 116.3 s of analysis (1 min 59 s of
+   CPU) and this one 300.2 s (5 min 3 s), 2.58 times. The 1.3 times
+   sought was not reached. The figures are in the table below.
+
+   =======================  ===============  ===============
+   Figure                   Landed FD        This FD
+   =======================  ===============  ===============
+   Static phase at 0.5 V    −13.59 ps        −15.50 ps
+   Static phase at 0.9 V    +0.99 ps         +3.77 ps
+   Static phase at 1.3 V    −27.27 ps        −27.41 ps
+   Replica loop margin      73.06°           73.06°
+   Hold buffer bandwidth    39.26 MHz        39.26 MHz
+   Hold buffer peaking      0.084 dB         0.084 dB
+   =======================  ===============  ===============
+
+   The static phase moved by up to 2.8 ps. In lock Q1 samples ``div_i``
+   at its own edge, and the clock transistors of Q1's master switch at
+   that instant next to the data transistors on ``fdi``, whose inverter
+   shares ``i1`` with the PD's ``div_i`` path. An inverter in front of the
+   masters of Q1 and Q2 (two transistors more, since Q2's port inverter
+   then merges with its keeper's) would isolate it; it was not tried.
+
+   The causes of the time were measured on the landed deck with 100
+   minimum transistors added (three design-time runs side by side).
+   As 50 inverters with their inputs tied to the rails they made it 1.49
+   times as long (174 against 116 s), so 1.3 times allows about 60
+   transistors more than the landed FD, while thirteen flip-flops of
+   eight transistors already need 104. As a chain of 50 inverters that
+   toggles at every reference edge they made it 2.60 times as long
+   (302 s): nodes that switch at every edge, as the phase generator and
+   the flip-flops' clock transistors here do, cost far more than quiet
+   ones. Operating points cost more than their share: the
+   deck runs 27 of them, and one with the pumps enabled took 965 Newton
+   iterations (dynamic gmin stepping) on the landed detector, and on this
+   FD 1211 with keepers, 1760 with keepers of L = 0.5 µm (dynamic gmin
+   stepping failed and true gmin stepping took over), and true gmin
+   stepping with no keepers. The first version, with no keepers and a
+   phase generator of two cross-coupled NOR gates, made the deck 2.75
+   times as long (6 min 28 s against 2 min 21 s of CPU, two
+   runs 20 minutes apart), and breaking
+   the cross-coupled loop halved the time of one of its operating points
+   (12.4 against 6.5 s). The transient runs of the deck kept 1.0 to 1.1
+   times as many time points.
+
+   Reaching 1.3 times needs the FD's state in fewer flip-flops. The model's state
+   after the four sampling flip-flops (slip register, dwell count and
+   pulse) has 16 reachable states once the constraints between them are
+   counted: a dwell count of three or more comes only with an empty slip
+   register. Four flip-flops could therefore hold what nine hold here,
+   at the cost of a next-state logic of four inputs a bit.
 
 6 Behavioural loop
 ------------------
@@ -1149,14 +1371,41 @@ stated.
 7.13 Pump sequence resting on Q3's race
    The pump stage of the block measurements drove a sequence written for
    the new FD of 5.15, with ``div_i`` changing 5 ns before the reference
-   edge that raises Q2. On the detector's circuit, where Q3 takes Q1 as Q2
-   rises (5.6), that edge races Q1 against Q3. In the clean-clone run of
-   a7f4d33 Q1 won at ``fast`` and at one more corner that the part of the
-   report kept does not name, Q3 stayed low, and the model and loop
-   benches stopped with "the FD sequence did not set Q3 high then low". The sequence is back to the one that holds
-   ``div_i`` through every edge that raises Q2, and the model bench at
-   ``fast`` passed its pump stage on it (``signoff sim`` while designing,
-   7.4 minutes of wall time for ``fast`` and ``fast_temp_125``).
+   edge that raises Q2. On the old detector's circuit, where Q3 takes Q1
+   as Q2 rises (5.6), that edge races Q1 against Q3. In the clean-clone
+   run of a7f4d33 Q1 won at ``fast`` and at one more corner that the part
+   of the report kept does not name, Q3 stayed low, and the model and
+   loop benches stopped with "the FD sequence did not set Q3 high then
+   low". 4302034 went back to the sequence that holds ``div_i`` through
+   every edge that raises Q2, and the model bench at ``fast`` passed its
+   pump stage on it.
+
+   With the FD of 5.18 Q3 takes the inverse of Q1 at each edge while Q2
+   is high, so the sign comes from ``div_i`` at the last in-window edge
+   before each exit. ``div_i`` now falls at 10 ns, before the in-window
+   edge at 25 ns, and rises at 123 ns, before the in-window edge at
+   130 ns, so the FD pumps up from the exit at 90 ns and down from the
+   exit at 150 ns. Every change of ``div_i`` and ``div_q`` is at least
+   5 ns from a reference edge, and Q1 reaches Q3 one or more cycles after
+   it was sampled, so no edge races. The PD's windows keep their levels.
+   The model bench at the five corners, each also at 125 °C for the
+   relock row, passed its pump stage everywhere, with Q3 above 1.70 V at
+   110 ns and within 1 mV of ground at 170 ns, and met every row (a copy
+   of the project with the FD of 5.18, ``signoff sim`` while designing).
+
+   ===========  =========  =========  ==========
+   Corner       FD up      FD down    fd_delay
+   ===========  =========  =========  ==========
+   tt           80.3 µA    80.5 µA    789 ps
+   slow         64.2 µA    64.1 µA    1033 ps
+   fast         100.7 µA   101.3 µA   658 ps
+   slow_cold    68.5 µA    68.4 µA    1385 ps
+   fast_hot     84.2 µA    84.5 µA    706 ps
+   ===========  =========  =========  ==========
+
+   Its worst figures were a phase margin of 57.6° (``slow_cold``), a
+   bandwidth of 1.54 to 2.20 MHz, a relock error of 63.9 ps (``slow`` at
+   125 °C) and a cold lock of 9.52 µs (``slow_cold``).
 
 7.14 Pump-match bench
    The detector fault with DN drawn at seven units of eight was aimed at
@@ -1170,6 +1419,69 @@ stated.
    gave 0.23%; with the fault applied to a copy it gave 13.2%. The pump
    stages of model and loop bench runs while designing gave 0.10 to
    0.36% at tt, slow and fast, each also at 125 °C.
+
+7.15 Method and time of the pull-in bench
+   The pull-in bench (``bundl/pullin_bench.py``) is a command bench of its
+   own configuration, ``benches/pullin.toml``, which includes the
+   project's configuration and adds the bench with no row. It takes the
+   corner's header, netlist and folder from ``signoff sim`` as the loop
+   bench does, and shares the block decks of ``bundl/blocks.py``. The
+   configuration is outside ``signoff/``, so CI, which runs every
+   configuration there, does not run it.
+
+   The bench measures only what the comparison needs: the ring curves,
+   divider, pump and filter decks, two at a time. The hold leakage is not
+   measured and the model takes zero for it, because the model applies it
+   only while ``hold`` is high, which here is the 39 ns before the
+   release. No open-loop preset of the whole core runs, since the fitted
+   ring is fitted to the model's own curve.
+
+   The reference rises every 20 ns from 20 ns in both, and the divider,
+   pumps and hold switch are released 1 ns before the edge at 40 ns. The
+   two transistor runs go side by side at 100 ps steps and reltol 1e-4,
+   as the settling run. The model runs through a top level of its own
+   around ``model_bench``, built by the bench, which prints ``q2``, the
+   FD pump, its sign and ``vctrl`` at every falling reference edge. A
+   detector whose Q3 is clocked by Q2 (the old FD) gets the flip-flop
+   ``.ic`` of 5.17, and one whose Q3 follows Q1 at every edge gets none,
+   as its state comes from the edges before the release as in the model.
+   The figures are printed as ``name = number`` with the side as a
+   suffix, together with one letter a cycle for each run (``.`` for
+   ``q2`` high, ``o`` for ``q2`` low without the FD, ``U`` and ``D`` for
+   the FD's sign), and each cycle is saved in ``pullin_below.txt`` and
+   ``pullin_above.txt``.
+
+   ===========================  ===========  ============  ============  ===================
+   Part, CPU minutes            Old FD       Kit-cell FD   FD of 5.18    Earlier draft
+   ===========================  ===========  ============  ============  ===================
+   Block decks                  3.5          4.2           3.5           10.0 to 10.6
+   Transistor run, below        11.9         39.4          25.6          38 to 42 a side
+   Transistor run, above        12.1         38.7          24.5          (300 to 400 cycles)
+   Model build                  0.6          0.6           0.6           0.6
+   Model runs                   0.003 each   0.003 each    0.003 each    below 0.01
+   Whole bench                  28.1         82.8          54.2          about 50 a side
+   ===========================  ===========  ============  ============  ===================
+
+   Both transistor runs took 300 cycles. ``run3`` took 14.7 minutes of
+   wall time (2.6 for the blocks and 12.1 for the two transistor runs side
+   by side), the kit-cell FD 41.7 (2.2 and 39.5) and the FD of 5.18 27.8
+   (``make pullin`` on a fresh clone of b905d00), each with other runs on
+   the machine. The FD of 5.18 makes each cycle of the transistor run
+   about twice as long as the old FD.
+
+   The earlier draft of the bench ran each side as a bench of its own, one
+   after the other, and spent its time in three places. Its detector had
+   the drawn FD, whose twelve kit flip-flops and clock buffer make each
+   cycle of the transistor run about 3.2 times as long (38.7 against 12.1
+   CPU minutes for 300 cycles above in the runs here, and 41.5 in the
+   draft's run from 1.5% above). It measured every
+   block, with both leakage runs, and ran the loop bench's open-loop
+   preset of the whole transistor core at 50 steps a cycle, 10.0 to 10.6
+   CPU minutes together, and it did both again for each side.
+
+   The bench's block decks bind it to the detector's FD through the pump
+   sequence of 7.13. The first run on the kit-cell FD (``run_newfd``)
+   stopped in the pump deck on the old FD's sequence.
 
 8 Logic
 -------

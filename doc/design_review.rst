@@ -369,18 +369,18 @@ failing case, severity, fix and the test or run that covers it.
        with the sign of the side the phase left the window by, plus one
        cycle on every eighth edge that the phase dwells outside the window
        (design notes 5.15). The pump stays at four times the PD's. The
-       model has this FD. Its drawn circuit made the detector's benches
-       too long for CI and was taken back out, so the transistor detector
-       keeps the old FD (open as ``fd_circuit``). A time-out after a
-       search or override starts a new search, up to three in a row,
-       before ``cal_fail``.
+       model, the behavioural detector and the detector's circuit have
+       this FD, the circuit in clocked-CMOS flip-flops (5.18). A time-out
+       after a search or override starts a new search, up to three in a
+       row, before ``cal_fail``.
      - ``logic_bench`` with 142 pull-in cases (17 reference frequencies
        within ±0.1% and 10 reset points a search at each corner's
        parameters) and the retry cases, and the project's own row
-       ``pullin_worst`` (at most 128 cycles, half the timer). The model's
-       FD path against the transistor detector was compared once from 5%
-       off while designing (design notes 5.17). The comparison from 1.5%
-       off is open in ``signoff/pending``.
+       ``pullin_worst`` (at most 128 cycles, half the timer).
+       ``make pullin`` compares the model's FD path with the transistor
+       detector and filter from 1.5% off at tt (design notes 5.17). The
+       pump stage of every model and loop bench checks the circuit's FD
+       sign at each corner.
    * - A2
      - At ss, 1.89 V and −40 °C, bands 0 and 1 started from the stopped
        ring at ``vctrl`` = 1.1 V ran near 10 MHz for the whole run, and the
@@ -403,8 +403,10 @@ failing case, severity, fix and the test or run that covers it.
      - The ring enable, band, divider reset and pumps keep their state at
        the first reference edge after ``rst_n`` falls, through one flop
        without reset, and take their reset values at the second.
-     - Logic bench cases ``reset_before_edge``, ``reset_after_edge`` and
-       ``reset_random``, and the Icarus reset test (no unknown output).
+     - Logic bench cases ``reset_before_edge``, ``reset_after_edge``,
+       ``reset_random`` and ``reset_ref_stopped`` (reset with the
+       reference stopped, design notes 8.11), and the Icarus reset test
+       (no unknown output).
    * - A4
      - An override or standby request pending when lock was qualified
        raised lock for one cycle with the output still parked.
@@ -425,7 +427,10 @@ failing case, severity, fix and the test or run that covers it.
        cycles with the hold switch closed and the release's step taken
        out (design notes 5.7, 5.16, 7.3, 7.10, 7.11 and 9.2). KLU stalled
        on the pump deck at ``slow``, so decks that hold the detector stay
-       on SPARSE.
+       on SPARSE. The detector's fault is aimed at the pump bench (7.14)
+       instead of the twenty mismatch samples, and the detector-pump
+       transients are a sixth shorter (7.6). The FD of 5.18 costs back
+       part of the gain.
      - The wall time of each configuration and the loop bench's CPU
        minutes a corner, stated in the README for the run that it names.
    * - A6

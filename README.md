@@ -11,12 +11,12 @@ It is a dual-loop ring PLL: a 50 MHz reference drives a linear phase detector
 merged with its V/I converter and a sampling frequency detector side by side.
 The phase detector's pump feeds a third-order passive filter through R1, and
 the frequency detector's pump, four times stronger, feeds the top plate of C1
-directly. In the loop model the frequency detector pumps for the first four
-reference cycles of each cycle slip, with the sign of the side by which the
-phase left the detector's window. The transistor detector still pumps in
-every cycle of a slip, because the drawn circuit of the new detector made
-its benches too long for CI (design notes, section 5.15). The filter's output tunes a three-stage current-starved ring with a
-3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
+directly. The frequency detector pumps for the first four reference cycles
+of each cycle slip, with the sign of the side by which the phase left the
+detector's window, and for one cycle in eight while the phase dwells next
+to that side. Its flip-flops are clocked CMOS on two non-overlapping phases
+of the reference. The filter's output tunes a three-stage current-starved
+ring with a 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
 post-divider that selects 800, 400 or 200 MHz, the noise budget, the logic's
