@@ -748,15 +748,9 @@ stated.
    detector-pump deck about 2.7 times as long (9.5 against 3.5 minutes at
    tt beside other runs) and the loop bench about 1.6 times (7.10), and a
    clean-clone CI run of it passed the benches' time-outs, with the whole
-   run heading past CI's 120 minutes. The schematic keeps the FD of
-   before, so the transistor detector still pumps in every cycle of a
-   slip with the sign of the previous slip, while the model and the
-   logic bench have the new FD. The rows that the transistor loop judges
-   are taken in lock, where both FDs are silent, but the cold-start and
-   pull-in figures are the new FD's and not the circuit's. A circuit of
-   the same function with fewer devices (for example one counter in
-   place of the slip register and the dwell count) is open in
-   ``signoff/pending`` as ``fd_circuit``.
+   run heading past CI's 120 minutes. The same function is now drawn in
+   clocked CMOS (5.18). The sequence that gives the same currents from
+   both detectors raced on the old one at ``fast`` (7.13).
 
 5.16 Trapezoidal step at the restart
    At 50 steps a cycle the ring's periods alternate between about 1247 and
