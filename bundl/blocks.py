@@ -259,17 +259,15 @@ def divider_counts(ring_rises, release, q_falls, i_rises):
 # ----------------------------------------------------------------------
 # Pump currents and FD delay
 # ----------------------------------------------------------------------
-# Q3 takes the inverse of Q1 at each reference edge while Q2 is high, so
-# the FD's sign comes from div_i at the last in-window edge before each
-# exit: low at 25 ns for up from 90 ns, and high at 130 ns for down from
-# 150 ns. Q1 is loaded into Q3 one or more cycles after it was sampled,
-# and div_i and div_q change at least 5 ns away from every reference edge,
-# so the sign does not hang on a race at any corner.
+# Q3 takes Q1 from the reference edge before the one that raises Q2,
+# because Q1 changes just after Q2's clock edge, so div_i is high at
+# 5 ns for Q3 to rise at 25 ns. div_i holds its level through each edge
+# that raises Q2, so the sign does not hang on that race at any corner.
 PUMP_SEQUENCE = [
     # time (ns), ref, div_i, div_q
-    (0, 0, 1, 0), (5, 1, 1, 0), (10, 1, 0, 0), (15, 0, 0, 0), (20, 0, 0, 1), (25, 1, 0, 1),
-    (55, 0, 0, 1), (60, 0, 1, 1), (85, 0, 0, 0), (90, 1, 0, 0), (120, 0, 0, 0), (123, 0, 1, 0),
-    (125, 0, 1, 1), (130, 1, 1, 1), (135, 1, 1, 0), (140, 0, 1, 0), (150, 1, 1, 0),
+    (0, 0, 1, 0), (5, 1, 1, 0), (15, 0, 1, 0), (20, 0, 1, 1), (25, 1, 1, 1), (30, 1, 0, 1),
+    (55, 0, 0, 1), (60, 0, 1, 1), (85, 0, 0, 0), (90, 1, 0, 0), (120, 0, 0, 0), (125, 0, 0, 1),
+    (130, 1, 0, 1), (135, 1, 0, 0), (140, 0, 0, 0), (150, 1, 0, 0),
 ]
 PUMP_WINDOWS = {"pd_up": (40e-9, 54e-9), "pd_dn": (70e-9, 84e-9),
                 "fd_up": (100e-9, 119e-9), "fd_dn": (160e-9, 179e-9)}

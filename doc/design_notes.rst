@@ -748,9 +748,9 @@ stated.
    detector-pump deck about 2.7 times as long (9.5 against 3.5 minutes at
    tt beside other runs) and the loop bench about 1.6 times (7.10), and a
    clean-clone CI run of it passed the benches' time-outs, with the whole
-   run heading past CI's 120 minutes. The same function is now drawn in
-   clocked CMOS (5.18). The sequence that gives the same currents from
-   both detectors raced on the old one at ``fast`` (7.13).
+   run heading past CI's 120 minutes. The same function drawn in clocked
+   CMOS (5.18) was taken out as well. The sequence that gives the same
+   currents from both detectors raced on the old one at ``fast`` (7.13).
 
 5.16 Trapezoidal step at the restart
    At 50 steps a cycle the ring's periods alternate between about 1247 and
@@ -871,9 +871,8 @@ stated.
    buffers and the ports are as before. The architecture plans the FD in
    kit flip-flops. Twelve of them (5.15) made the detector-pump bench 2.7
    times and the loop bench 1.6 times as long, so this FD is drawn by
-   hand, and its section of the schematic is written by
-   ``xschem/detector_fd.py`` from a device list with the reason for each
-   size.
+   hand, and its section of the schematic was written by a script from a
+   device list with the reason for each size.
 
    The registers are listed in the table below. Each next state follows a
    term of the model's ``frequency_detector`` block. The slip register
@@ -1026,6 +1025,23 @@ stated.
    counted: a dwell count of three or more comes only with an empty slip
    register. Four flip-flops could therefore hold what nine hold here,
    at the cost of a next-state logic of four inputs a bit.
+
+   The clocked-CMOS FD was taken back out of the schematic after the
+   clean-clone run of ``.ci/run`` on 68c04ff. At ``slow_cold`` the
+   detector-pump bench's operating points at 1.3 V in standby failed
+   dynamic gmin stepping on a singular matrix at ``xdet.vbpf``, true gmin
+   stepping overflowed an expression of the kit's models ("4.77873e+198, 2
+   out of range for ^"), and signoff voided the run, so three of the
+   project's rows had no value there. The same run's phase search at
+   1.3 V read −3.53 fC at 0 ps and −0.03 and −0.04 fC at 200 and 202 ps,
+   a flat charge that put the static phase at 190 ps, where the old
+   detector gave 56 ps at ``slow``. Neither was seen at tt, ``slow`` or
+   ``fast``, where the bench ran while designing. The cause is not found
+   yet. The dynamic masters and the keepers add nodes that the standby
+   operating point, with ``cp`` and ``fd`` on 1 TΩ, has to resolve, and
+   the same run's loop benches met every row at all five corners. The
+   schematic keeps the old FD (``fd_circuit``), and the generator of the
+   FD section is out of the tree with it.
 
 6 Behavioural loop
 ------------------
@@ -1386,6 +1402,7 @@ stated.
    relock row, passed its pump stage everywhere, with Q3 above 1.70 V at
    110 ns and within 1 mV of ground at 170 ns, and met every row (a copy
    of the project with the FD of 5.18, ``signoff sim`` while designing).
+   With that FD taken out again the sequence is back to the one above.
 
    ===========  =========  =========  ==========
    Corner       FD up      FD down    fd_delay

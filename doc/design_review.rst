@@ -369,8 +369,10 @@ failing case, severity, fix and the test or run that covers it.
        with the sign of the side the phase left the window by, plus one
        cycle on every eighth edge that the phase dwells outside the window
        (design notes 5.15). The pump stays at four times the PD's. The
-       model, the behavioural detector and the detector's circuit have
-       this FD, the circuit in clocked-CMOS flip-flops (5.18). A time-out
+       model and the behavioural detector have this FD. Two drawn circuits
+       of it were taken back out of the detector (5.15 and 5.18), so the
+       transistor detector keeps the old FD (open as ``fd_circuit``). A
+       time-out
        after a search or override starts a new search, up to three in a
        row, before ``cal_fail``.
      - ``logic_bench`` with 142 pull-in cases (17 reference frequencies
@@ -378,9 +380,8 @@ failing case, severity, fix and the test or run that covers it.
        parameters) and the retry cases, and the project's own row
        ``pullin_worst`` (at most 128 cycles, half the timer).
        ``make pullin`` compares the model's FD path with the transistor
-       detector and filter from 1.5% off at tt (design notes 5.17). The
-       pump stage of every model and loop bench checks the circuit's FD
-       sign at each corner.
+       detector and filter from 1.5% off at tt, on the old FD and on both
+       drawn circuits of the new one (design notes 5.17).
    * - A2
      - At ss, 1.89 V and −40 °C, bands 0 and 1 started from the stopped
        ring at ``vctrl`` = 1.1 V ran near 10 MHz for the whole run, and the
@@ -429,8 +430,7 @@ failing case, severity, fix and the test or run that covers it.
        on the pump deck at ``slow``, so decks that hold the detector stay
        on SPARSE. The detector's fault is aimed at the pump bench (7.14)
        instead of the twenty mismatch samples, and the detector-pump
-       transients are a sixth shorter (7.6). The FD of 5.18 costs back
-       part of the gain.
+       transients are a sixth shorter (7.6).
      - The wall time of each configuration and the loop bench's CPU
        minutes a corner, stated in the README for the run that it names.
    * - A6

@@ -11,11 +11,14 @@ It is a dual-loop ring PLL: a 50 MHz reference drives a linear phase detector
 merged with its V/I converter and a sampling frequency detector side by side.
 The phase detector's pump feeds a third-order passive filter through R1, and
 the frequency detector's pump, four times stronger, feeds the top plate of C1
-directly. The frequency detector pumps for the first four reference cycles
-of each cycle slip, with the sign of the side by which the phase left the
-detector's window, and for one cycle in eight while the phase dwells next
-to that side. Its flip-flops are clocked CMOS on two non-overlapping phases
-of the reference. The filter's output tunes a three-stage current-starved
+directly. In the loop model and the behavioural loop the frequency
+detector pumps for the first four reference cycles of each cycle slip, with
+the sign of the side by which the phase left the detector's window, and for
+one cycle in eight while the phase dwells next to that side. The transistor
+detector still pumps in every cycle of a slip: two drawn circuits of the
+new detector were taken back out, the first for its simulation time and the
+second for a failed operating point at `slow_cold` (design notes, sections
+5.15 and 5.18). The filter's output tunes a three-stage current-starved
 ring with a 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
