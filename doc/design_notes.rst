@@ -1494,6 +1494,18 @@ stated.
    sequence of 7.13. The first run on the kit-cell FD (``run_newfd``)
    stopped in the pump deck on the old FD's sequence.
 
+7.16 Pump deck at slow and 1.3 V
+   In the clean-clone run of 27f9525 the pump bench at ``slow`` ran out of
+   its 10 minutes and the model bench at ``slow`` and 125 °C out of its 15,
+   with every core busy. In the model bench's log the pump deck's
+   transients at 0.5 and 0.9 V kept 1104 and 1138 time points, and the one
+   at 1.3 V 6223, and that deck took 11.7 minutes of the bench. The loop
+   bench at ``slow``, whose time-out is 90 minutes, spent 14.6 CPU minutes
+   on its block measurements against 3.7 to 4.8 at the other corners. The
+   time-outs of both benches are now 30 minutes. Why the time step
+   collapses at 1.3 V at ``slow`` is not found yet; it is the deck on
+   which KLU stalled before (9.2).
+
 8 Logic
 -------
 

@@ -35,99 +35,90 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-The parts changed in this revision are the loop model's frequency
-detector (design notes, section 5.15), a clamp diode in the ring's control
-path against a false operating point of the kit's resistor model (section
-4.8), and the control logic's retries, reset hold and lock qualification
-(sections 8.4 to 8.8). The typical-corner figures below come from `signoff sim` runs of
-one bench at one corner on these circuits, made on 2026-12-21 while
-designing, each named in its line. The clean-clone run of `.ci/run` on
-commit 37f1dd6 was stopped after 46 minutes, with its loop benches still in
-their settling runs and its detector-pump mismatch samples passing their
-time-out, so no clean-clone figures of this revision are given here. Its
-ring benches met both ring rows at all five corners (38.7 to 64.2 MHz of
-cover, 49.1 to 63.0% of overlap). Every
-analog figure is from the schematics with junction areas and the estimated
-wire loads of `spice/bundl_core.spice`, or from the loop model fed by block
-benches on those schematics. No block is drawn yet, so no figure is from an
-extracted layout, and `ref_spur`, whose row names the extracted detector,
-is met on the schematic only. The following table gives each row at the
-typical corner.
+The figures below come from the clean-clone run of `.ci/run` on commit
+27f9525 (a fresh clone of main with the shared documents beside it, an
+empty `HOME`, and no other work on the machine). That run did not pass. It
+was stopped after 48.5 minutes of wall time, in its fault runs, because
+two of its bench runs had already run out of their time-outs: the pump
+bench at `slow` (10 minutes) and the model bench at `slow` and 125 °C (15
+minutes). Both spent most of their time in the pump deck's transient at
+1.3 V, which took over 11 CPU minutes at `slow` with every core busy
+(design notes, section 7.16). Their time-outs are now 30 minutes, and the
+two benches were started again at `slow` on an idle machine while
+designing. Every other row that the run judged was met at every corner.
+The `bundl` configuration's spec checks took 46.0 minutes of that run, and
+no figure is given here for the faults or the `detector` configuration.
 
-| Row | Limit | Value at tt | Source | Run |
+Every analog figure is from the schematics with junction areas and the
+estimated wire loads of `spice/bundl_core.spice`, or from the loop model
+fed by block benches on those schematics. No block is drawn yet, so no
+figure is from an extracted layout, and `ref_spur`, whose row names the
+extracted detector, is met on the schematic only. The table gives each
+row's worst value over the corners where it runs.
+
+| Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.7 MHz | schematic | ring bench, tt, with the clamp (design notes 4.8) |
-| band_overlap | ≥ 20% | 56.3% | schematic | same run |
-| lock_typical | ≤ 50 ps | 3.9 ps | schematic, settling run | loop bench, tt, landed detector, this revision's bench with an 8-cycle lead-in and KLU in every deck (run ab_after while designing, design notes 7.10) |
-| fd_silent | 0 | 0 pulses in 10 cycles | schematic, transistor run | same run |
-| power | ≤ 20 mW | 5.27 mW | schematic, transistor run | same run |
-| ref_spur | ≤ −35 dBc | −67.1 dBc | schematic, transistor run | same run |
-| det_jitter | ≤ 15 ps | 2.5 ps | schematic, transistor run | same run |
-| agree_peak | ≤ 20% | 0.4% | model against settling run | same run |
-| agree_settle | ≤ 20% | 2.9% | model against settling run | same run |
-| static_phase | ≤ 300 ps | 27.3 ps (no mismatch) | schematic | detector-pump deck of this revision, tt, landed detector (design notes 5.15) |
-| replica_margin (own row) | ≥ 60° | 73.1° | schematic | same run |
-| hold_bandwidth (own row) | ≥ 15 MHz | 39.3 MHz | schematic | same run |
-| hold_peaking (own row) | ≤ 3 dB | 0.08 dB | schematic | same run |
-| phase_margin | ≥ 50° | 60.5° | model | model bench, tt, on bd2e7ac's circuits with 5c06d06's bench |
-| loop_bw | 1.2 to 3 MHz | 1.95 MHz | model | same run |
-| relock | ≤ 200 ps | 36.4 ps at 125 °C | model | same run |
-| cold_lock (stretch) | ≤ 20 µs | 7.4 µs | model with `bundl_ctrl` | same run |
-| logic_bench | 0 | 0 failures in 167 cases | RTL | rtl bench on bd2e7ac |
-| logic_reset | 0 | 0 unknown bits | RTL | same run |
-| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | model with `bundl_ctrl`, each corner's parameters | same run |
-| ring_start (own row) | ≥ 100 MHz | 360.7 MHz worst, slow_cold at 1.71 V | schematic | start-up bench at every corner at 1.71 and 1.89 V (design notes 7.8) |
+| band_cover | ≥ 0 MHz | 38.7 MHz | tt | schematic, ring bench |
+| band_overlap | ≥ 20% | 49.1% | slow_cold | schematic, ring bench |
+| ref_spur | ≤ −35 dBc | −66.5 dBc | slow_cold | schematic, transistor run |
+| det_jitter | ≤ 15 ps | 9.5 ps | slow_cold | schematic, transistor run |
+| static_phase | ≤ 300 ps | 98.6 ps | tt, sample 13 of 20 | schematic, detector-pump bench |
+| phase_margin | ≥ 50° | 57.6° | slow_cold | model |
+| loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model |
+| relock | ≤ 200 ps | not measured at `slow` and 125 °C (time-out) | | model |
+| cold_lock (stretch) | ≤ 20 µs | 9.52 µs | slow_cold | model with `bundl_ctrl` |
+| power | ≤ 20 mW | 5.27 mW | tt | schematic, transistor run |
+| agree_peak | ≤ 20% | 0.66% | fast_hot | model against settling run |
+| agree_settle | ≤ 20% | 6.39% | fast_hot | model against settling run |
+| lock_typical | ≤ 50 ps | 4.27 ps | tt | schematic, settling run |
+| lock_corners | ≤ 50 ps | 5.22 ps | fast_hot | schematic, settling run |
+| fd_silent | 0 | 0 | all five | schematic, transistor run |
+| logic_bench | 0 | 0 failures in 168 cases | RTL | logic bench |
+| logic_reset | 0 | 0 unknown bits | RTL | reset test |
+| replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic, detector-pump bench |
+| hold_bandwidth (own row) | ≥ 15 MHz | 28.3 MHz | slow | schematic, detector-pump bench |
+| hold_peaking (own row) | ≤ 3 dB | 0.67 dB | fast_hot | schematic, detector-pump bench |
+| pump_match (own row) | ≤ 1.2% | 0.46% over tt, `fast`, `slow_cold` and `fast_hot`; `slow` timed out | fast_hot | schematic, pump bench |
+| ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench |
+| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | each corner's parameters | model with `bundl_ctrl` |
 
 The rows of the noise budget, the post-divider and the logic's flow are not
 built yet and are listed in `signoff/pending`, with the project's own open
 items.
 
-The logic bench closes the logic around the model with each corner's
-parameters. It now sweeps the reference over ±0.1% of 50 MHz in 17 steps
-and resets at 10 points of a band search for every corner, and its worst
-pull-in from pump enable to lock was 100 reference cycles against the 256
-of the acquisition timer (design notes 8.9). The ring's start from the
-stopped state was swept outside CI over process, supply, temperature,
-band and control voltage, 672 starts in all, and every start ran in its
-proper mode (design notes 7.9).
+The loop bench took 27.7 to 37.5 CPU minutes a corner in that run, against
+the 25 that the plan asks (tt 28.5, `slow` 37.5, `fast` 31.3, `slow_cold`
+29.4, `fast_hot` 27.7). At `slow` 14.6 of them went to the block
+measurements, most of it the pump deck at 1.3 V. Both the run's time and
+the bench's are open in `signoff/pending`.
 
-The loop bench keeps the specification's two-run form. Its settling run
-starts from a preset within 0.01% of 800 MHz with a 1 ns phase step and
-runs 2 µs with the ring and divider as one behavioural phase fitted to the
-ring's measurement at the corner, around the transistor bias, detector and
-filter. The transistor run is the whole core with the stated load, started
-from the settling run's end with the hold switch closed. It runs a lead-in
-of five reference cycles at 50 steps a ring cycle and then the window of
-ten at 200. Its stage times fell from 41.1 to 27.5 CPU minutes at tt in two
-runs side by side while designing (design notes 7.10). The drawn new
-frequency detector took most of that gain back: its twelve kit flip-flops
-switch at every reference edge, and a loop run on it at tt (run tt1) took
-44.9 CPU minutes with every core busy, the settling run 11.9 of them and
-the window 17.5. That is why the detector's schematic keeps the old
-frequency detector for now. KLU, which gave part of the gain, stalled on
-the pump deck at `slow` in the first clean-clone run of this revision, so
-every deck that holds the detector is back on SPARSE. The architecture's 25
-CPU minutes a corner and the 45 minutes asked of `.ci/run` were not shown
-in a clean-clone run of this revision, and both are listed in
-`signoff/pending`. The loop bench's time-out is 90 minutes of wall time a
-corner. The same clean-clone run
-showed the bench at 6.2 to 9.4 CPU minutes for its block measurements
-alone with every core busy. The window's phase slope over its first three
-cycles was +2.08 ps a cycle at tt in the loop run above and +1.44 with the
-bench's final 5-cycle lead-in (run k2), against 1, and stays open in
-`signoff/pending`.
+The frequency detector of the loop model, the logic bench and the
+behavioural loop pumps for the first four cycles of a slip with the sign
+of the side by which the phase left the window. The transistor detector
+still has the old FD, which pumps in every cycle of a slip. Two drawn
+circuits of the new FD were taken back out, one of twelve kit flip-flops
+for its simulation time and one of clocked-CMOS flip-flops for a voided
+detector-pump run at `slow_cold` (design notes 5.15 and 5.18). `make
+pullin` compares the model with the transistor detector and filter from
+1.5% off at tt: the old FD took 56 and 39 FD cycles where the model took 9
+and 4, and the clocked-CMOS FD 10 and 4 (design notes 5.17). The logic
+bench sweeps the reference over ±0.1% of 50 MHz and resets at 10 points of
+a band search for every corner's parameters, and its worst pull-in was 100
+reference cycles against the 256 of the acquisition timer (design notes
+8.9). The ring's start from the stopped state was swept outside CI over
+process, supply, temperature, band and control voltage, 672 starts in all,
+and every start ran in its proper mode (design notes 7.9).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 Both plots were made by `bundl/plots.py` from the run of `make lock` on a
-fresh clone of commit 4960f12 at the typical corner, before the changes of
-this revision, and were not made again since. That run took 50 minutes
-of wall time beside the clean-clone CI run and printed the same typical-
-corner figures as that run (for example `lock_wander_ps = 4.65014`). The
-lock transient shows the loop model's response to the same step beside the
-settling run.
+fresh clone of commit 4169656 at the typical corner, whose ring, detector
+and filter are those of 27f9525. That run took 34.3 minutes of wall time
+with other simulations on five to seven of the eight cores, and met every
+loop row at tt (for example `lock_wander_ps = 4.2672`). The lock transient
+shows the loop model's response to the same step beside the settling run.
 
 ## 2 Commands
 
@@ -144,8 +135,10 @@ and Verilator where the machine lacks them.
 `make crossings` runs the ring and detector-pump benches at the crossings
 of the ranges (`doc/crossings.rst`), `make startup-sweep` starts the ring
 from its stopped state over the ranges (about 45 minutes with four jobs),
-and `make behav` runs the behavioural
-loop of `benches/loop_behav.spice`, which needs only ngspice. All Python
+`make pullin` compares the model's pull-in through the frequency detector
+with the transistor detector and filter from 1.5% off at tt (about 30
+minutes on two cores), and `make behav` runs the behavioural loop of
+`benches/loop_behav.spice`, which needs only ngspice. All Python
 packages named here were served by the registry, so none was replaced.
 
 ## 3 Tools
@@ -166,8 +159,8 @@ failing item is listed in `signoff/pending`.
 | `rtl/` | `bundl_ctrl`, with its Gray counter and reference-loss watch in the `div_i` domain |
 | `model/` | The real-number model of the analog core and its two model benches |
 | `tb/` | The logic bench around the model (Verilator) and the reset test (Icarus) |
-| `benches/` | The ring, start-up, detector-pump and behavioural-loop decks, the start-up sweep, and the crossings configuration |
-| `bundl/` | Measurement code, the core's deck text and block measurements shared by the loop and model benches, the loop equations and the logic bench's runner |
+| `benches/` | The ring, start-up, detector-pump and behavioural-loop decks, the start-up sweep, and the crossings and pull-in configurations |
+| `bundl/` | Measurement code, the core's deck text and block measurements shared by the loop, model, pump and pull-in benches, the loop equations and the logic bench's runner |
 | `tests/` | pytest tests, their own cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `doc/` | Design review, design notes, the crossings and plots |
