@@ -1502,9 +1502,12 @@ stated.
    at 1.3 V 6223, and that deck took 11.7 minutes of the bench. The loop
    bench at ``slow``, whose time-out is 90 minutes, spent 14.6 CPU minutes
    on its block measurements against 3.7 to 4.8 at the other corners. The
-   time-outs of both benches are now 30 minutes. Why the time step
-   collapses at 1.3 V at ``slow`` is not found yet; it is the deck on
-   which KLU stalled before (9.2).
+   time-outs of both benches are now 30 minutes. Run again side by side
+   at ``slow`` while designing, the pump bench took 8.4 CPU minutes
+   (0.35% of mismatch) and the model bench 11.2 and 12.1 CPU minutes of
+   block measurements (relock 64.1 ps at 125 °C), 13 minutes of wall
+   time in all. Why the time step collapses at 1.3 V at ``slow`` is not
+   found yet; it is the deck on which KLU stalled before (9.2).
 
 8 Logic
 -------

@@ -44,8 +44,11 @@ bench at `slow` (10 minutes) and the model bench at `slow` and 125 °C (15
 minutes). Both spent most of their time in the pump deck's transient at
 1.3 V, which took over 11 CPU minutes at `slow` with every core busy
 (design notes, section 7.16). Their time-outs are now 30 minutes, and the
-two benches were started again at `slow` on an idle machine while
-designing. Every other row that the run judged was met at every corner.
+two benches were run again at `slow` while designing, side by side on an
+otherwise idle machine (`signoff sim` of both at `slow`, 13 minutes of wall
+time): the pump bench took 8.4 CPU minutes and gave 0.35% for `pump_match`,
+and the model bench gave 64.1 ps for `relock` at 125 °C, with 11.2 and 12.1
+CPU minutes of block measurements. Every other row that the run judged was met at every corner.
 The `bundl` configuration's spec checks took 46.0 minutes of that run, and
 no figure is given here for the faults or the `detector` configuration.
 
@@ -65,7 +68,7 @@ row's worst value over the corners where it runs.
 | static_phase | ≤ 300 ps | 98.6 ps | tt, sample 13 of 20 | schematic, detector-pump bench |
 | phase_margin | ≥ 50° | 57.6° | slow_cold | model |
 | loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model |
-| relock | ≤ 200 ps | not measured at `slow` and 125 °C (time-out) | | model |
+| relock | ≤ 200 ps | 64.1 ps | `slow`, 125 °C, run again while designing (the CI run timed out there) | model |
 | cold_lock (stretch) | ≤ 20 µs | 9.52 µs | slow_cold | model with `bundl_ctrl` |
 | power | ≤ 20 mW | 5.27 mW | tt | schematic, transistor run |
 | agree_peak | ≤ 20% | 0.66% | fast_hot | model against settling run |
@@ -78,7 +81,7 @@ row's worst value over the corners where it runs.
 | replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic, detector-pump bench |
 | hold_bandwidth (own row) | ≥ 15 MHz | 28.3 MHz | slow | schematic, detector-pump bench |
 | hold_peaking (own row) | ≤ 3 dB | 0.67 dB | fast_hot | schematic, detector-pump bench |
-| pump_match (own row) | ≤ 1.2% | 0.46% over tt, `fast`, `slow_cold` and `fast_hot`; `slow` timed out | fast_hot | schematic, pump bench |
+| pump_match (own row) | ≤ 1.2% | 0.46% (0.35% at `slow`, run again while designing) | fast_hot | schematic, pump bench |
 | ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench |
 | pullin_worst (own row) | ≤ 128 cycles | 100 cycles | each corner's parameters | model with `bundl_ctrl` |
 
