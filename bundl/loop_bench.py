@@ -261,7 +261,7 @@ def settle(corner, vctrl, timing, ring):
         f".tran 10p {timing.end:.9e} 0 {SETTLE_STEP:.4e}",
         ".control", "set noaskquit", "run",
         "write settle.raw v(ref_in) v(div_i) v(vctrl) v(q2)",
-        "* Slow state at the end, for the lead-in",
+        "* Slow state at the end, for the run-in",
         "let last = length(time) - 1",
     ]
     for index, node in enumerate(SETTLED_NODES):
@@ -286,7 +286,7 @@ def settled_state(corner, kind="settled"):
 
 
 def lead_start(settled, steps):
-    """Start of a lead-in: the settled voltages less the steps that the release will put on them."""
+    """Start of a run-in: the settled voltages less the steps that the release will put on them."""
     return {node: settled[node] - steps[node] for node in SETTLED_NODES}
 
 
@@ -305,7 +305,7 @@ def lead_in(corner, band, timing, state):
         "write lead_end.raw",
         ".endc",
     ]
-    deck = core_deck(corner, "transistor run, lead-in", band_levels(band, vdd),
+    deck = core_deck(corner, "transistor run, run-in", band_levels(band, vdd),
                      loop_controls(vdd, RELEASE, hold_closed=True),
                      timing.reference(vdd), extra)
     simulate(corner, "lead", deck)
@@ -340,7 +340,7 @@ def restart_lines(path, at, shift):
 
 
 def lock_window(corner, band, timing, restart):
-    """Transistor run at 200 steps a cycle from the end of its lead-in, for LOCK_CYCLES reference cycles."""
+    """Transistor run at 200 steps a cycle from the end of its run-in, for LOCK_CYCLES reference cycles."""
     vdd = corner.vdd
     controls = {name: f"DC {level:g}" for name, level in {
         "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
@@ -402,12 +402,12 @@ def settle_figures(corner):
 
 
 def lead_figures(corner, start_error):
-    """Phase error at the first and last reference edges of the lead-in."""
+    """Phase error at the first and last reference edges of the run-in."""
     lead = read_raw(corner.folder / "lead.raw")
     _, errors = paired_errors(lead, corner.vdd, RELEASE + 1e-9)
     # A divider edge retimed a ring period away from the preset's would start the run 1.25 ns off
     if abs(errors[0] - start_error) > 0.5 / F_OUT:
-        raise BenchError(f"the lead-in starts {errors[0] * 1e12:.0f} ps from div_i, not {start_error * 1e12:.0f} ps: "
+        raise BenchError(f"the run-in starts {errors[0] * 1e12:.0f} ps from div_i, not {start_error * 1e12:.0f} ps: "
                          "its first divider edge moved by a ring period")
     return {"lead_start_ps": float(errors[0]) * 1e12, "lead_end_ps": float(errors[-1]) * 1e12}
 
@@ -530,7 +530,7 @@ def main():
 
     # Transistor run from the settling run's end phase and state, then the window at 200 steps.
     # The pumps' release moves the filter by some tenths of a mV in both runs, so
-    # each lead-in starts that far the other way and is in lock once it has passed.
+    # each run-in starts that far the other way and is in lock once it has passed.
     found, _, settle_errors = settle_figures(corner)
     settled = float(settle_errors[-1])
     print(f"settled_phase_ps = {settled * 1e12:.2f}")

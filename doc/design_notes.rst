@@ -131,7 +131,7 @@ stated.
    regulated ring supply of later work more worthwhile.
 
 4.7 Band bank nodes settling for microseconds after enable
-   Each lead-in of the clean-clone run of 13dce59 at ``slow`` started from
+   Each run-in of the clean-clone run of 13dce59 at ``slow`` started from
    the settling run's end and still ran 350 ppm fast, and the loop pulled
    ``vctrl`` down by 1.5 mV in fifteen cycles. The detector is not the
    cause: an open-loop run of the whole core at ``slow`` with ``vctrl``
@@ -246,7 +246,7 @@ stated.
    steps against 0.008% at 200. The loop bench now measures the open-loop
    frequency at both steps from the preset and moves the filter's nodes,
    with the detector's nodes that sit at the filter voltage, by −Δf/Kvco
-   when the transistor run restarts from its lead-in at 50 steps into its
+   when the transistor run restarts from its run-in at 50 steps into its
    window at 200. Each run prints the phase slope over the window's first
    three cycles.
 
@@ -286,11 +286,11 @@ stated.
    the loop. The detector's circuit is unchanged. The model's FD no longer
    follows it since 5.15.
 
-5.7 Lock window still moving after its lead-in
+5.7 Lock window still moving after its run-in
    The window's phase slope over its first three cycles was −2.1 to
    −12.7 ps a cycle over the corners in the clean-clone CI run of
    2026-12-20, against the 1 ps a cycle that shows a restart free of a
-   frequency step. Its lead-in started with no phase error and lasted five
+   frequency step. Its run-in started with no phase error and lasted five
    reference cycles, and the loop was still on its way to its static phase
    when the window began. That static phase is far from zero: the PD
    balances the falling edges of the reference and ``div_i`` (UP is
@@ -299,7 +299,7 @@ stated.
    the lock windows of the clean-clone run of 0b0d7dd, whose slopes were
    the same, so in lock the rising edges should stand apart by about the
    92 to 247 ps of that difference. The closing of the filter's hold switch
-   at the release puts a further kick on C2 and C3. Each lead-in now starts
+   at the release puts a further kick on C2 and C3. Each run-in now starts
    with the reference that far from ``div_i``, the difference read from
    ``div_i``'s high time in the accepted open-loop preset run, and lasts 15
    cycles. In the loop bench at ``slow`` while designing it started at
@@ -308,53 +308,53 @@ stated.
    minutes. The clean-clone run of eb00535 shows that the difference
    predicts the static phase well only there: the window's slope was
    −0.58 ps a cycle at ``slow`` and +3.5 to +4.7 ps a cycle at the other
-   corners, whose lead-ins moved by 4 to 205 ps (from −267 to −62 ps at
+   corners, whose run-ins moved by 4 to 205 ps (from −267 to −62 ps at
    ``slow_cold``) and were still moving. What else sets the static phase
    was not found then. Closing the hold switch from the start of a
-   lead-in, as the settling run now does (5.9), moved the divider's first
+   run-in, as the settling run now does (5.9), moved the divider's first
    edge, which is retimed on the ring clock, by a whole ring period at
-   ``slow``, so each lead-in keeps the preset's conditions up to the
+   ``slow``, so each run-in keeps the preset's conditions up to the
    release.
    The settling runs of that same run ended at −38 to +21 ps at every
-   corner, far from the −110 to −267 ps at which each lead-in started:
+   corner, far from the −110 to −267 ps at which each run-in started:
    the high-time difference was the wrong guess, and the settling run,
    2 µs long with the transistor detector and filter, had found the
-   loop's state. Each lead-in now starts from that run's end: the filter's
+   loop's state. Each run-in now starts from that run's end: the filter's
    nodes and the replica node ``x`` at their final voltages, and the
    reference as far from ``div_i`` as the settling run's last phase
    error. In the loop bench at ``slow_cold`` while designing (on the
    detector of the clean-clone run of eb00535) the settling run ended at
-   +20.9 ps, its lead-in moved from +0.6 to −44.5 ps, and the window's
+   +20.9 ps, its run-in moved from +0.6 to −44.5 ps, and the window's
    slope over its first three cycles was −0.44 ps a cycle, against +4.2
    before; its deterministic jitter fell from 9.6 to 2.0 ps. The loop
    with the transistor ring and divider still sits some 70 ps from the
-   fitted loop's phase there. Each lead-in checks that its first reference
+   fitted loop's phase there. Each run-in checks that its first reference
    edge comes where it was set, to within half a ring period, since a
    divider edge retimed a ring period away would start it 1.25 ns off.
    The clean-clone run of 13dce59 ran it at the five corners: the window's
    slope was +3.5, −4.85, +2.84, −0.40 and +1.78 ps a cycle at tt,
    ``slow``, ``fast``, ``slow_cold`` and ``fast_hot``, against +4.7, −0.58,
-   +4.0, +4.3 and +3.5 with a lead-in from the high-time difference. At
-   ``slow`` its lead-in ran from −0.2 to −99.5 ps at about −7 ps a cycle
+   +4.0, +4.3 and +3.5 with a run-in from the high-time difference. At
+   ``slow`` its run-in ran from −0.2 to −99.5 ps at about −7 ps a cycle
    and the window went on to −142 ps. The cause is the ring's band bank,
    which settles over microseconds after the ring starts and runs it some
    0.1% faster than the preset measured (4.7), so no start taken from the
    preset is free of a frequency step. With the bank's nodes resting on
    their resistors (4.7) the loop bench at ``slow`` while designing ran its
-   lead-in from +7.3 to +30.2 ps, and the window from +22.8 to +28.6 ps
+   run-in from +7.3 to +30.2 ps, and the window from +22.8 to +28.6 ps
    with a slope of +0.72 ps a cycle over its first three cycles; its
    deterministic jitter was 1.1 ps.
    The clean-clone run of 4960f12 gave +3.27, +0.72, +2.50, +1.45 and +2.91
    ps a cycle at tt, ``slow``, ``fast``, ``slow_cold`` and ``fast_hot``. At
-   tt, ``fast`` and ``fast_hot`` each lead-in started 25 to 44 ps from
+   tt, ``fast`` and ``fast_hot`` each run-in started 25 to 44 ps from
    where it was set, swung by a further 33 to 43 ps in its first four
    cycles, and was coming back at 3 to 5 ps a cycle when the window began.
    That swing starts at the release, where the filter's hold switch closes
    on C2 and C3 and the pumps start; the settling run closes the switch
-   from its start, and each lead-in cannot yet, since the preset that times
+   from its start, and each run-in cannot yet, since the preset that times
    the divider's first edge runs with the switch open (closing it earlier
    moved that edge by a ring period at ``slow``). The next step is to run
-   the preset and each lead-in alike with the switch closed from the start.
+   the preset and each run-in alike with the switch closed from the start.
    The slope stays open in ``signoff/pending`` after these four starts,
    with the figures of that run.
 
@@ -362,36 +362,36 @@ stated.
    closed and the pumps off, the hold buffer's offset (about 0.18 mV) drives
    C3 through R2, and ``vctrl`` rose by 0.62 mV in the 62.5 ns of a preset
    run (about 290 ppm of ring frequency). A settling run fitted to such a
-   preset ended 0.5 mV low, its lead-in started 380 ppm slow and ran to
+   preset ended 0.5 mV low, its run-in started 380 ppm slow and ran to
    +48 ps, and the window after it sloped at +5.1 ps a cycle (runs
    ``dev_tt1``, ``w_a``).
 
-   Each lead-in now closes the hold switch from its start, as the settling
+   Each run-in now closes the hold switch from its start, as the settling
    run does, so the release is an edge of ``pump_en`` alone. At tt the
-   lead-in then started 3.6 ps from where it was set (28.6 ps before, from
+   run-in then started 3.6 ps from where it was set (28.6 ps before, from
    the switch's channel charge) and its phase rose from −5.9 to +10.7 ps
    over ten cycles, against a swing to −72.8 ps and back to −17.4 ps in
    fifteen before. The divider's first edge can differ from the preset's,
    whose switch is open, only through the ring's phase at the release,
-   which moved by well under a picosecond here, and each lead-in still
+   which moved by well under a picosecond here, and each run-in still
    checks its first edge.
 
    What still moved the loop is the pump release itself: ``vctrl`` fell by
    0.39 mV between the release and the next reference edge in the settling
-   run, and by 0.50 mV in the lead-in, and the ring ran 100 to 200 ppm slow
+   run, and by 0.50 mV in the run-in, and the ring ran 100 to 200 ppm slow
    for the first three cycles. The settling run now reads each node of its
    slow state (the filter and the replica node) 2 ns before the first
    ``div_i`` edge of the preset and prints the step since its start, and
-   each lead-in starts from the settled voltages less those steps. With the
-   step taken out at tt (0.39 mV on every node, run ``k1``) the lead-in's
+   each run-in starts from the settled voltages less those steps. With the
+   step taken out at tt (0.39 mV on every node, run ``k1``) the run-in's
    phase read −10.4, −10.5, −9.7, −7.3, −6.4, −6.8, −7.0 and −6.6 ps over
    its eight cycles and the ring ran 13 to 63 ppm slow.
 
-   The lead-in now lasts 5 reference cycles (15 before). The window's phase
+   The run-in now lasts 5 reference cycles (15 before). The window's phase
    slope over its first three cycles at tt was:
 
    ==========================================  ==========  ==============
-   Lead-in                                     Slope       Run
+   Run-in                                     Slope       Run
    ==========================================  ==========  ==============
    15 cycles, switch closing at the release    +3.27 ps    ``tt0``
    15 cycles, switch closed, no compensation   +0.97 ps    ``w_e``
@@ -400,7 +400,7 @@ stated.
    5 cycles, switch closed, compensated        +1.44 ps    ``k2``
    ==========================================  ==========  ==============
 
-   Runs ``w_e``, ``k1`` and ``k2`` are the lead-in and window alone from the
+   Runs ``w_e``, ``k1`` and ``k2`` are the run-in and window alone from the
    preset and settling run of ``e1`` and ``ab_after``. The slope that is
    left comes from the restart: in each of these windows ``vctrl`` sits
    0.1 mV below the 0.88840 V at which the ring runs at 800 MHz at 200
@@ -410,7 +410,7 @@ stated.
 
    Tried and not kept: the window restarted with the filter's nodes and the
    replica node put back to the settling run's end and the reference placed
-   at the settled phase, after a lead-in of 4 cycles (runs ``w_b``,
+   at the settled phase, after a run-in of 4 cycles (runs ``w_b``,
    ``w_c``). ``vctrl`` fell by 0.2 mV after the restart and the slope was
    +3.9 and +4.0 ps a cycle.
 
@@ -1297,11 +1297,11 @@ stated.
 
 7.10 Stage times of the loop bench
    The loop bench of commit 361ea59 (``ab_before``) and the bench after the
-   changes below (``ab_after``, with 8 lead-in cycles and no release
+   changes below (``ab_after``, with 8 run-in cycles and no release
    compensation, both described below) ran side by side at tt on the same
    netlists, so that both met the same load. The following table gives
    their stage times in CPU minutes, from the bench's ``cpu_*_minutes``
-   figures and, for the lead-in and window of ``ab_before``, which prints
+   figures and, for the run-in and window of ``ab_before``, which prints
    none for them, from the times of its files.
 
    =========================  =========  ========
@@ -1310,7 +1310,7 @@ stated.
    Block measurements         7.8        4.0
    Preset and step shift      7.0        4.8
    Settling run               4.7        4.2
-   Lead-in                    6.9        3.9
+   Run-in                    6.9        3.9
    Lock window                13.9       10.2
    Model run and figures      0.8        0.4
    Whole bench                41.1       27.5
@@ -1318,7 +1318,7 @@ stated.
 
    Within the blocks, the ring decks took 2.4 minutes against 5.9, the pump
    deck 0.9 against 1.0, and the divider, filter and leakage decks 0.9
-   against 1.1. The bench as it landed (5-cycle lead-in, release
+   against 1.1. The bench as it landed (5-cycle run-in, release
    compensation, half-length first preset run, 8-period fine restart and a
    window of 205.5 ns) was then run from the project's tree on the netlists
    of commit bd2e7ac (run ``tt1``, see the end of these notes).
@@ -1326,7 +1326,7 @@ stated.
    The same bench on the detector of 5.15 (run ``tt1``, commit 5c06d06,
    KLU in every deck, with every core of the machine busy) took 5.3 CPU
    minutes for its blocks, 5.7 for the preset, 11.9 for the settling run,
-   4.5 for the lead-in and 17.5 for the window, 44.9 in all. The settling
+   4.5 for the run-in and 17.5 for the window, 44.9 in all. The settling
    run and the window hold the FD's twelve kit flip-flops and their clock
    buffer, which switch at every reference edge, and took 2.8 and 1.7
    times as long as with the old FD. The bench's budget of 25 CPU minutes
@@ -1350,7 +1350,7 @@ stated.
    The window now ends 2.5 ns after its eleventh reference edge (205.5 ns
    against 223 ns), and a reference edge is paired with ``div_i`` when it
    comes at least 2 ns before the end of the run. The figures are taken on
-   the same 11 reference edges as before, and the settling run and lead-in,
+   the same 11 reference edges as before, and the settling run and run-in,
    which end 3 ns before a reference edge, pair the same edges as before.
 
    The corner, the loop constants that both benches use (``F_REF``,
@@ -1368,8 +1368,8 @@ stated.
      FD's flops to their locked state.
    - The settling run closes the hold switch from its start because its
      channel charge on C2 and C3 at the release is a kick that the model has
-     no part for (5.9). Each lead-in now does the same.
-   - Each lead-in checks that its first reference edge comes within half a
+     no part for (5.9). Each run-in now does the same.
+   - Each run-in checks that its first reference edge comes within half a
      ring period of where it was set, since a divider edge retimed one ring
      period away would start it 1.25 ns off (5.7).
    - The model's phase-step run takes the release delay as the first edge
@@ -1699,6 +1699,6 @@ stated.
    deck at ``slow`` ran over 20 CPU minutes in its 1.3 V pass, where the
    same deck on SPARSE 1.3 finished in under two (a copy of the deck with
    signoff's start-up file, while designing). Every deck that holds the
-   detector (pumps, leakage, preset, restarts, settling run, lead-in and
+   detector (pumps, leakage, preset, restarts, settling run, run-in and
    window) is therefore back on SPARSE, and KLU stays only on the ring and
    divider decks, which ran with it at every corner in that run.

@@ -225,7 +225,7 @@ run that covers it.
        that sit at the filter voltage, by −Δf/Kvco at the restart.
      - ``loop.window_slope_ps``, the phase slope over the window's first
        three cycles, printed with every loop run, and ``det_jitter``. Each
-       lead-in now starts from the settling run's end and lasts 15 cycles,
+       run-in now starts from the settling run's end and lasts 15 cycles,
        and the ring's band bank no longer creeps after enable (design notes
        4.7). The slope is met at ``slow`` only (+0.72 ps a cycle, +1.45 to
        +3.27 elsewhere, clean-clone run of 4960f12) and stays open in
@@ -283,7 +283,7 @@ run that covers it.
        limit of 60, on a host on which every bench took more CPU time than
        in the run before (27.5 to 30.8 CPU minutes there, and 27.2 at
        ``slow`` while designing), so the aim of 25 is not met. The 15-cycle
-       lead-in and the settling run's tighter tolerance added about five
+       run-in and the settling run's tighter tolerance added about five
        (design notes 5.7 and 7.5).
    * - L8
      - ``make lock`` ran 80 minutes and stopped with an error, because
@@ -424,7 +424,7 @@ failing case, severity, fix and the test or run that covers it.
      - The ring measured only where it is used (every band at ``vmid``
        and the lock band's curve), KLU on the ring's decks, the restart
        shift from two short restarts, a first preset run of half length,
-       a window that ends 2.5 ns after its last edge, and a lead-in of 5
+       a window that ends 2.5 ns after its last edge, and a run-in of 5
        cycles with the hold switch closed and the release's step taken
        out (design notes 5.7, 5.16, 7.3, 7.10, 7.11 and 9.2). KLU stalled
        on the pump deck at ``slow``, so decks that hold the detector stay
