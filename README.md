@@ -51,6 +51,10 @@ and the model bench gave 64.1 ps for `relock` at 125 °C, with 11.2 and 12.1
 CPU minutes of block measurements. Every other row that the run judged was met at every corner.
 The `bundl` configuration's spec checks took 46.0 minutes of that run, and
 no figure is given here for the faults or the `detector` configuration.
+The later commits raise those two time-outs and change only comments and
+documents, and no clean-clone run of them was made, so the time of a whole
+run is not known; it was 63 minutes for commit a7f4d33, against the 120 at
+which CI stops a run and the 60 the project aims at.
 
 Every analog figure is from the schematics with junction areas and the
 estimated wire loads of `spice/bundl_core.spice`, or from the loop model
