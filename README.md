@@ -53,7 +53,8 @@ The `bundl` configuration's spec checks took 46.0 minutes of that run, and
 no figure is given here for the faults or the `detector` configuration.
 The later commits raise those two time-outs and change only comments and
 documents, and no clean-clone run of them was made, so the time of a whole
-run is not known; it was 63 minutes for commit a7f4d33, against the 120 at
+run is not known. CI's own run of commit a7f4d33, which failed, took 63
+minutes, against the 120 at
 which CI stops a run and the 60 the project aims at.
 
 Every analog figure is from the schematics with junction areas and the
