@@ -7,6 +7,7 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias vco divider detector filter outbuf
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
+RUNS       := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 CONFIG     := signoff/bundl.toml
 CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
@@ -31,11 +32,19 @@ build/xschem/%.spice: xschem/%.sch
 # Checks run by CI
 # ----------------------------------------------------------------------
 # Every configuration is run whole, and the open items are printed even
-# when one of them fails.
+# when one of them fails. The other configurations run beside the loop's,
+# on the cores that its last runs leave idle, and their logs follow its.
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; others=""; \
+	for config in $(filter-out $(CONFIG),$(RUNS)); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    others="$$others $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$others; do wait $$job || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(RUNS)); do \
+	    cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -15,10 +15,8 @@ T_REF = 1 / F_REF
 DIVIDE = 16
 F_OUT = DIVIDE * F_REF
 
-# KLU runs the ring's transients faster than SPARSE 1.3 with the same time
-# points. Decks that hold the detector stay on SPARSE, because KLU stalled
-# for over 20 CPU minutes on the pump deck at slow and 1.3 V, which SPARSE
-# runs in under two. KLU also breaks .noise.
+# KLU runs the transients faster than SPARSE 1.3 with the same time points.
+# It breaks .noise.
 SOLVER = ".options klu"
 
 
@@ -109,7 +107,7 @@ def core_deck(corner, title, bands, controls, reference, extra):
     ]
     for index in range(4):
         lines.append(f"xload{index}   clk_out 0 0 vdd_load vdd_load load_out{index}  sky130_fd_sc_hd__clkbuf_16")
-    lines += ["cload    clk_out    0  200f", "", "* Analysis"]
+    lines += ["cload    clk_out    0  200f", "", "* Analysis", SOLVER]
     lines += extra
     lines.append(".end")
     return "\n".join(lines) + "\n"

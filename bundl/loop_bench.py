@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from bundl.blocks import measure_blocks
-from bundl.core_deck import (DIVIDE, F_OUT, F_REF, T_REF, BenchError, Corner, band_levels, core_deck,
-                             cpu_minutes, preset_lines, pwl_step, simulate, source, vector)
+from bundl.core_deck import (DIVIDE, F_OUT, F_REF, T_REF, SOLVER, BenchError, Corner, band_levels,
+                             core_deck, cpu_minutes, preset_lines, pwl_step, simulate, source, vector)
 from bundl.edges import count_low_samples, crossings
 from bundl.jitter import dj_pp, spur_dbc
 from bundl.loop_model import phase_step_response, ring_curve, write_params
@@ -254,6 +254,7 @@ def settle(corner, vctrl, timing, ring):
         f"+        bundl_settle_core {fitted}",
         "",
         "* Analysis",
+        SOLVER,
         preset_lines(vctrl)[0],
         "* reltol 1e-4, as in the detector-pump bench, since at 1e-3 the time step",
         "* across the pump edges leaves errors of tens of ps in the tail",

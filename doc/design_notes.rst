@@ -1506,8 +1506,36 @@ stated.
    at ``slow`` while designing, the pump bench took 8.4 CPU minutes
    (0.35% of mismatch) and the model bench 11.2 and 12.1 CPU minutes of
    block measurements (relock 64.1 ps at 125 °C), 13 minutes of wall
-   time in all. Why the time step collapses at 1.3 V at ``slow`` is not
-   found yet; it is the deck on which KLU stalled before (9.2).
+   time in all.
+
+   The cause is the stopped ring in the deck. The 1.3 V transient at
+   ``slow`` was run alone from the loop bench's files of that run
+   (signoff's start-up file, SPARSE, every node saved). It took 8 min
+   43 s of CPU for 6223 time points, about 4900 of them after the
+   reference edge at 150 ns, at steps near 6 ps. The nodes that moved in
+   every step were the ring's control source ``csrc`` and the inner node
+   of its ``res_xhigh_po`` resistor, which changed direction 3806 times
+   with an amplitude under 0.4 mV. Nothing there can oscillate: ``csrc``
+   joins the control transistor's source, the resistor and the clamp
+   diode, with no loop, and its time constant is tens of picoseconds
+   against the deck's 200 ps step. The trapezoidal rule rings on such a
+   node, and its error estimate then holds the step down. The same run
+   with ``method=gear`` took 14 s for 1164 points, but a loop bench run
+   at all five corners with gear and KLU in this deck stalled at
+   ``fast_hot``, where the 1.3 V pass kept 8923 points and took 14.7 CPU
+   minutes (gear on SPARSE 24 s, trap on KLU 21 s, trap on SPARSE 26 s,
+   each alone). Which solver and method ring depends on the corner.
+
+   The ring is in the deck only to load ``ib_ring``, and at DC only its
+   reference diode (``nfet_01v8_lvt``, W = 2 µm, L = 1 µm) draws that
+   current. The deck now holds that diode in place of the ring, as the
+   ring decks hold stand-ins for the detector's bias inputs. With it the
+   whole deck kept 1090 to 1104 points at every voltage at ``slow`` and
+   ``fast_hot``, and took 23 and 24 s on KLU with trap (30 and 29 s on
+   SPARSE). Its currents at ``slow`` agree with the deck that holds the
+   ring within 0.003% (``pd_up`` 15.865 µA at 0.5 V in both), and its FD
+   delays move by up to 40 ps, the interpolation between points 0.2 ns
+   apart. The pump bench no longer lists the ring among its cells.
 
 8 Logic
 -------
@@ -1702,3 +1730,13 @@ stated.
    detector (pumps, leakage, preset, restarts, settling run, run-in and
    window) is therefore back on SPARSE, and KLU stays only on the ring and
    divider decks, which ran with it at every corner in that run.
+
+   That stall came from the stopped ring in the pump deck (7.16), which
+   made SPARSE ring as well in a later run. With the ring replaced there
+   by its reference diode, every transient deck of the two benches is on
+   KLU again. The detector-pump bench stays
+   on SPARSE. Its deck at tt, taken from a clean-clone run, ran in 89.5 s
+   with KLU and 98 s without, in two design-time runs at different loads,
+   and moved the static phase from 26.99 to 27.23 ps. That gain is too
+   small to risk a stall on a deck that runs 25 times in each of two
+   configurations.

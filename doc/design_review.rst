@@ -426,9 +426,12 @@ failing case, severity, fix and the test or run that covers it.
        shift from two short restarts, a first preset run of half length,
        a window that ends 2.5 ns after its last edge, and a run-in of 5
        cycles with the hold switch closed and the release's step taken
-       out (design notes 5.7, 5.16, 7.3, 7.10, 7.11 and 9.2). KLU stalled
-       on the pump deck at ``slow``, so decks that hold the detector stay
-       on SPARSE. The detector's fault is aimed at the pump bench (7.14)
+       out (design notes 5.7, 5.16, 7.3, 7.10, 7.11 and 9.2). The pump
+       deck's stall at ``slow`` came from the stopped ring in it, which is
+       now replaced by its reference diode (7.16), and every transient deck
+       of the loop and model benches runs on KLU. The logic bench runs once,
+       at tt, since it closes the loop around every corner's parameters
+       itself. The detector's fault is aimed at the pump bench (7.14)
        instead of the twenty mismatch samples, and the detector-pump
        transients are a sixth shorter (7.6).
      - The wall time of each configuration and the loop bench's CPU
