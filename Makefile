@@ -32,17 +32,22 @@ build/xschem/%.spice: xschem/%.sch
 # Checks run by CI
 # ----------------------------------------------------------------------
 # Every configuration is run whole, and the open items are printed even
-# when one of them fails. The other configurations run beside the loop's,
-# on the cores that its last runs leave idle, and their logs follow its.
+# when one of them fails. The pytest suite runs beside the loop's
+# configuration. The others start when its faults start, whose reruns
+# leave most cores idle, or when it ends, and their logs follow its own.
 test: netlists
-	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/logs; status=0; others=""; \
-	for config in $(filter-out $(CONFIG),$(RUNS)); do \
-	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
-	    others="$$others $$!"; \
-	done; \
-	signoff run $(CONFIG) || status=1; \
-	for job in $$others; do wait $$job || status=1; done; \
+	@mkdir -p build/logs; rm -rf build/signoff/bundl/faults; status=0; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) & main=$$!; \
+	( while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/bundl/faults ]; do sleep 5; done; \
+	  result=0; \
+	  for config in $(filter-out $(CONFIG),$(RUNS)); do \
+	      signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || result=1; \
+	  done; exit $$result ) & others=$$!; \
+	wait $$main || status=1; \
+	wait $$others || status=1; \
+	wait $$tests || status=1; \
+	echo "pytest:"; cat build/logs/pytest.log; \
 	for config in $(filter-out $(CONFIG),$(RUNS)); do \
 	    cat build/logs/$$(basename $$config .toml).log; \
 	done; \

@@ -50,8 +50,9 @@ stated.
    a standard-VT PMOS with a wide LVT NMOS.
 
 2.3 Transimpedance at 50 MHz too low
-   A 16 µm ``cp`` switch cut |Z| at 50 MHz by 11%, because its ``cp``-side
-   capacitance sits behind its on-resistance. It was reduced to 8 µm.
+   A 16 µm ``cp`` switch cut the magnitude of the impedance at 50 MHz by
+   11%, because its ``cp``-side capacitance sits behind its on-resistance.
+   It was reduced to 8 µm.
 
 3 Divider and output buffer
 ---------------------------
@@ -391,7 +392,7 @@ stated.
    slope over its first three cycles at tt was:
 
    ==========================================  ==========  ==============
-   Run-in                                     Slope       Run
+   Run-in                                      Slope       Run
    ==========================================  ==========  ==============
    15 cycles, switch closing at the release    +3.27 ps    ``tt0``
    15 cycles, switch closed, no compensation   +0.97 ps    ``w_e``
@@ -1041,7 +1042,88 @@ stated.
    operating point, with ``cp`` and ``fd`` on 1 TΩ, has to resolve, and
    the same run's loop benches met every row at all five corners. The
    schematic keeps the old FD (``fd_circuit``), and the generator of the
-   FD section is out of the tree with it.
+   FD section is out of the tree with it. Both causes were found with the
+   third circuit (5.19).
+
+5.19 Frequency detector in eight clocked-CMOS flip-flops
+   The FD of 5.15 was drawn a third time, on a copy of the project, with
+   the state after the four sampling flip-flops (Q1, Q2, Q3 and the pump
+   enable of the edge before) held in four flip-flops instead of nine.
+   The model's slip register, dwell count and dwell pulse reach 28
+   combinations from reset, and merging those that give the same FD
+   cycles on every later sequence of edges leaves fifteen: no slip armed
+   with a dwell count of 0 to 7, and seven armed states by the age of
+   the newest armed edge and its dwell count. The codes were searched
+   for the fewest literals in the next-state functions. In the one drawn
+   the armed flag is a single bit, and an armed edge loads all ones,
+   which is also the state held in lock, so no state node moves while
+   the loop is locked. The flip-flops are those of 5.18 on the same two
+   phases, each state master one clocked complex gate of at most five
+   series transistors. The FD has 214 transistors against 248 in 5.18
+   and 102 in the landed FD, 32 of them on the phases against 52.
+
+   A design-time script read the FD's transistors from the netlist,
+   solved each gate as switches, and stepped it beside the model's rule
+   over 400 000 random and drifting-phase edges with no disagreement.
+   The transistor decks of 5.18 at tt, ``fast`` and ``slow`` gave four
+   cycles of the right sign on every slip, the dwell cycles on the
+   rule's edges and no miss, and the retention runs at ff and 125 °C
+   kept every stored node at least 0.71 V from half the supply.
+
+   The standby operating point at ``slow_cold`` failed at first as in
+   5.18. Decks of that one point, with parts of the FD replaced by
+   sources, showed that no single node or keeper causes it: the point is
+   poorly conditioned, and gmin stepping passes it or not depending on
+   the inverters that drive the standby switches. With the kit inverters
+   of the landed detector in place of minimum ones, the detector-pump
+   bench ran at all five corners with no failed operating point. That is
+   a path that works, not a margin. A starting solution for the standby
+   points in the bench would remove the dependence (``pdcp_standby_op``).
+
+   The static phase of 190 ps at ``slow_cold`` and 1.3 V in 5.18 is the
+   PD's offset of 5.5, and the bench's phase search is what read it
+   badly. A sweep of the bench's transient over eleven phases from 0 to
+   600 ps gave a monotonic charge on both detectors, with the zero at
+   201 ps on the landed detector and 203 ps on this one. The bench
+   solves a third point by a secant through 0 and 200 ps, and then a
+   secant through the third point and the nearer of the other two. Here
+   the third point fell within 3 ps of the second, where the charges
+   differ by about 40 aC on the true slope but the bench read 0.2 aC, so
+   the last secant gave +197 ps on the landed detector, near its zero by
+   chance, and −489 ps on this one. The search needs a bracket or a
+   secant through the far point (``pdcp_phase_search``).
+
+   Times. The detector-pump bench without mismatch samples ran at the
+   five corners on this FD and on an unchanged copy of the project, 18
+   minutes apart, and took 1010 against 501 s of analysis (1.69 to 2.35
+   times by corner), and 157 against 83 s at tt side by side. The loop
+   bench at tt, the two side by side on the projects before the solver
+   change of 9.2, took 33.7 against 25.2 CPU minutes (settling run 6.0
+   against 3.6, run-in 4.0 against 2.6 and window 15.3 against 12.0).
+   Both met every loop row, with a lock wander of 5.40 against 4.27 ps.
+   The pump and model benches met their rows at every corner, with the
+   delay from the reference edge to ``q2`` at 744 ps at tt against the
+   landed 330 ps. A copy of the detector-pump deck with the phase
+   generator replaced by two inverters ran 17% faster side by side, not
+   checked for races or retention.
+
+   =======================  ===========  ==========  =============  ==========
+   FD                       Transistors  Flip-flops  Detector-pump  Loop bench
+   =======================  ===========  ==========  =============  ==========
+   Landed                   102          3 (kit)     1              1
+   Kit flip-flops (5.15)    438          12 (kit)    2.7            1.6
+   Clocked CMOS (5.18)      248          13          2.58           1.3 to 1.8
+   Four state bits (5.19)   214          8           1.9 to 2.0     1.34
+   =======================  ===========  ==========  =============  ==========
+
+   The three circuits follow the model's rule on transistors, and none
+   reaches the simulation time that the sign-off run allows: with KLU
+   the loop bench takes 21 to 23 CPU minutes a corner on the landed FD
+   (9.2), and 1.34 times that is about 30 against the 25 allowed, while
+   the detector-pump bench, twice as long, runs 50 times in a sign-off. The FD's state is what costs the
+   time: fifteen states need four flip-flops beside the four that sample,
+   each clocked at every reference edge. The detector keeps the old FD,
+   and ``fd_circuit`` stays open with these three attempts.
 
 6 Behavioural loop
 ------------------
@@ -1310,7 +1392,7 @@ stated.
    Block measurements         7.8        4.0
    Preset and step shift      7.0        4.8
    Settling run               4.7        4.2
-   Run-in                    6.9        3.9
+   Run-in                     6.9        3.9
    Lock window                13.9       10.2
    Model run and figures      0.8        0.4
    Whole bench                41.1       27.5
