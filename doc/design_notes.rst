@@ -1617,7 +1617,40 @@ stated.
    SPARSE). Its currents at ``slow`` agree with the deck that holds the
    ring within 0.003% (``pd_up`` 15.865 µA at 0.5 V in both), and its FD
    delays move by up to 40 ps, the interpolation between points 0.2 ns
-   apart. The pump bench no longer lists the ring among its cells.
+   apart. The pump bench no longer lists the ring among its cells, and
+   it took 0.33 to 0.38 CPU minutes at each of the five corners
+   (``signoff sim`` while designing), against 8.4 at ``slow`` before.
+
+7.17 Sign-off time
+   The clean-clone run of ``.ci/run`` on c3e3689 passed in 45.7 minutes
+   of wall time. The pytest suite took 52 s, the ``bundl``
+   configuration's spec checks 2139 s and its faults 544 s, and the
+   ``detector`` configuration, started beside it, took 826 s for its spec
+   checks. The loop bench took 20.4 to 23.5 CPU minutes a corner. At tt
+   its stages took 3.6 (blocks), 3.4 (preset and step shift), 2.8
+   (settling run), 2.3 (run-in), 9.3 (window) and 0.5 (model) minutes,
+   against 3.9, 4.5, 4.3, 3.1, 12.7 and 0.5 in the clean-clone run of
+   27f9525, from KLU on every transient deck and the pump deck of 7.16.
+
+   The run's timeline shows where the rest went. signoff starts the runs
+   of a configuration in the order of its rows, so the five ring runs and
+   three loop runs took the eight slots at the start. Beside the
+   ``detector`` configuration the ring runs took 9 to 12 minutes of wall
+   time, so the last two loop runs started at 10 minutes and ended at 32.5
+   and 34.6, the end of the spec checks. The faults then reran the model
+   bench at five corners two at a time (three waves of about 3.2
+   minutes), with most cores idle. ``make test`` now runs the pytest suite
+   beside the ``bundl`` configuration and starts the others when its
+   faults start, or when it ends if it has none.
+
+   The clean-clone run of 76ee2c1, with that schedule, passed in 38.7
+   minutes and gave the same figures. The spec checks took 1594 s with
+   the pytest suite (63 s) beside them, the faults 717 s, and the
+   ``detector`` configuration's spec checks 403 s beside the faults. The
+   ring runs took 3.5 to 4 minutes, the last two loop runs started at 3.5
+   and ended at 23.1, and the loop bench took 18.9 to 20.9 CPU minutes a corner (tt 20.5:
+   blocks 2.6, preset 2.7, settling run 2.3, run-in 2.4, window 10.0 and
+   model 0.5).
 
 8 Logic
 -------

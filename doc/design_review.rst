@@ -369,9 +369,11 @@ failing case, severity, fix and the test or run that covers it.
        with the sign of the side the phase left the window by, plus one
        cycle on every eighth edge that the phase dwells outside the window
        (design notes 5.15). The pump stays at four times the PD's. The
-       model and the behavioural detector have this FD. Two drawn circuits
-       of it were taken back out of the detector (5.15 and 5.18), so the
-       transistor detector keeps the old FD (open as ``fd_circuit``). A
+       model and the behavioural detector have this FD. Three drawn
+       circuits of it followed the rule on transistors but made the
+       benches too long for the sign-off run and were taken back out of
+       the detector (5.15, 5.18 and 5.19), so the transistor detector keeps
+       the old FD (open as ``fd_circuit``). A
        time-out
        after a search or override starts a new search, up to three in a
        row, before ``cal_fail``.

@@ -15,10 +15,9 @@ directly. In the loop model and the behavioural loop the frequency
 detector pumps for the first four reference cycles of each cycle slip, with
 the sign of the side by which the phase left the detector's window, and for
 one cycle in eight while the phase dwells next to that side. The transistor
-detector still pumps in every cycle of a slip: two drawn circuits of the
-new detector were taken back out, the first for its simulation time and the
-second for a failed operating point at `slow_cold` (design notes, sections
-5.15 and 5.18). The filter's output tunes a three-stage current-starved
+detector still pumps in every cycle of a slip: three drawn circuits of the
+new detector followed it on transistors, but each made the sign-off run too
+long and was taken back out (design notes, sections 5.15, 5.18 and 5.19). The filter's output tunes a three-stage current-starved
 ring with a 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
@@ -36,26 +35,16 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-27f9525 (a fresh clone of main with the shared documents beside it, an
-empty `HOME`, and no other work on the machine). That run did not pass. It
-was stopped after 48.5 minutes of wall time, in its fault runs, because
-two of its bench runs had already run out of their time-outs: the pump
-bench at `slow` (10 minutes) and the model bench at `slow` and 125 °C (15
-minutes). Both spent most of their time in the pump deck's transient at
-1.3 V, which took over 11 CPU minutes at `slow` with every core busy
-(design notes, section 7.16). Their time-outs are now 30 minutes, and the
-two benches were run again at `slow` while designing, side by side on an
-otherwise idle machine (`signoff sim` of both at `slow`, 13 minutes of wall
-time): the pump bench took 8.4 CPU minutes and gave 0.35% for `pump_match`,
-and the model bench gave 64.1 ps for `relock` at 125 °C, with 11.2 and 12.1
-CPU minutes of block measurements. Every other row that the run judged was met at every corner.
-The `bundl` configuration's spec checks took 46.0 minutes of that run, and
-no figure is given here for the faults or the `detector` configuration.
-The later commits raise those two time-outs and change only comments and
-documents, and no clean-clone run of them was made, so the time of a whole
-run is not known. CI's own run of commit a7f4d33, which failed, took 63
-minutes, against the 120 at
-which CI stops a run and the 60 the project aims at.
+76ee2c1 (a fresh clone of main with the shared documents beside it, an
+empty `HOME`, and no other work on the machine). It passed, with SIGNOFF
+OPEN for both configurations, in 38.7 minutes of wall time. The `bundl`
+configuration's spec checks took 1594 s with the pytest suite (63 s)
+beside them, and its three faults 717 s. The `detector` configuration
+started with those faults, which rerun the model bench at five corners two
+at a time, and its spec checks took 403 s beside them. The run before it,
+on c3e3689, gave the same figures and took 45.7 minutes, with the pytest
+suite first and the `detector` configuration beside the whole `bundl` run
+(design notes 7.17).
 
 Every analog figure is from the schematics with junction areas and the
 estimated wire loads of `spice/bundl_core.spice`, or from the loop model
@@ -68,45 +57,49 @@ row's worst value over the corners where it runs.
 |---|---|---|---|---|
 | band_cover | ≥ 0 MHz | 38.7 MHz | tt | schematic, ring bench |
 | band_overlap | ≥ 20% | 49.1% | slow_cold | schematic, ring bench |
-| ref_spur | ≤ −35 dBc | −66.5 dBc | slow_cold | schematic, transistor run |
-| det_jitter | ≤ 15 ps | 9.5 ps | slow_cold | schematic, transistor run |
+| ref_spur | ≤ −35 dBc | −65.7 dBc | slow_cold | schematic, transistor run |
+| det_jitter | ≤ 15 ps | 11.4 ps | slow_cold | schematic, transistor run |
 | static_phase | ≤ 300 ps | 98.6 ps | tt, sample 13 of 20 | schematic, detector-pump bench |
 | phase_margin | ≥ 50° | 57.6° | slow_cold | model |
 | loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model |
-| relock | ≤ 200 ps | 64.1 ps | `slow`, 125 °C, run again while designing (the CI run timed out there) | model |
+| relock | ≤ 200 ps | 64.1 ps | `slow`, 125 °C | model |
 | cold_lock (stretch) | ≤ 20 µs | 9.52 µs | slow_cold | model with `bundl_ctrl` |
 | power | ≤ 20 mW | 5.27 mW | tt | schematic, transistor run |
-| agree_peak | ≤ 20% | 0.66% | fast_hot | model against settling run |
-| agree_settle | ≤ 20% | 6.39% | fast_hot | model against settling run |
-| lock_typical | ≤ 50 ps | 4.27 ps | tt | schematic, settling run |
-| lock_corners | ≤ 50 ps | 5.22 ps | fast_hot | schematic, settling run |
+| agree_peak | ≤ 20% | 0.64% | fast_hot | model against settling run |
+| agree_settle | ≤ 20% | 6.62% | fast_hot | model against settling run |
+| lock_typical | ≤ 50 ps | 4.40 ps | tt | schematic, settling run |
+| lock_corners | ≤ 50 ps | 5.27 ps | `slow` | schematic, settling run |
 | fd_silent | 0 | 0 | all five | schematic, transistor run |
 | logic_bench | 0 | 0 failures in 168 cases | RTL | logic bench |
 | logic_reset | 0 | 0 unknown bits | RTL | reset test |
 | replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic, detector-pump bench |
 | hold_bandwidth (own row) | ≥ 15 MHz | 28.3 MHz | slow | schematic, detector-pump bench |
 | hold_peaking (own row) | ≤ 3 dB | 0.67 dB | fast_hot | schematic, detector-pump bench |
-| pump_match (own row) | ≤ 1.2% | 0.46% (0.35% at `slow`, run again while designing) | fast_hot | schematic, pump bench |
+| pump_match (own row) | ≤ 1.2% | 0.46% | fast_hot | schematic, pump bench |
 | ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench |
-| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | each corner's parameters | model with `bundl_ctrl` |
+| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | every corner's parameters, one run at tt | model with `bundl_ctrl` |
 
 The rows of the noise budget, the post-divider and the logic's flow are not
 built yet and are listed in `signoff/pending`, with the project's own open
 items.
 
-The loop bench took 27.7 to 37.5 CPU minutes a corner in that run, against
-the 25 that the plan asks (tt 28.5, `slow` 37.5, `fast` 31.3, `slow_cold`
-29.4, `fast_hot` 27.7). At `slow` 14.6 of them went to the block
-measurements, most of it the pump deck at 1.3 V. Both the run's time and
-the bench's are open in `signoff/pending`.
+The loop bench took 18.9 to 20.9 CPU minutes a corner in that run, within
+the 25 that the plan asks (tt 20.5, `slow` 18.9, `fast` 20.9, `slow_cold`
+19.4, `fast_hot` 18.9). Every transient deck of the loop and model benches
+now runs on KLU, and the pump deck, whose stopped ring made the time step
+collapse at `slow`, holds the ring's reference diode in its place (design
+notes 7.16 and 9.2).
 
 The frequency detector of the loop model, the logic bench and the
 behavioural loop pumps for the first four cycles of a slip with the sign
 of the side by which the phase left the window. The transistor detector
-still has the old FD, which pumps in every cycle of a slip. Two drawn
-circuits of the new FD were taken back out, one of twelve kit flip-flops
-for its simulation time and one of clocked-CMOS flip-flops for a voided
-detector-pump run at `slow_cold` (design notes 5.15 and 5.18). `make
+still has the old FD, which pumps in every cycle of a slip. Three drawn
+circuits of the new FD followed the model's rule on transistors and were
+taken back out for their simulation time: twelve kit flip-flops, thirteen
+clocked-CMOS flip-flops, and eight clocked-CMOS flip-flops with the slip
+and dwell state in four, which still made the detector-pump bench about
+twice and the loop bench 1.34 times as long (design notes 5.15, 5.18 and
+5.19). `make
 pullin` compares the model with the transistor detector and filter from
 1.5% off at tt: the old FD took 56 and 39 FD cycles where the model took 9
 and 4, and the clocked-CMOS FD 10 and 4 (design notes 5.17). The logic
@@ -122,11 +115,12 @@ and every start ran in its proper mode (design notes 7.9).
 ![Lock transient](doc/plots/lock_transient.png)
 
 Both plots were made by `bundl/plots.py` from the run of `make lock` on a
-fresh clone of commit 4169656 at the typical corner, whose ring, detector
-and filter are those of 27f9525. That run took 34.3 minutes of wall time
-with other simulations on five to seven of the eight cores, and met every
-loop row at tt (for example `lock_wander_ps = 4.2672`). The lock transient
-shows the loop model's response to the same step beside the settling run.
+fresh clone of commit 2f0f767 at the typical corner, whose ring, detector
+and filter are those of the run above. That run took 22.1 minutes of wall
+time with three other simulations on the machine, its loop bench 22.2 CPU
+minutes, and met every loop row at tt (for example `lock_wander_ps =
+4.4045`). The tuning curves did not change. The lock transient shows the
+loop model's response to the same step beside the settling run.
 
 ## 2 Commands
 
