@@ -9,6 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 CONFIG     := signoff/bundl.toml
+FAULTS     := build/signoff/$(basename $(notdir $(CONFIG)))/faults
 CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
 PLOTS      := doc/plots
@@ -36,10 +37,10 @@ build/xschem/%.spice: xschem/%.sch
 # configuration. The others start when its faults start, whose reruns
 # leave most cores idle, or when it ends, and their logs follow its own.
 test: netlists
-	@mkdir -p build/logs; rm -rf build/signoff/bundl/faults; status=0; \
+	@mkdir -p build/logs; rm -rf $(FAULTS); status=0; \
 	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
 	signoff run $(CONFIG) & main=$$!; \
-	( while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/bundl/faults ]; do sleep 5; done; \
+	( while kill -0 $$main 2>/dev/null && [ ! -d $(FAULTS) ]; do sleep 5; done; \
 	  result=0; \
 	  for config in $(filter-out $(CONFIG),$(RUNS)); do \
 	      signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || result=1; \

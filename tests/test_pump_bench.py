@@ -2,9 +2,16 @@
 # test_pump_bench.py    Figures of the pump bench
 # ----------------------------------------------------------------------
 
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
+from bundl.blocks import pump_deck
 from bundl.pump_bench import figures, mismatch_pct
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def currents(pd_pairs, fd_pairs):
@@ -38,3 +45,14 @@ def test_seven_units_of_eight_fail_the_budget():
 def test_a_missing_voltage_fails():
     with pytest.raises(KeyError):
         figures(currents([(25e-6, 25e-6)] * 2, [(100e-6, 100e-6)] * 2))
+
+
+def test_ring_stand_in_is_the_rings_reference_diode():
+    corner = SimpleNamespace(vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"))
+    stand_in = re.search(r"(?m)^xring\s+ib_ring ib_ring 0 0\s+sky130_fd_pr__(\S+) L=(\S+) W=(\S+) ",
+                         pump_deck(corner))
+    diode = re.search(r"\{name=MNREF W=(\S+) L=(\S+) .*model=(\S+) ",
+                      (ROOT / "xschem" / "vco.sch").read_text())
+    assert stand_in and diode
+    assert (stand_in.group(1), float(stand_in.group(2)), float(stand_in.group(3))) == \
+        (diode.group(3), float(diode.group(2)), float(diode.group(1)))

@@ -44,7 +44,9 @@ started with those faults, which rerun the model bench at five corners two
 at a time, and its spec checks took 403 s beside them. The run before it,
 on c3e3689, gave the same figures and took 45.7 minutes, with the pytest
 suite first and the `detector` configuration beside the whole `bundl` run
-(design notes 7.17).
+(design notes 7.17). The commits after 76ee2c1 change documents, add a
+pytest test of the pump deck and name the faults folder in the Makefile
+from its configuration.
 
 Every analog figure is from the schematics with junction areas and the
 estimated wire loads of `spice/bundl_core.spice`, or from the loop model
@@ -132,7 +134,7 @@ and Verilator where the machine lacks them.
 | Command | What it does |
 |---|---|
 | `make lock` | Netlists the schematics, runs the ring and loop benches at the typical corner side by side, writes `doc/plots/tuning_curves.png` and `doc/plots/lock_transient.png`, and prints the table of what is met and open at that corner, whatever the verdict |
-| `make test` | What CI runs: the pytest suite of the measurement and model code, then `signoff run` whole on each configuration in `signoff/`, then the list of open items |
+| `make test` | What CI runs: the pytest suite of the measurement and model code beside `signoff run` of `signoff/bundl.toml`, `signoff run` of every other configuration in `signoff/` once that run reaches its faults or ends, each whole, then their logs and the list of open items |
 
 `make crossings` runs the ring and detector-pump benches at the crossings
 of the ranges (`doc/crossings.rst`), `make startup-sweep` starts the ring
