@@ -46,7 +46,10 @@ on c3e3689, gave the same figures and took 45.7 minutes, with the pytest
 suite first and the `detector` configuration beside the whole `bundl` run
 (design notes 7.17). The commits after 76ee2c1 change documents, add a
 pytest test of the pump deck and name the faults folder in the Makefile
-from its configuration.
+from its configuration. The clean-clone run of 5c657d8, the last of them
+before this paragraph, passed in 40.0 minutes with the same figures (spec
+checks 1674 s, faults 724 s, loop bench 19.4 to 21.9 CPU minutes a
+corner).
 
 Every analog figure is from the schematics with junction areas and the
 estimated wire loads of `spice/bundl_core.spice`, or from the loop model
