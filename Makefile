@@ -13,10 +13,13 @@ FAULTS     := build/signoff/$(basename $(notdir $(CONFIG)))/faults
 CROSSINGS  := benches/crossings.toml
 SIM        := build/signoff/bundl.sim
 PLOTS      := doc/plots
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := build/layout/detector.gds
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists test lock lock-ring lock-loop ring crossings startup-sweep pullin behav clean
+.PHONY: all netlists layout layout-plot test lock lock-ring lock-loop ring crossings startup-sweep pullin behav clean
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------
 # Netlists from the schematics
@@ -30,13 +33,27 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------
+# Layout from its Magic script
+# ----------------------------------------------------------------------
+# The GDS is removed first, so a script that stops half way leaves none.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+layout-plot: layout
+	$(KLAYOUT_PY) layout/render.py build/layout/detector.gds $(PLOTS)/detector_layout.png
+
+# ----------------------------------------------------------------------
 # Checks run by CI
 # ----------------------------------------------------------------------
 # Every configuration is run whole, and the open items are printed even
 # when one of them fails. The pytest suite runs beside the loop's
 # configuration. The others start when its faults start, whose reruns
 # leave most cores idle, or when it ends, and their logs follow its own.
-test: netlists
+test: netlists layout
 	@mkdir -p build/logs; rm -rf $(FAULTS); status=0; \
 	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
 	signoff run $(CONFIG) & main=$$!; \

@@ -159,7 +159,7 @@ foreach vfilt 0.5 0.9 1.3
 * ----------------------------------------------------------------------
 * Phase search, transient
 * ----------------------------------------------------------------------
-* Secant from 0 and 200 ps, the third point solved from the two nearest
+* Secant from 0 and 200 ps, then one more through the third point
   set phase_1 = 0
   set phase_2 = 200e-12
   foreach point 1 2 3
@@ -211,14 +211,29 @@ foreach vfilt 0.5 0.9 1.3
     destroy all
   end
 
-  let near_1 = abs($charge_1)
-  let near_2 = abs($charge_2)
-  if near_1 < near_2
+* Last secant through the third point and the first point on the other
+* side of zero, or the farther one if none is. The nearer point could lie
+* within a few ps of the third, where the charge does not resolve the slope.
+  let across_1 = $charge_1*$charge_3
+  let across_2 = $charge_2*$charge_3
+  let far_1 = abs($phase_3 - $phase_1)
+  let far_2 = abs($phase_3 - $phase_2)
+  if across_1 < 0
     set phase_n = $phase_1
     set charge_n = $charge_1
   else
-    set phase_n = $phase_2
-    set charge_n = $charge_2
+    if across_2 < 0
+      set phase_n = $phase_2
+      set charge_n = $charge_2
+    else
+      if far_1 > far_2
+        set phase_n = $phase_1
+        set charge_n = $charge_1
+      else
+        set phase_n = $phase_2
+        set charge_n = $charge_2
+      end
+    end
   end
   let zero = $phase_3 - $charge_3*($phase_3 - $phase_n)/($charge_3 - $charge_n)
   let offset = (zero + $skew_3)*1e12

@@ -1125,6 +1125,40 @@ stated.
    each clocked at every reference edge. The detector keeps the old FD,
    and ``fd_circuit`` stays open with these three attempts.
 
+5.20 Static phase at slow_cold on the extracted detector
+   The first extraction of the drawn detector moved the detector-pump
+   bench at ``slow_cold`` (no mismatch, ``signoff sim`` while designing)
+   from -13.9, -36.5 and +197 ps at 0.5, 0.9 and 1.3 V on the schematic
+   to -82, +134 and +482 ps, and with the row's 20 samples 16 read over
+   300 ps (worst 638 ps). tt, ``slow``, ``fast`` and ``fast_hot`` read 54
+   to 81 ps without mismatch. The schematic itself had one of 20 samples
+   over the limit there (332 ps), which the open row had hidden. At 1.3 V
+   the charge a cycle at zero phase was -7.2 fC against -3.5 fC, and its
+   slope half the schematic's.
+
+   Runs of the extracted netlist with parts of its capacitance taken out
+   placed the cause. Without the wiring of the pump's switch and source
+   nodes (``sp``, ``sn``, ``tp``, ``tn``, ``uh``, ``dh``, ``rp``, ``rn``)
+   the 1.3 V point read 198 ps, and without that of the six switch clocks
+   346 ps with the slope restored. At ss, -40 °C and 1.3 V the DN path's
+   second switches conduct through their PMOS alone, and the HVT PMOS
+   turned on late enough that its source node's charge landed in ``cp``.
+   With ``MSD2P``, ``MSD3P``, ``MSD5P`` and the replica's ``MRS3P`` at
+   standard VT, the extracted cell read -81, +113 and -10 ps without
+   mismatch, and 54 to 100 ps at the other four corners. With the 20
+   samples 3 read over 300 ps (worst 387 ps, sample 14 at 1.3 V), and
+   the spread at 1.3 V grew to 197 ps (sigma). The schematic with the
+   same change read within 295 ps on the 18 samples that ran.
+
+   Two more changes were tried on the extracted netlist with the same
+   samples. Twice the width of the final clock-buffer stages left samples
+   1 and 14 at -317 and +398 ps, and twice the width of every pump switch
+   moved them to -386 and +222 ps. Taking the wiring of the switch nodes
+   out of samples 1, 8 and 14 left them at -267, +101 and +330 ps, and
+   that of the clocks at -331, +361 and +373 ps. The spread comes from the switches' own mismatch at that
+   corner, not from the drawn wiring, so the row stays open for
+   ``slow_cold`` with the standard-VT switches landed.
+
 6 Behavioural loop
 ------------------
 
@@ -1652,6 +1686,20 @@ stated.
    blocks 2.6, preset 2.7, settling run 2.3, run-in 2.4, window 10.0 and
    model 0.5).
 
+7.18 Last secant of the phase search
+   The detector-pump bench finds the zero of the net charge a cycle by a
+   secant from 0 and 200 ps and one more through the third point. That
+   last secant used the nearer of the first two points, and at
+   ``slow_cold`` and 1.3 V the third point fell 1.1 ps from the second,
+   where the charge (2e-17 C) barely resolves the slope. The landed
+   detector read +197 ps there, near its true zero by chance, and the FD
+   of 5.19 read -489 ps against a zero of 203 ps. The last secant now runs
+   through the first point on the other side of zero, so the answer lies
+   between two measured points, or through the farther point where both
+   lie on one side. Run at ``slow_cold`` on the schematic with no mismatch
+   while designing, it gave the same 197.2 ps at 1.3 V, -13.9 ps at 0.5 V
+   and -36.5 ps at 0.9 V.
+
 8 Logic
 -------
 
@@ -1855,3 +1903,33 @@ stated.
    and moved the static phase from 26.99 to 27.23 ps. That gain is too
    small to risk a stall on a deck that runs 25 times in each of two
    configurations.
+
+10 Detector layout
+------------------
+
+10.1 Terminal order of the stacked MIM
+   ``CXS`` (m3_2) is drawn over ``CX`` (m3_1) and shares its metal4 plate,
+   which is the top plate of ``CX`` on ``x`` and so the bottom plate of
+   ``CXS``. The schematic had ``CXS`` with its top plate on ``x``, which no
+   stacked drawing can match, since LVS keeps a MIM's plates apart. Its two
+   labels were swapped, so ``fd`` is on metal3 and metal5 and ``x`` sits
+   between them. The model is a plain capacitor, so no simulation changed.
+
+10.2 Extraction beside Magic's full DRC
+   In one Magic session (8.3.629), setting the DRC style ``drc(full)``
+   before extracting made the extracted netlist leave out the four
+   ``nfet_03v3_nvt`` input devices and the ``res_xhigh_po`` resistors,
+   found while each part of the cell was checked on its own. The layout
+   script writes only the GDS and runs no DRC, and signoff extracts and
+   checks it in sessions of its own.
+
+10.3 Resistor class and shorted dummies in a bare netgen run
+   Magic extracts a 0.35 µm ``res_xhigh_po`` as the fixed-width class
+   ``sky130_fd_pr__res_xhigh_po_0p35``, and netgen with the kit's set-up
+   alone neither equates it with the schematic's ``res_xhigh_po`` nor drops
+   dummy fingers whose terminals are all on one rail. Both made a bare
+   netgen run of a part fail. signoff's own LVS matched the drawn cell
+   with both, so the schematic keeps ``res_xhigh_po`` and the source arrays
+   keep their end dummies. The OTA's input pairs and loads end in dummy
+   poly on field instead.
+

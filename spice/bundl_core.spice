@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------
 * bundl_core.spice    Analog core of the BUNDL clock generator
 * ----------------------------------------------------------------------
-* The leaf cells come from their schematics. Capacitors named Cw are
-* estimated wire loads, scaled by the corner parameter wire, and go away
-* once a block is drawn and extracted.
+* The leaf cells come from their schematics, and the detector from its
+* extracted layout, which holds its own wiring. Capacitors named Cw are
+* estimated loads of the wiring between blocks, scaled by the corner
+* parameter wire.
 
 .subckt bundl_core vdd vss ref_in bias_en vmid_en ring_en div_rst pump_en hold pre
 + band0 band1 band2 clk_out div_i q2 q3 vctrl

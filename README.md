@@ -21,9 +21,10 @@ long and was taken back out (design notes, sections 5.15, 5.18 and 5.19). The fi
 ring with a 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
-post-divider that selects 800, 400 or 200 MHz, the noise budget, the logic's
-place and route and the detector's layout are not built yet, and
-`signoff/pending` lists them with every other open item.
+detector with its pumps is drawn in Magic, and every bench that holds it
+simulates its extracted netlist. The post-divider that selects 800, 400 or
+200 MHz, the noise budget and the logic's place and route are not built
+yet, and `signoff/pending` lists them with every other open item.
 
 ```
 ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬─ C1 ──┬── C2, R2 C3 ──> vctrl ──> ring ──┬──> outbuf ──> clk_out
@@ -137,9 +138,12 @@ and Verilator where the machine lacks them.
 | Command | What it does |
 |---|---|
 | `make lock` | Netlists the schematics, runs the ring and loop benches at the typical corner side by side, writes `doc/plots/tuning_curves.png` and `doc/plots/lock_transient.png`, and prints the table of what is met and open at that corner, whatever the verdict |
-| `make test` | What CI runs: the pytest suite of the measurement and model code beside `signoff run` of `signoff/bundl.toml`, `signoff run` of every other configuration in `signoff/` once that run reaches its faults or ends, each whole, then their logs and the list of open items |
+| `make test` | What CI runs: the detector's layout from its script, the pytest suite of the measurement and model code beside `signoff run` of `signoff/bundl.toml`, `signoff run` of every other configuration in `signoff/` once that run reaches its faults or ends, each whole, then their logs and the list of open items |
 
-`make crossings` runs the ring and detector-pump benches at the crossings
+`make layout` writes `build/layout/detector.gds` from `layout/detector.tcl`
+with Magic, and `make layout-plot` renders it to
+`doc/plots/detector_layout.png` with KLayout's Python module
+(`$PYTHON_EXE`). `make crossings` runs the ring and detector-pump benches at the crossings
 of the ranges (`doc/crossings.rst`), `make startup-sweep` starts the ring
 from its stopped state over the ranges (about 45 minutes with four jobs),
 `make pullin` compares the model's pull-in through the frequency detector
@@ -150,9 +154,11 @@ packages named here were served by the registry, so none was replaced.
 
 ## 3 Tools
 
-The project needs ngspice, xschem with the SKY130 PDK under `$PDK_ROOT`,
-Icarus Verilog, Verilator, Python 3 with numpy, scipy, pytest and
-matplotlib, and `signoff`, the sign-off command installed on the machine.
+The project needs ngspice, xschem and Magic with the SKY130 PDK under
+`$PDK_ROOT`, Icarus Verilog, Verilator, Python 3 with numpy, scipy, pytest
+and matplotlib, KLayout's Python module for the layout plot, and `signoff`,
+the sign-off command installed on the machine, which runs Magic, Netgen and
+KLayout for the layout checks.
 `signoff` judges every row of the specification. Only a run whose last line
 is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`.
@@ -162,6 +168,7 @@ failing item is listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: bias, vco, divider, detector, filter, outbuf |
+| `layout/` | `detector.tcl`, the Magic script that draws the detector, and `render.py`, which plots its GDS |
 | `spice/` | `bundl_core.spice`, the hand-written core with estimated wire loads, the settling run's core with the fitted ring and divider, and the behavioural blocks |
 | `rtl/` | `bundl_ctrl`, with its Gray counter and reference-loss watch in the `div_i` domain |
 | `model/` | The real-number model of the analog core and its two model benches |
