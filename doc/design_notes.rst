@@ -1156,8 +1156,22 @@ stated.
    moved them to -386 and +222 ps. Taking the wiring of the switch nodes
    out of samples 1, 8 and 14 left them at -267, +101 and +330 ps, and
    that of the clocks at -331, +361 and +373 ps. The spread comes from the switches' own mismatch at that
-   corner, not from the drawn wiring, so the row stays open for
-   ``slow_cold`` with the standard-VT switches landed.
+   corner, not from the drawn wiring. The standard-VT switches are
+   landed, and ``slow_cold`` with mismatch stays an open item of the
+   project's own (``static_phase_slow_cold``), since signoff runs a row's
+   samples at tt.
+
+5.21 Detector alone in its own configuration
+   The first clean-clone run with the drawn detector (55ec9b5) failed the
+   ``detector`` configuration's ``static_phase`` row although its 20
+   samples at tt were met (277.7 ps), because the detector-pump bench also
+   held the bias and the filter, which have no layout. That configuration
+   now lists the detector alone, and ``benches/pdcp_alone.spice`` gives
+   the bench the behavioural bias (10 µA into ``ib_pump`` and ``ib_ota``)
+   and filter of ``spice/behav_blocks.spice`` under the cells' names. The
+   transistor bias and filter stay in the same bench in ``bundl.toml``.
+   Run whole while designing, the row read 34.7 to 252.8 ps over its 20
+   samples at tt on the extracted detector.
 
 6 Behavioural loop
 ------------------
