@@ -454,3 +454,44 @@ failing case, severity, fix and the test or run that covers it.
        the other.
      - Reading the imports of ``bundl/loop_bench.py`` and
        ``bundl/model_bench.py``.
+
+5 Open findings on the extracted detector
+-----------------------------------------
+
+The findings still open when the detector was drawn were run again with
+its extracted netlist in the clean-clone run of 55ec9b5, whose ``bundl``
+configuration is the one of 2450af0. Each is listed below with whether it
+holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - No.
+     - Open part
+     - On the extracted detector
+   * - L2
+     - ``window_slope``, the lock window's phase slope against 1 ps a
+       cycle.
+     - Still missed: 3.19 to 5.08 ps a cycle over the five corners,
+       against 2.76 to 7.85 on the schematic detector, so it stays in
+       ``signoff/pending``. ``det_jitter`` holds at 9.92 ps or less.
+   * - A1
+     - ``fd_circuit``: the transistor detector keeps the FD that pumps in
+       every cycle of a slip.
+     - The drawn detector is that circuit, so the item stays open.
+       ``fd_silent`` holds at 0 at every corner. ``make pullin`` was not
+       run on the extracted detector.
+   * - A5
+     - The sign-off run's time.
+     - Holds: 26.3 minutes for the run of 55ec9b5 with the layout checks,
+       against 38.7 to 41.4 before. The loop bench took 25.5 to 30.6 CPU
+       minutes a corner against 18.9 to 20.9, above the plan's aim of 25.
+   * - (open item)
+     - ``pdcp_standby_op``: the detector-pump bench's standby operating
+       points at ``slow_cold``.
+     - All 20 samples at ``slow_cold`` ran on the extracted detector in a
+       design-time run. The CI runs' records of the voided runs were
+       not read. The schematic's own run at ``slow_cold`` voided 2 of 20 runs on the
+       ``xhigh_po`` overflow, so the item stays open.
+

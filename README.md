@@ -35,94 +35,102 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit
-76ee2c1 (a fresh clone of main with the shared documents beside it, an
-empty `HOME`, and no other work on the machine). It passed, with SIGNOFF
-OPEN for both configurations, in 38.7 minutes of wall time. The `bundl`
-configuration's spec checks took 1594 s with the pytest suite (63 s)
-beside them, and its three faults 717 s. The `detector` configuration
-started with those faults, which rerun the model bench at five corners two
-at a time, and its spec checks took 403 s beside them. The run before it,
-on c3e3689, gave the same figures and took 45.7 minutes, with the pytest
-suite first and the `detector` configuration beside the whole `bundl` run
-(design notes 7.17). The commits after 76ee2c1 change documents, add a
-pytest test of the pump deck and name the faults folder in the Makefile
-from its configuration. The clean-clone run of 5c657d8, the last of them
-before this paragraph, passed in 40.0 minutes with the same figures (spec
-checks 1674 s, faults 724 s, loop bench 19.4 to 21.9 CPU minutes a
-corner).
+The `bundl` figures below come from the clean-clone run of `.ci/run` on
+commit 55ec9b5 (a fresh clone of main with the shared documents beside it,
+an empty `HOME`, and no other work on the machine). It passed in 26.3
+minutes of wall time, with SIGNOFF OPEN for `bundl` and only the items of
+`signoff/pending` open. Its `detector` configuration failed the
+`static_phase` row only because that bench still held the transistor bias
+and filter, which have no layout. Commit 2450af0 changed the `detector`
+configuration alone, to judge the extracted detector with behavioural bias
+and filter (design notes 5.21); its `static_phase` figure in the table
+comes from a design-time `signoff run signoff/detector.toml` on a fresh
+clone of 2450af0, which ended SIGNOFF PASS for `detector` (DRC, LVS, extraction, its spec
+row and its fault), its spec checks taking 1220 s.
 
-Every analog figure is from the schematics with junction areas and the
-estimated wire loads of `spice/bundl_core.spice`, or from the loop model
-fed by block benches on those schematics. No block is drawn yet, so no
-figure is from an extracted layout, and `ref_spur`, whose row names the
-extracted detector, is met on the schematic only. The table gives each
-row's worst value over the corners where it runs.
+The detector is drawn (section 1.1) and extracted with capacitance only,
+and every bench that holds it simulates the extracted netlist: the loop,
+model, pump and detector-pump benches. The ring, divider, filter, bias and
+output buffer are simulated from their schematics with junction areas,
+and the estimated loads of `spice/bundl_core.spice` now stand only for
+the wiring between blocks. The table gives each row's worst value over
+the corners where it runs.
 
-| Row | Limit | Worst value | Where | Source |
-|---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.7 MHz | tt | schematic, ring bench |
-| band_overlap | ≥ 20% | 49.1% | slow_cold | schematic, ring bench |
-| ref_spur | ≤ −35 dBc | −65.7 dBc | slow_cold | schematic, transistor run |
-| det_jitter | ≤ 15 ps | 11.4 ps | slow_cold | schematic, transistor run |
-| static_phase | ≤ 300 ps | 98.6 ps | tt, sample 13 of 20 | schematic, detector-pump bench |
-| phase_margin | ≥ 50° | 57.6° | slow_cold | model |
-| loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model |
-| relock | ≤ 200 ps | 64.1 ps | `slow`, 125 °C | model |
-| cold_lock (stretch) | ≤ 20 µs | 9.52 µs | slow_cold | model with `bundl_ctrl` |
-| power | ≤ 20 mW | 5.27 mW | tt | schematic, transistor run |
-| agree_peak | ≤ 20% | 0.64% | fast_hot | model against settling run |
-| agree_settle | ≤ 20% | 6.62% | fast_hot | model against settling run |
-| lock_typical | ≤ 50 ps | 4.40 ps | tt | schematic, settling run |
-| lock_corners | ≤ 50 ps | 5.27 ps | `slow` | schematic, settling run |
-| fd_silent | 0 | 0 | all five | schematic, transistor run |
-| logic_bench | 0 | 0 failures in 168 cases | RTL | logic bench |
-| logic_reset | 0 | 0 unknown bits | RTL | reset test |
-| replica_margin (own row) | ≥ 60° | 70.5° | fast | schematic, detector-pump bench |
-| hold_bandwidth (own row) | ≥ 15 MHz | 28.3 MHz | slow | schematic, detector-pump bench |
-| hold_peaking (own row) | ≤ 3 dB | 0.67 dB | fast_hot | schematic, detector-pump bench |
-| pump_match (own row) | ≤ 1.2% | 0.46% | fast_hot | schematic, pump bench |
-| ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench |
-| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | every corner's parameters, one run at tt | model with `bundl_ctrl` |
+| Row | Limit | Worst value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| band_cover | ≥ 0 MHz | 38.7 MHz | tt | schematic, ring bench | 55ec9b5 |
+| band_overlap | ≥ 20% | 49.1% | slow_cold | schematic, ring bench | 55ec9b5 |
+| ref_spur | ≤ −35 dBc | −56.3 dBc | slow_cold | extracted detector, transistor run | 55ec9b5 |
+| det_jitter | ≤ 15 ps | 9.92 ps | slow_cold | extracted detector, transistor run | 55ec9b5 |
+| static_phase (bundl) | ≤ 300 ps | 277.7 ps | tt, sample 14 of 20 | extracted detector with the transistor bias and filter, detector-pump bench | 55ec9b5 |
+| static_phase (detector) | ≤ 300 ps | 252.8 ps | tt, sample 7 of 20 | extracted detector alone, detector-pump bench | 2450af0 |
+| phase_margin | ≥ 50° | 57.6° | slow_cold | model on block benches of the extracted detector | 55ec9b5 |
+| loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model on block benches of the extracted detector | 55ec9b5 |
+| relock | ≤ 200 ps | 64.8 ps | `slow`, 125 °C | model on block benches of the extracted detector | 55ec9b5 |
+| cold_lock (stretch) | ≤ 20 µs | 9.52 µs | `slow` | model with `bundl_ctrl` | 55ec9b5 |
+| power | ≤ 20 mW | 5.34 mW | tt | extracted detector, transistor run | 55ec9b5 |
+| agree_peak | ≤ 20% | 1.99% | fast | model against settling run on the extracted detector | 55ec9b5 |
+| agree_settle | ≤ 20% | 18.3% | `slow` | model against settling run on the extracted detector | 55ec9b5 |
+| lock_typical | ≤ 50 ps | 7.30 ps | tt | extracted detector, settling run | 55ec9b5 |
+| lock_corners | ≤ 50 ps | 10.5 ps | `slow` | extracted detector, settling run | 55ec9b5 |
+| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 55ec9b5 |
+| logic_bench | 0 | 0 failures in 168 cases | RTL | logic bench | 55ec9b5 |
+| logic_reset | 0 | 0 unknown bits | RTL | reset test | 55ec9b5 |
+| replica_margin (own row) | ≥ 60° | 70.3° | fast | extracted detector, detector-pump bench | 55ec9b5 |
+| hold_bandwidth (own row) | ≥ 15 MHz | 26.3 MHz | slow_cold | extracted detector, detector-pump bench | 55ec9b5 |
+| hold_peaking (own row) | ≤ 3 dB | 0.77 dB | fast_hot | extracted detector, detector-pump bench | 55ec9b5 |
+| pump_match (own row) | ≤ 1.2% | 0.59% | slow_cold | extracted detector, pump bench | 55ec9b5 |
+| ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench | 55ec9b5 |
+| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | every corner's parameters, one run at tt | model with `bundl_ctrl` | 55ec9b5 |
 
 The rows of the noise budget, the post-divider and the logic's flow are not
 built yet and are listed in `signoff/pending`, with the project's own open
-items.
+items. Two figures are close to their limits on the extracted detector:
+`agree_settle` at `slow` (18.3%, against 6.6% on the schematic detector)
+and `static_phase` at tt. The `static_phase` row runs its mismatch samples
+at tt only. At `slow_cold`, in a design-time run with the transistor bias,
+3 of 20 samples read over 300 ps (worst 387.5 ps) after the DN path's
+second switches were moved to standard VT, which took it from 16 of 20
+(design notes 5.20); that corner stays an open item of its own.
 
-The loop bench took 18.9 to 20.9 CPU minutes a corner in that run, within
-the 25 that the plan asks (tt 20.5, `slow` 18.9, `fast` 20.9, `slow_cold`
-19.4, `fast_hot` 18.9). Every transient deck of the loop and model benches
-now runs on KLU, and the pump deck, whose stopped ring made the time step
-collapse at `slow`, holds the ring's reference diode in its place (design
-notes 7.16 and 9.2).
+The loop bench took 25.5 to 30.6 CPU minutes a corner in the run of
+55ec9b5, against 18.9 to 20.9 on the schematic detector, over the plan's
+aim of 25 (tt 26.9, `slow` 25.5, `fast` 30.6, `slow_cold` 30.5, `fast_hot`
+26.0), and its window slope read 3.19 to 5.08 ps a cycle.
 
-The frequency detector of the loop model, the logic bench and the
-behavioural loop pumps for the first four cycles of a slip with the sign
-of the side by which the phase left the window. The transistor detector
-still has the old FD, which pumps in every cycle of a slip. Three drawn
-circuits of the new FD followed the model's rule on transistors and were
-taken back out for their simulation time: twelve kit flip-flops, thirteen
-clocked-CMOS flip-flops, and eight clocked-CMOS flip-flops with the slip
-and dwell state in four, which still made the detector-pump bench about
-twice and the loop bench 1.34 times as long (design notes 5.15, 5.18 and
-5.19). `make
-pullin` compares the model with the transistor detector and filter from
-1.5% off at tt: the old FD took 56 and 39 FD cycles where the model took 9
-and 4, and the clocked-CMOS FD 10 and 4 (design notes 5.17). The logic
-bench sweeps the reference over ±0.1% of 50 MHz and resets at 10 points of
-a band search for every corner's parameters, and its worst pull-in was 100
-reference cycles against the 256 of the acquisition timer (design notes
-8.9). The ring's start from the stopped state was swept outside CI over
-process, supply, temperature, band and control voltage, 672 starts in all,
-and every start ran in its proper mode (design notes 7.9).
+### 1.1 Detector layout
+
+`layout/detector.tcl` draws the detector in Magic from explicit
+coordinates, with the kit's cells for the frequency detector's logic, and
+writes `build/layout/detector.gds`. The cell is 243.5 by 271.0 µm
+(65 988 µm²), and its extraction holds 5173 fF of wiring capacitance, 1.9 pF of
+it between the MIM array's plates on `x` and `fd` beside their 40 pF. In the run above it passed signoff's
+DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the
+planted layout fault, a missing via2 on the UP source rows' drain tracks,
+was caught by LVS.
+
+![Detector layout](doc/plots/detector_layout.png)
+
+The plot was made by `layout/render.py` (`make layout-plot`) from the GDS
+of commit 55ec9b5, the same as that of 2450af0. The MIM array lies at the bottom, with `fd` on metal3
+and metal5 and `x` on the metal4 plate between them. Above it the PD pump
+(left) and the replica OTA with the hold buffer (right) face each other
+across a channel that carries `cp`, `hold`, `x`, `vbp` and `ib_pump`, and
+the buffers with the kit cells (upper left) and the FD pump (upper right)
+sit on top. The UP and DN current sources are point-symmetric
+common-centroid arrays with end dummies, the DN switch set is the mirror
+of the UP set about the axis where `cp` leaves, and the reference and
+divided clocks stay between the buffers and the PD switches, so `cp` and
+`fd` cross no clock.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 Both plots were made by `bundl/plots.py` from the run of `make lock` on a
-fresh clone of commit 2f0f767 at the typical corner, whose ring, detector
-and filter are those of the run above. That run took 22.1 minutes of wall
+fresh clone of commit 2f0f767 at the typical corner, with the ring and
+filter of the run above and the detector's schematic as it was before it
+was drawn. It was not made again on the extracted detector. That run took 22.1 minutes of wall
 time with three other simulations on the machine, its loop bench 22.2 CPU
 minutes, and met every loop row at tt (for example `lock_wander_ps =
 4.4045`). The tuning curves did not change. The lock transient shows the
