@@ -44,12 +44,13 @@ C {devices/lab_pin.sym} 0 290 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l19 lab=vss}
 T {L = 38 um, sets 10 uA in the core} -30 310 0 0 0.2 0.2 {}
 T {Start-up and enable} 0 600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M5 W=0.56 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l22 lab=st}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l23 lab=vdd}
-T {L = 20 um, weak pull-up below 1 uA} -30 770 0 0 0.2 0.2 {}
+T {W = 0.56 um, L = 20 um, weak pull-up below 1 uA
+W above 0.55 um, the bin with Pclm positive at ss} -30 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 720 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 690 0 1 {name=l24 lab=pb}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l25 lab=st}
