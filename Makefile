@@ -75,20 +75,37 @@ test: netlists layout
 # Main job: tuning curves, lock transient and a summary at tt
 # ----------------------------------------------------------------------
 # signoff sim exits non-zero while any row at the corner is missed, so its
-# status is ignored here. A run that printed no figures still fails at
-# the plot step, which reads its waveforms.
-lock: netlists
+# status is ignored here. A run that wrote no figures, or not the
+# waveforms that its plot reads, fails the target before the plot step.
+# Each run's folder is removed first, because signoff leaves an earlier
+# run's figures in place when it cannot read the configuration.
+LOCK_RING := $(SIM).ring
+LOCK_LOOP := $(SIM).loop
+
+lock: netlists layout
 	$(MAKE) -j2 lock-ring lock-loop
-	$(PYTHON) -m bundl.plots ring $(SIM).ring/spec/ring/tt $(PLOTS)/tuning_curves.png
-	$(PYTHON) -m bundl.plots lock $(SIM).loop/spec/loop/tt $(PLOTS)/lock_transient.png
-	@echo; echo "Ring bench at tt"; cat $(SIM).ring/spec/table.md
-	@echo; echo "Loop bench at tt"; cat $(SIM).loop/spec/table.md
+	@status=0; \
+	for run in "ring $(LOCK_RING) ring_table.txt" "loop $(LOCK_LOOP) settle.raw"; do \
+	    set -- $$run; \
+	    if [ -z "$$(tail -n +2 $$2/spec/values.csv 2>/dev/null)" ]; then \
+	        echo "make lock: the $$1 bench at tt printed no figures (build/lock-$$1.log):"; \
+	        tail -n 5 build/lock-$$1.log; status=1; \
+	    elif [ ! -s $$2/spec/$$1/tt/$$3 ]; then \
+	        echo "make lock: the $$1 bench at tt wrote no $$3 (build/lock-$$1.log)"; status=1; \
+	    fi; \
+	done; exit $$status
+	$(PYTHON) -m bundl.plots ring $(LOCK_RING)/spec/ring/tt $(PLOTS)/tuning_curves.png
+	$(PYTHON) -m bundl.plots lock $(LOCK_LOOP)/spec/loop/tt $(PLOTS)/lock_transient.png
+	@echo; echo "Ring bench at tt"; cat $(LOCK_RING)/spec/table.md
+	@echo; echo "Loop bench at tt"; cat $(LOCK_LOOP)/spec/table.md
 
-lock-ring:
-	-signoff sim $(CONFIG) ring --corner tt > build/lock-ring.log 2>&1
+lock-ring: netlists layout
+	@mkdir -p build; rm -rf $(LOCK_RING)
+	-signoff sim $(CONFIG) ring --corner tt --out $(LOCK_RING) > build/lock-ring.log 2>&1
 
-lock-loop:
-	-signoff sim $(CONFIG) loop --corner tt > build/lock-loop.log 2>&1
+lock-loop: netlists layout
+	@mkdir -p build; rm -rf $(LOCK_LOOP)
+	-signoff sim $(CONFIG) loop --corner tt --out $(LOCK_LOOP) > build/lock-loop.log 2>&1
 
 # ----------------------------------------------------------------------
 # Benches while designing
