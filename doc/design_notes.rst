@@ -37,6 +37,50 @@ stated.
    The LVT PMOS switch of the divider was about 220 Ω stronger than its
    NMOS. It was replaced by a standard ``pfet_01v8`` sized against the NMOS.
 
+1.6 Start-up pull-up in a model bin with negative Pclm
+   At W 0.42 µm and L 20 µm the start-up pull-up ``xm5`` fell in the
+   ``pfet_01v8`` bin for W 0.42 to 0.55 µm and L 8 to 20.2 µm
+   (``pshort_model.41`` of the kit's continuous models), whose binned
+   Pclm at ss is −0.00102. BSIM4 stops on that as a fatal check, which
+   signoff's start-up file skips with ``ng_nomodcheck``, so every run
+   simulated the device with it. The bins end at L 20.2 µm, and a
+   narrower device at L 20 µm stays in the same bin, so ``xm5`` is now
+   W 0.56 µm, in the bin above 0.55 µm (``pshort_model.33``), whose Pclm
+   is a constant 0.0017. Its pull-up current with ``st`` held low rises
+   from 0.79 to 0.96 µA at ``fast``, still below 1 µA.
+
+   The check was run outside signoff on 422f358 with ``ngspice -b`` and a
+   start-up file holding only ``set num_threads=1`` and ``set
+   ngbehavior=hsa``, on the bias cell alone with the kit's combined
+   library at tt, ss and ff, enabled after 1 µs and run for 20 µs. The
+   old size stopped with "Fatal: Pclm = -0.00102272 is not positive" at
+   ss, −40 °C and 125 °C, and the new size gave no fatal check at any
+   point. Its currents matched the old size at tt and ff (``ib_ring``
+   20.42 µA at tt), and ``st`` settled at 6 to 12 mV. The other five
+   cells' schematics gave no fatal check at tt, ss, ff, sf and fs.
+
+   The benches that hold the bias were run once each with ``signoff sim
+   signoff/bundl.toml BENCH --corner CORNER``, on 422f358 and on an
+   unchanged copy of 1bd3ef0, with the figures below.
+
+   ========  ===========  ====================  ==========  ==========
+   Bench     Corner       Figure                1bd3ef0     422f358
+   ========  ===========  ====================  ==========  ==========
+   startup   slow_cold    slowest_start_mhz     360.72      360.72
+   pumps     slow         pump_mismatch_pct     0.36        0.36
+   ring      tt           cover_margin_mhz      38.73       38.73
+   ring      tt           overlap_pct           56.32       56.32
+   model     slow         pm_deg                59.99       59.96
+   model     slow         bw_mhz                1.646       1.650
+   model     slow         relock_error_ps       64.81       64.82
+   model     slow         cold_lock_us          9.518       9.518
+   ========  ===========  ====================  ==========  ==========
+
+   Every pump current matched to five digits. The model bench's ring
+   frequencies moved by up to 0.08% in bands 5 to 7 only, with no common
+   sign, and its Kvco by 0.2%, which is the size of a changed time step
+   rather than of a changed bias current. The loop bench was not run.
+
 2 Filter
 --------
 
@@ -1713,6 +1757,22 @@ stated.
    lie on one side. Run at ``slow_cold`` on the schematic with no mismatch
    while designing, it gave the same 197.2 ps at 1.3 V, -13.9 ps at 0.5 V
    and -36.5 ps at 0.9 V.
+
+7.20 make lock without the detector's layout
+   ``make lock`` built the netlists but not the detector's layout, which
+   every loop run simulates, so on a fresh clone the loop bench stopped at
+   once ("there is no file build/layout/detector.gds") and the plot step
+   then failed with a traceback on the missing ``settle.raw``. The target
+   and both of its runs now depend on the netlists and the layout. Each
+   run writes to its own folder, removed first, and once both have ended
+   the target fails with the bench's name and the end of its log where a
+   run wrote no figures (``spec/values.csv``) or not the file its plot
+   reads (``ring_table.txt`` or ``settle.raw``), before any plot is made.
+   ``tests/test_make_lock.py`` checks on a copy of the tree that the dry
+   run lists the schematic and layout steps before the benches, and that
+   a stand-in ``signoff`` that prints no figures, or writes no
+   ``settle.raw``, fails the target with that message and no traceback.
+   ``make lock`` itself was not run.
 
 8 Logic
 -------

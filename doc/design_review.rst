@@ -12,7 +12,10 @@ BUNDL design review
 The architecture was reviewed before design work began, by hand calculation
 and without simulation. Each finding below keeps its failing case, its
 severity, the fix taken and the test or run that covers it. A finding whose
-part is not built yet points at its row in ``signoff/pending``.
+part is not built yet points at its row in ``signoff/pending``. The runs
+named are the clean-clone run of 55ec9b5 for the ``bundl`` configuration
+and a run of 2450af0 for the ``detector`` configuration, as in the README's
+results.
 
 .. list-table::
    :header-rows: 1
@@ -30,82 +33,101 @@ part is not built yet points at its row in ``signoff/pending``.
      - serious
      - Icp does not depend on the band. The pump reference is a voltage
        across a poly resistor of R1's type, so Icp·R1 is a ratio.
-     - ``phase_margin`` and ``loop_bw`` (model bench, pending). The bias
-       cell's own run of ib_pump·R1 over corners is in the block notes.
+     - ``phase_margin`` and ``loop_bw`` (model bench on block runs of the
+       extracted detector), met at every corner in 55ec9b5, worst 57.6° at
+       ``slow_cold`` and 1.54 MHz at ``fast_hot``. The pump and model
+       benches print the PD and FD pump currents at every corner.
    * - R2
      - The gain window ignored half a reference period of sampling delay,
        and ×0.66 gave 1.18 MHz.
      - serious
      - R1 is 16 kΩ. Worked with the delay, the window is ×0.70 to ×1.58.
      - ``agree_peak`` and ``agree_settle``, both met at every corner in
-       the clean-clone runs of eb00535 and 4960f12. The transistor loop
-       prints its step peak and settling time.
+       55ec9b5, worst 1.99% at ``fast`` and 18.3% at ``slow`` (finding B4).
+       The transistor loop prints its step peak and settling time.
    * - R3
      - Half the ring current from ``vctrl`` gives 870 MHz/V and ×2.5 per
        band.
      - serious
      - 10 to 20% of the current comes from ``vctrl`` through a degenerated
        device. The bank unit is 0.15 C0.
-     - ``band_cover`` and ``band_overlap``. The ring bench prints Kvco at
-       ``vmid`` for each band.
+     - ``band_cover`` and ``band_overlap`` (ring bench), met at every
+       corner in 55ec9b5, worst 38.7 MHz at tt and 49.1% at ``slow_cold``.
+       The ring bench prints Kvco at ``vmid`` for each band.
    * - R4
      - 80 µA of FD pump across R1 clips ``cp`` and kicks the phase across the
        PD's window.
      - serious
      - The FD pump feeds the top plate of C1 through the filter port ``fd``.
-     - ``spice/bundl_core.spice`` wires ``fd`` to the filter's C1 node, and
-       ``fd_silent`` counts FD pulses in the locked transistor run. Model
-       cold starts are pending.
+     - ``spice/bundl_core.spice`` wires ``fd`` to the filter's C1 node.
+       ``fd_silent`` (loop bench) read 0 at all five corners in 55ec9b5,
+       and ``cold_lock`` (model bench with ``bundl_ctrl``) 9.52 µs at
+       ``slow``, on the model's FD rule (finding B1).
    * - R5
      - A band search on the FD's sign locks to a harmonic and reads a dead
        ring as success.
      - serious
      - A Gray counter on ``div_i`` decides each trial, and lock needs the
        count too.
-     - Logic bench (pending, ``bundl:spec:logic_bench``).
+     - ``logic_bench``, 0 failures in 168 cases in 55ec9b5, among them
+       ``dead_ring``, ``count_wrap``, ``ref_slow`` and ``ref_fast``.
    * - R6
      - Standby and reset cut ``clk_out`` pulses, and the post-divider loses
        state in standby.
      - serious
      - The post-divider parks the output at a low phase and keeps its state
        in static flops.
-     - ``glitch_free`` (pending, post-divider not built).
+     - ``glitch_free``, not built yet (``bundl:spec:glitch_free`` and
+       ``postdiv`` in ``signoff/pending``). The logic's park through reset
+       and standby is in ``logic_bench`` (finding P1).
    * - R7
      - At 45% duty the 800 MHz pulse is 0.90 of the half period, before any
        switch skew.
      - serious
      - The 800 MHz path holds 48 to 52% duty, and the row is 0.95.
-     - The loop bench prints ``duty_pct`` of ``clk_out`` at 800 MHz at every
-       corner. ``glitch_free`` is pending.
+     - The loop bench prints ``duty_pct`` of ``clk_out`` at 800 MHz in
+       every run. ``glitch_free`` is not built yet
+       (``bundl:spec:glitch_free`` in ``signoff/pending``).
    * - R8
      - The static phase budget had no margin and no leakage term.
      - serious
      - 120 ps random, 60 ps systematic, 40 ps skew and 30 ps leakage. Long
-       or HVT devices on ``cp`` and ``fd``.
-     - ``static_phase`` (pending, detector-pump bench not built).
+       or HVT devices on ``cp`` and ``fd``. The lines were restated with
+       one for switch charge (finding B7).
+     - ``static_phase`` (detector-pump bench, 20 samples at tt): 277.7 ps
+       with the transistor bias and filter in 55ec9b5, and 252.8 ps on the
+       extracted detector alone in 2450af0. The samples at 1.71 V are
+       finding B2.
    * - R9
      - The jitter budget integrated L, not S_φ = 2L, and came to 12.2 ps.
      - serious
      - The ring is budgeted at −96 dBc/Hz at 1 MHz.
-     - ``rand_jitter`` (pending, noise bench not built).
+     - ``rand_jitter``, not built yet: the noise bench is
+       ``bundl:spec:rand_jitter`` in ``signoff/pending``. ``det_jitter``
+       (9.92 ps at ``slow_cold`` in 55ec9b5) covers only the
+       deterministic part.
    * - R10
      - A divider reset with ``div_q`` low sets ``lol`` and starts a
        recalibration in standby.
      - minor
      - The divider resets to ``div_i`` = ``div_q`` = 1.
-     - The loop bench starts every run from that reset state, and the
-       divider's own block run checks it. The logic's assertion is pending.
+     - ``logic_bench`` case ``standby_hold`` (``div_i``, ``div_q`` and
+       ``q2`` high, band and ``lol`` unchanged through 1 ms of standby), in
+       55ec9b5. The loop bench starts every run from that reset state.
    * - R11
      - ``q2`` and ``q3`` captured on the edge that launches them.
      - minor
      - The logic samples them on the falling reference edge.
-     - Logic bench (pending).
+     - ``logic_bench`` in 55ec9b5, around the model, whose ``q2`` and
+       ``q3`` change on the rising reference edge in every case.
    * - R12
      - Relock starts with 1 to 3.5 ns of phase error.
      - minor
      - The divider release is retimed on the ring clock, and the OTA holds
        ``cp`` at the filter voltage in standby.
-     - ``relock`` (pending, model bench not built).
+     - ``relock`` (model bench with the hold leakage measured in standby),
+       met at each corner's process at 125 °C in 55ec9b5, worst 64.8 ps at
+       ``slow``, and the relock of ``logic_bench`` case ``standby_hold``.
    * - R13
      - The filter had no ``vdd`` for the wells of its transmission gates.
      - minor
@@ -116,7 +138,8 @@ part is not built yet points at its row in ``signoff/pending``.
      - minor
      - Runs are spread over the cores, the loop bench states its minutes,
        and mismatch runs at the typical corner only.
-     - The wall time of each CI run, recorded in the README.
+     - The wall time of each CI run, recorded in the README: 26.3 minutes
+       for 55ec9b5 (finding B8).
 
 2 Cases from the second review
 ------------------------------
@@ -141,7 +164,9 @@ to the part it concerns.
      - The logic parks ``clk_out`` and waits for the park to complete before
        any recalibration or band change, and releases it only once lock is
        qualified again.
-     - Pending: logic and post-divider not built (``case_recal_park``).
+     - ``logic_bench`` cases ``recal_park`` and ``override_park`` (no band
+       moves until two cycles after the park) in 55ec9b5. The post-divider
+       side is not built yet (``postdiv`` in ``signoff/pending``).
    * - S2
      - OUTSEL from 1 to 2 changes both select bits, and a ring edge between
        them selects 800 MHz for one cycle.
@@ -149,7 +174,8 @@ to the part it concerns.
      - The select bits are held stable and loaded by a single retimed
        request one reference cycle later. The post-divider bench skews the
        select bits.
-     - Pending: post-divider not built (``case_select_skew``).
+     - Not built yet: ``case_select_skew`` and ``postdiv`` in
+       ``signoff/pending``.
    * - S3
      - At the fast corner band 7 counts 67 and sets ``cal_fail`` although
        0.11 V of ``vctrl`` would reach 800 MHz.
@@ -157,7 +183,8 @@ to the part it concerns.
      - An end band fails only when its count shows 800 MHz outside its 0.5
        to 1.3 V range (below about 54 or above about 74). Otherwise the
        pumps are enabled. Both ends are tested.
-     - Pending: logic not built (``case_end_band``).
+     - ``logic_bench`` cases ``end0_inside``, ``end0_outside``,
+       ``end7_inside`` and ``end7_outside`` in 55ec9b5 (finding P2).
    * - S4
      - Lock stays high through standby, and a relock that cannot succeed
        leaves ``lock`` = 1, ``lol`` = 0 and the output parked for ever.
@@ -165,7 +192,9 @@ to the part it concerns.
      - Lock is cleared on standby entry. A relock timer starts on exit, and
        on time-out ``lol`` is set and automatic recalibration is enabled
        again. The logic bench has a relock that cannot succeed.
-     - Pending: logic not built (``case_failed_relock``).
+     - ``logic_bench`` cases ``failed_relock_auto`` and
+       ``failed_relock_manual`` and the lock check of ``standby_hold`` in
+       55ec9b5.
    * - S5
      - In standby the OTA had no copy of the held filter voltage, so ``cp``
        and ``fd`` drift to a rail and the open hold switches leak.
@@ -173,8 +202,11 @@ to the part it concerns.
      - The detector has a high-impedance sense port ``vsense`` on the
        filter's ``vctrl``, and holds ``cp`` and ``fd`` at it while the pumps
        are disabled. Hold leakage is measured with the real detector.
-     - ``vsense`` is wired in ``spice/bundl_core.spice``. The standby run
-       with the real detector is pending (``case_standby_sense``).
+     - ``vsense`` is wired in ``spice/bundl_core.spice``. The model bench
+       measures the hold leakage in standby on the transistor core with the
+       extracted detector at every corner for ``relock``, and
+       ``replica_margin``, ``hold_bandwidth`` and ``hold_peaking`` hold in
+       standby as well as pumping, all in 55ec9b5.
    * - S6
      - A 16.67 MHz reference wraps the 7-bit count to 64 and gives a false
        lock at three ring cycles per reference cycle.
@@ -182,7 +214,8 @@ to the part it concerns.
      - The Gray counter's difference is added up every reference cycle in a
        wider, saturating count, used for search and lock. The logic bench
        has the 16.67 MHz case.
-     - Pending: logic not built (``case_count_wrap``).
+     - ``logic_bench`` case ``count_wrap`` (a 16.67 MHz reference) in
+       55ec9b5.
 
 3 Findings on the first loop and the changed plan
 -------------------------------------------------
@@ -495,3 +528,151 @@ holds.
        not read. The schematic's own run at ``slow_cold`` voided 2 of 20 runs on the
        ``xhigh_po`` overflow, so the item stays open.
 
+6 Findings on the extracted detector
+------------------------------------
+
+The drawn detector, its extraction into the loop and the repairs of
+acquisition were read, a clean clone of 1bd3ef0 was run whole, and cases
+that the benches lack were run: the detector-pump bench with 20 mismatch
+samples at ``slow_cold`` and ``fast_hot`` on the extracted detector, the
+ring bench at ss, 1.89 V and −40 °C, where both band rows were met, and
+cold starts of the logic around the model with the reference up to 5% off
+50 MHz. The changed plan was then read against the specification by hand
+(B7 to B10). Each finding is kept below with its failing case, severity,
+the fix as the project now makes it and the test or run that covers it. A
+covering run not yet made in this project reads "not run yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The transistor FD pumps in every cycle of a slip, while the model,
+       the logic bench and the behavioural loop bound it. From 1.5% below
+       800 MHz at tt the transistors took 56 FD cycles and locked at
+       reference cycle 214, against 9 and 112 in the model.
+     - serious
+     - The slip register and the dwell count are in the logic
+       (``bundl_fd_gate`` in ``bundl_ctrl``), which samples ``q1``, ``q2``
+       and ``q3`` on the falling reference edge and drives ``fd_en``. The
+       detector keeps Q1 and Q2, takes the exit side's sign in Q3, a kit
+       flip-flop with enable, retimes ``fd_en`` on the rising edge, and
+       pumps only while Q2 is low and the retimed gate is high. The model
+       takes ``fd_en`` and keeps no copy of the rule (architecture,
+       section 2.1).
+     - ``make pullin``, the transistor bias, detector and filter with the
+       logic's gate co-simulated against the model, from 1.5% and 4% off
+       on both sides at tt and 4% at ``slow`` and ``fast``: not run yet.
+       ``logic_bench`` and ``pullin_worst`` on the gate: not run yet.
+   * - B2
+     - The mismatch samples run at tt only. On the extracted detector
+       ``slow_cold`` read up to 313.8 ps and ``fast_hot`` up to 290 ps,
+       and the offset at each control voltage spread with a sigma of 86
+       to 108 ps, about three times the random share of the budget.
+     - serious
+     - The locked row ``static_phase_low_supply`` holds 20 samples at
+       ``slow_cold`` and ``fast_hot`` to 300 ps. The random share is 100 ps
+       of a 250 ps budget, a sigma near 40 ps at each voltage (0.8% of UP
+       to DN current), for which the detector's devices are sized from
+       their areas (architecture, section 5).
+     - ``static_phase`` and ``static_phase_low_supply`` in the
+       ``detector`` configuration: not run yet. The project's copy of the
+       detector's limits does not hold the second row yet.
+   * - B3
+     - ``slow_cold`` sample 13 was voided by an ngspice error in the
+       detector-pump bench's standby operating point (``out of range for
+       ^`` in an ``xhigh_po`` body during gmin stepping), so the row
+       could not be judged.
+     - serious
+     - A starting solution for the standby operating points.
+     - ``static_phase_low_supply`` at ``slow_cold``, in which any voided
+       sample fails the row: not run yet. ``pdcp_standby_op`` stays in
+       ``signoff/pending`` until then.
+   * - B4
+     - ``agree_settle`` rose from 5 to 7% on the schematic detector to
+       17.8% at tt and 18.3% at ``slow`` on the extracted one, near its
+       20% limit. At tt the transistors settled in 1.075 µs against the
+       model's 0.884 µs.
+     - serious
+     - What the extraction adds that the block measurements miss is
+       found and measured into the model.
+     - ``agree_settle`` at every corner, with 10% as the project's aim:
+       not run yet.
+   * - B5
+     - The bias block's ``xm5`` (``pfet_01v8``, W 0.42 µm, L 20 µm) lay in
+       a model bin whose Pclm is negative at ss, a fatal BSIM check that
+       signoff's start-up file turns off.
+     - minor
+     - ``xm5`` is W 0.56 µm, L 20 µm, in the bin above 0.55 µm, whose
+       Pclm is positive, and still pulls up less than 1 µA (design notes,
+       section 1.6).
+     - The bias cell at ss outside signoff with the check on, and the
+       start-up bench at ``slow_cold``, pump and model benches at
+       ``slow`` and ring bench at tt, on 422f358 (design notes, section
+       1.6). The loop bench at ss: not run yet.
+   * - B6
+     - The review table still said "pending" for parts built since: the
+       pump and loop gain rows, the logic bench, the static phase and
+       relock rows.
+     - minor
+     - Each row of sections 1 and 2 names the row or run that covers it
+       now.
+     - Reading sections 1 and 2.
+   * - B7
+     - The static phase budget had no line for the charge that closing
+       switches share with ``cp``. At ``slow_cold`` and 1.3 V on ``cp`` a
+       stack's middle node of about 1.5 fF draws 2.0 fC from ``cp`` when
+       it next closes, and the UP stack returns 0.6 fC, a net 70 ps.
+     - serious
+     - A fifth line of 50 ps (1 fC) for switch charge, and each PD
+       stack's inner nodes rest on the OTA-held node while the stack is
+       off (architecture, section 5).
+     - ``static_phase_low_supply``: not run yet.
+   * - B8
+     - The plan gave the detector-pump bench 1 minute a sample against
+       about 4 measured. With 60 runs in the detector's configuration, 24
+       in the loop's and the loop bench at up to 31 CPU minutes a corner,
+       the run needs about 400 CPU minutes, 50 minutes on 8 cores.
+     - serious
+     - The detector-pump bench is held to 2 CPU minutes a run with a lean
+       static phase search, and the budget is restated from measured
+       times: 60 minutes of wall time with every part built, aiming at 30
+       (architecture, section 5).
+     - The README's stage and bench times for the run it names: not run
+       yet with these changes.
+   * - B9
+     - The pull-in comparison ran at tt only, where four FD cycles move the
+       ring by 4.8%, against 2.8% at ``slow`` and 7.6% at ``fast``, and a
+       start inside the PD's window never opens the FD.
+     - serious
+     - Starts from 1.5% and 4% off on both sides at tt and from 4% off at
+       ``slow`` and ``fast``, each with the phase outside the window
+       (architecture, section 6).
+     - ``make pullin``, recorded in the design notes against the model:
+       not run yet.
+   * - B10
+     - In lock Q3 holds the sign of the lock position's Q1. A 7 ns step of
+       the reference's phase takes Q2 low on the other side, and four FD
+       cycles pump against the PD, so the loop slips a cycle that the PD
+       alone corrects in about five.
+     - serious
+     - A burst starts only when the first sample outside the window lies
+       in the quadrant next to the side that Q3 names, with Q1 the inverse
+       of Q3 (architecture, section 2.1).
+     - ``logic_bench`` cases with a 7 ns step of the reference's phase in
+       lock in both directions, in which no FD cycle pumps against the
+       phase error: not run yet.
+   * - (also seen)
+     - With the reference 3% fast (51.5 MHz) at ``slow_cold``, the search
+       chose band 0 by its count at ``vmid``, whose floor of 828 MHz lies
+       above the 824 MHz asked, and lock was qualified and then lost. 29
+       of 30 starts from 47.6 to 52.4 MHz held lock.
+     - none
+     - None: the reference lies outside the specification.
+     - The review's cold starts of the logic around the model. The
+       project has no case for it.
