@@ -24,7 +24,9 @@ def fresh_tree(folder):
 def make(folder, *arguments, path=None):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH, so the Makefile can't be read")
-    environment = os.environ | {"HOME": str(folder), "PDK_ROOT": os.environ.get("PDK_ROOT", "/nonexistent")}
+    # Flags of a make that runs the suite would reach this one, so they are dropped.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment |= {"HOME": str(folder), "PDK_ROOT": os.environ.get("PDK_ROOT", "/nonexistent")}
     if path:
         environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, env=environment,
