@@ -40,8 +40,8 @@ Vfhold   fhold      vss        0
 * Device under test
 * ----------------------------------------------------------------------
 xbias    vdd vss vdd ib_ring ib_pump ib_ota vmid vss                 bias
-xdet     vdd vss ref div_i div_q pump_en ib_pump ib_ota vctrl
-+        cp fd q2 q3                                                 detector
+xdet     vdd vss ref div_i div_q pump_en vss ib_pump ib_ota vctrl
++        cp fd q1 q2 q3                                              detector
 
 * ----------------------------------------------------------------------
 * Load

@@ -259,15 +259,20 @@ def divider_counts(ring_rises, release, q_falls, i_rises):
 # ----------------------------------------------------------------------
 # Pump currents and FD delay
 # ----------------------------------------------------------------------
-# Q3 takes Q1 from the reference edge before the one that raises Q2,
-# because Q1 changes just after Q2's clock edge, so div_i is high at
-# 5 ns for Q3 to rise at 25 ns. div_i holds its level through each edge
-# that raises Q2, so the sign does not hang on that race at any corner.
+# Q3 takes the inverse of Q1 at each reference edge while Q2 is high, so
+# the FD's sign comes from div_i at the last in-window edge before each
+# exit: low at 25 ns for up from 90 ns, and high at 130 ns for down from
+# 150 ns. Q1 reaches Q3 one or more cycles after it was sampled, and
+# div_i and div_q change at least 5 ns away from every reference edge, so
+# the sign does not hang on a race at any corner. fd_en rises at 60 ns and
+# is retimed by the edge at 90 ns, where the first FD window starts, so
+# the FD pump never runs from the flops' power-up state.
 PUMP_SEQUENCE = [
-    # time (ns), ref, div_i, div_q
-    (0, 0, 1, 0), (5, 1, 1, 0), (15, 0, 1, 0), (20, 0, 1, 1), (25, 1, 1, 1), (30, 1, 0, 1),
-    (55, 0, 0, 1), (60, 0, 1, 1), (85, 0, 0, 0), (90, 1, 0, 0), (120, 0, 0, 0), (125, 0, 0, 1),
-    (130, 1, 0, 1), (135, 1, 0, 0), (140, 0, 0, 0), (150, 1, 0, 0),
+    # time (ns), ref, div_i, div_q, fd_en
+    (0, 0, 1, 0, 0), (5, 1, 1, 0, 0), (10, 1, 0, 0, 0), (15, 0, 0, 0, 0), (20, 0, 0, 1, 0),
+    (25, 1, 0, 1, 0), (55, 0, 0, 1, 0), (60, 0, 1, 1, 1), (85, 0, 0, 0, 1), (90, 1, 0, 0, 1),
+    (120, 0, 0, 0, 1), (123, 0, 1, 0, 1), (125, 0, 1, 1, 1), (130, 1, 1, 1, 1), (135, 1, 1, 0, 1),
+    (140, 0, 1, 0, 1), (150, 1, 1, 0, 1),
 ]
 PUMP_WINDOWS = {"pd_up": (40e-9, 54e-9), "pd_dn": (70e-9, 84e-9),
                 "fd_up": (100e-9, 119e-9), "fd_dn": (160e-9, 179e-9)}
@@ -298,7 +303,7 @@ def pump_deck(corner):
         "* Supplies",
         source("vsup", "vdd", "DC {vdd}"),
         "",
-        "* Reference from 500 ohm with 200 ps edges, divided clocks through 200 ohm",
+        "* Reference from 500 ohm with 200 ps edges, divided clocks and enables through 200 ohm",
         source("vrefs", "ref_src", pwl(1, vdd, 200e-12)),
         "rref     ref_src    ref_in  500",
         source("vdi", "divi_src", pwl(2, vdd, 100e-12)),
@@ -307,6 +312,8 @@ def pump_deck(corner):
         "rdq      divq_src   div_q   200",
         source("vpe", "pe_src", f"DC {vdd:g}"),
         "rpe      pe_src     pump_en 200",
+        source("vfe", "fe_src", pwl(4, vdd, 100e-12)),
+        "rfe      fe_src     fd_en   200",
         "",
         "* Pump outputs and the sensed filter voltage",
         source("vcp", "cp", "DC 0.9"),
@@ -315,7 +322,7 @@ def pump_deck(corner):
         "",
         "* Cells",
         "xbias    vdd 0 vdd ib_ring ib_pump ib_ota vmid 0  bias",
-        "xdet     vdd 0 ref_in div_i div_q pump_en ib_pump ib_ota vsense cp fd q2 q3  detector",
+        "xdet     vdd 0 ref_in div_i div_q pump_en fd_en ib_pump ib_ota vsense cp fd q1 q2 q3  detector",
         "",
         "* Ring's reference diode, its only DC load on ib_ring. The stopped ring",
         "* itself made the trapezoidal rule ring on its control node at slow.",
@@ -469,7 +476,8 @@ def fit_filter(frequency, p, c1_node, out):
 def leakage_deck(corner, band, vctrl, vmid_on):
     vdd = corner.vdd
     controls = {"bias_en": f"DC {vdd:g}", "vmid_en": f"DC {vdd if vmid_on else 0:g}", "ring_en": "DC 0",
-                "div_rst": f"DC {vdd:g}", "pump_en": "DC 0", "hold": f"DC {vdd:g}", "pre": "DC 0"}
+                "div_rst": f"DC {vdd:g}", "pump_en": "DC 0", "fd_en": "DC 0", "hold": f"DC {vdd:g}",
+                "pre": "DC 0"}
     extra = [
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-9",
         *preset_lines(vctrl),

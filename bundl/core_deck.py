@@ -69,11 +69,18 @@ def pulse_reference(delay, vdd):
     return f"PULSE(0 {vdd:g} {delay:.6e} 200p 200p {T_REF / 2 - 200e-12:.6e} {T_REF:.6e})"
 
 
+# Logic inputs of bundl_core, each driven through 200 ohm
+CORE_CONTROLS = ("bias_en", "vmid_en", "ring_en", "div_rst", "pump_en", "fd_en", "hold", "pre")
+
+
 def core_deck(corner, title, bands, controls, reference, extra):
     """Transient deck of the core with its stated load.
 
     `reference` is the delay of a 50 MHz pulse, or the text of a source.
     """
+    missing = [name for name in CORE_CONTROLS if name not in controls]
+    if missing:
+        raise BenchError(f"the core deck drives no {', '.join(missing)}")
     vdd = corner.vdd
     lines = [
         f"* {title}",
@@ -100,8 +107,8 @@ def core_deck(corner, title, bands, controls, reference, extra):
     lines += [
         "",
         "* Core",
-        "xcore    vdd 0 ref_in bias_en vmid_en ring_en div_rst pump_en hold pre",
-        "+        band0 band1 band2 clk_out div_i q2 q3 vctrl  bundl_core",
+        "xcore    vdd 0 ref_in bias_en vmid_en ring_en div_rst pump_en fd_en hold pre",
+        "+        band0 band1 band2 clk_out div_i q1 q2 q3 vctrl  bundl_core",
         "",
         "* Stated load: four clkbuf_16 inputs and 200 fF of wire",
     ]

@@ -67,6 +67,8 @@ def loop_controls(vdd, pump_release, hold_closed):
         "ring_en": pwl_step(0, 1, RING_START, vdd),
         "div_rst": pwl_step(1, 0, RELEASE, vdd),
         "pump_en": pwl_step(0, 1, pump_release, vdd),
+        # The FD gate stays at its level in lock, so the FD pump never runs
+        "fd_en": "DC 0",
         "hold": "DC 0" if hold_closed else f"DC {vdd:g}",
         "pre": "DC 0",
     }
@@ -183,7 +185,8 @@ def restarted_frequency(corner, band, name, steps, periods, restart):
     """clk_out's frequency over `periods` from RESTART_SKIP, in the open loop restarted from `restart`."""
     vdd = corner.vdd
     controls = {signal: f"DC {level:g}" for signal, level in {
-        "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": 0, "hold": vdd, "pre": 0}.items()}
+        "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": 0, "fd_en": 0, "hold": vdd,
+        "pre": 0}.items()}
     length = RESTART_SKIP + (periods + 1.5) / F_OUT
     extra = restart + [
         ".save v(clk_out)",
@@ -243,14 +246,14 @@ def settle(corner, vctrl, timing, ring):
         "",
         "* Logic levels through 200 ohm",
     ]
-    for name in ("bias_en", "vmid_en", "div_rst", "pump_en", "hold", "pre"):
+    for name in ("bias_en", "vmid_en", "div_rst", "pump_en", "fd_en", "hold", "pre"):
         lines.append(source(f"v{name}", f"{name}_drv", controls[name]))
         lines.append(f"r{name:<7} {name}_drv  {name}  200")
     fitted = " ".join(f"{name}={value:.9g}" for name, value in ring.items())
     lines += [
         "",
         "* Core with the fitted ring",
-        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en hold pre div_i q2 q3 vctrl",
+        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en fd_en hold pre div_i q1 q2 q3 vctrl",
         f"+        bundl_settle_core {fitted}",
         "",
         "* Analysis",
@@ -344,7 +347,8 @@ def lock_window(corner, band, timing, restart):
     """Transistor run at 200 steps a cycle from the end of its run-in, for LOCK_CYCLES reference cycles."""
     vdd = corner.vdd
     controls = {name: f"DC {level:g}" for name, level in {
-        "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "hold": 0, "pre": 0}.items()}
+        "bias_en": vdd, "vmid_en": 0, "ring_en": vdd, "div_rst": 0, "pump_en": vdd, "fd_en": 0, "hold": 0,
+        "pre": 0}.items()}
     delay = (timing.first_rise - timing.end) % T_REF
     length = delay + LOCK_CYCLES * T_REF + PAIR_MARGIN + 0.5e-9
     extra = restart + [

@@ -377,7 +377,7 @@ def pullin_deck(corner, name, vctrl, ring, cycles, flops=()):
     lines += [
         "",
         "* Core with the fitted ring",
-        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en hold pre div_i q2 q3 vctrl",
+        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en fd_en hold pre div_i q1 q2 q3 vctrl",
         f"+        bundl_settle_core {fitted}",
         "",
         "* Analysis",

@@ -135,8 +135,11 @@ set ::dig_slot(s1) {9.845  0.5}
 set ::dig_slot(sc) {11.96  0.5}
 
 # kit cell row origin
-set ::dig_row(x) 5.0
-set ::dig_row(y) 24.4
+# The row starts left of the buffer columns and ends where it ended before
+# the FD gained its retiming flop, so the right-hand pins keep their places.
+set ::dig_row(x)  -11.1
+set ::dig_row(y)  24.4
+set ::dig_left    -16.1
 
 # channel tracks
 proc dig_track_below {k} { return [expr {16.0 + 0.8*$k}] }
@@ -164,7 +167,7 @@ proc dig_stage {x slot n_fingers p_fingers} {
   return [list gy $gy dy $dy sy [dict get $n sy] n_cols $n_cols p_cols $p_cols]
 }
 
-# Q chain stage 2, dq2 = not (q1 or enb)
+# Q chain stage 2, dq2 = not (dq1 or enb)
 proc dig_nor_stage {x} {
   global dig_column
   lassign $::dig_slot(s2) y0 w
@@ -179,7 +182,7 @@ proc dig_nor_stage {x} {
   set gy [dict get $n_a gy]
   set dy [dict get $n_a dy]
   set sy [dict get $n_a sy]
-  # q1 gates
+  # dq1 gates
   R m1 [expr {$x + $dig_column(n_edge) - 0.19}] [expr {$gy-0.16}] [expr {$x_c + 0.19}] [expr {$gy+0.16}]
   # dq2 drains
   R m2 [expr {[lindex [dict get $n_b cols] 1]-0.16}] [expr {$dy-0.13}] [expr {[lindex [dict get $p_c cols] 1]+0.16}] [expr {$dy+0.13}]
@@ -292,6 +295,7 @@ proc dig_port {net x1 y1 x2 y2} {
 }
 
 proc det_dig {} {
+  set left   $::dig_left
   set width  47.0
   set height 36.0
 
@@ -313,21 +317,25 @@ proc det_dig {} {
   addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
   set cells {
     TAP1 tapvpwrvgnd_1 0.46
-    XENB inv_1         1.38
-    XENP inv_1         1.38
-    XF1  dfxtp_1       7.36
-    XF2  dfxtp_1       7.36
-    TAP2 tapvpwrvgnd_1 0.46
-    XF3  dfxtp_1       7.36
+    XBQ1 buf_1         1.38
     XBQ2 buf_1         1.38
     XBQ3 buf_1         1.38
-    XACT nor2_1        1.38
+    XENB inv_1         1.38
+    XENP inv_1         1.38
+    TAP2 tapvpwrvgnd_1 0.46
+    XF1  dfxbp_1       8.74
+    XF2  dfxtp_1       7.36
+    TAP3 tapvpwrvgnd_1 0.46
+    XF3  edfxtp_1      11.04
+    XFEN dfxtp_1       7.36
+    TAP4 tapvpwrvgnd_1 0.46
+    XACT nor3b_1       2.76
     XIDL inv_1         1.38
     XUPB nand2_1       1.38
     XUP  inv_1         1.38
     XDN  nor2_1        1.38
     XDNB inv_1         1.38
-    TAP3 tapvpwrvgnd_1 0.46
+    TAP5 tapvpwrvgnd_1 0.46
   }
   set x $::dig_row(x)
   set row_y $::dig_row(y)
@@ -362,7 +370,10 @@ proc det_dig {} {
     XF1  1.51  0.96  2
     XF2  0.265 1.3   1
     XF2  1.51  0.96  4
-    XACT 0.26  1.2   5
+    XF3  0.27  1.3   1
+    XFEN 0.265 1.3   1
+    XFEN 1.51  0.96  8
+    XACT 1.185 1.1   5
   }
   foreach {name dx dy track} $pins_below {
     dig_cell_pin [expr {$at($name)+$dx}] [expr {$row_y+$dy}] [dig_track_below $track]
@@ -372,17 +383,18 @@ proc det_dig {} {
   set lane_enb 37.3
   set lane_enp 39.3
   set tracks [list \
-    ref     0 0.0                          [dict get $column_ref right] \
-    refclk  1 [dict get $column_ref gap]   [expr {$at(XF2)+0.265}] \
+    ref     0 $left                        [dict get $column_ref right] \
+    refclk  1 [expr {$at(XF1)+0.265}]      [expr {$at(XFEN)+0.265}] \
     fdi     2 [expr {$at(XF1)+1.51}]       [dict get $column_i gap] \
-    div_i   3 0.0                          [dict get $column_i right] \
+    div_i   3 $left                        [dict get $column_i right] \
     fdq     4 [expr {$at(XF2)+1.51}]       [dict get $column_q gap] \
     enb     5 [expr {$at(XENB)+0.885}]     $lane_enb \
-    div_q   6 0.0                          [dict get $column_q right] \
+    div_q   6 $left                        [dict get $column_q right] \
     enp     7 [expr {$at(XENP)+0.885}]     $lane_enp \
-    pump_en 9 0.0                          [expr {$at(XENB)+0.485}] ]
+    fd_en   8 $left                        [expr {$at(XFEN)+1.51}] \
+    pump_en 9 $left                        [expr {$at(XENB)+0.485}] ]
   foreach {net track x1 x2} $tracks {
-    W m3 0.3 [expr {max($x1,0.15)}] [dig_track_below $track] [expr {min($x2,$width-0.15)}] [dig_track_below $track]
+    W m3 0.3 [expr {max($x1,$left+0.15)}] [dig_track_below $track] [expr {min($x2,$width-0.15)}] [dig_track_below $track]
   }
 
   # input load balance
@@ -392,8 +404,8 @@ proc det_dig {} {
   W m3 0.3 [dict get $column_ref right] [dig_track_below 0] [expr {$x_q + 4.8}] [dig_track_below 0]
   W m3 0.3 [dict get $column_i right]   [dig_track_below 3] [expr {$x_q + 2.4}] [dig_track_below 3]
 
-  foreach net {ref div_i div_q pump_en} track {0 3 6 9} {
-    dig_port $net 0.0 [expr {[dig_track_below $track]-0.2}] 0.4 [expr {[dig_track_below $track]+0.2}]
+  foreach net {ref div_i div_q fd_en pump_en} track {0 3 6 8 9} {
+    dig_port $net $left [expr {[dig_track_below $track]-0.2}] [expr {$left+0.4}] [expr {[dig_track_below $track]+0.2}]
   }
 
   # enb and enp lanes
@@ -404,18 +416,25 @@ proc det_dig {} {
   # ---------------------------------------------------------------
   # channel above the row
   # ---------------------------------------------------------------
+  # The edfxtp_1's D and DE pins are met low, under its inner metal1, and
+  # the nor3b_1's inputs at staggered heights.
   set pins_above {
-    XF1  7.05  2.0   1
-    XF2  7.05  2.0   2
-    XF3  0.265 1.3   2
-    XF3  1.51  0.96  1
-    XF3  7.05  2.0   3
+    XBQ1 0.275 1.17  1
+    XBQ1 1.16  2.0   6
     XBQ2 0.275 1.17  2
     XBQ2 1.16  2.0   0
     XBQ3 0.275 1.17  3
     XBQ3 1.16  2.0   4
-    XACT 1.12  1.2   2
-    XACT 0.26  2.0   0
+    XF1  7.05  2.0   1
+    XF1  8.48  2.0   5
+    XF2  7.05  2.0   2
+    XF3  1.805 0.95  5
+    XF3  2.34  0.95  2
+    XF3  10.63 2.0   3
+    XFEN 7.05  2.0   5
+    XACT 0.3   2.0   0
+    XACT 1.645 1.45  2
+    XACT 2.16  1.3   5
     XIDL 0.485 1.195 0
     XIDL 0.9   1.9   6
     XUPB 0.26  1.19  3
@@ -437,19 +456,22 @@ proc det_dig {} {
   set fan_fup  43.9
   set fan_fdn  44.6
   set tracks [list \
-    q2     0 0.0                        [expr {$at(XBQ2)+1.16}] \
-    fdact  0 [expr {$at(XACT)+0.26}]    $width \
-    fq1    1 [expr {$at(XF1)+7.05}]     [expr {$at(XF3)+1.51}] \
-    fupb   1 [expr {$at(XUPB)+0.7}]     $fan_fupb \
-    fq2    2 [expr {$at(XF2)+7.05}]     [expr {$at(XACT)+1.12}] \
-    fup    2 [expr {$at(XUP)+0.9}]      $fan_fup \
-    fq3    3 [expr {$at(XF3)+7.05}]     [expr {$at(XDN)+0.26}] \
-    fdnb   3 [expr {$at(XDNB)+0.9}]     $width \
-    q3     4 0.0                        [expr {$at(XBQ3)+1.16}] \
-    fdn    4 [expr {$at(XDN)+0.68}]     $fan_fdn \
-    fdidle 6 [expr {$at(XIDL)+0.9}]     $width ]
+    q2      0 $left                       [expr {$at(XBQ2)+1.16}] \
+    fdact   0 [expr {$at(XACT)+0.3}]      $width \
+    fq1     1 [expr {$at(XBQ1)+0.275}]    [expr {$at(XF1)+7.05}] \
+    fupb    1 [expr {$at(XUPB)+0.7}]      $fan_fupb \
+    fq2     2 [expr {$at(XBQ2)+0.275}]    [expr {$at(XACT)+1.645}] \
+    fup     2 [expr {$at(XUP)+0.9}]       $fan_fup \
+    fq3     3 [expr {$at(XBQ3)+0.275}]    [expr {$at(XDN)+0.26}] \
+    fdnb    3 [expr {$at(XDNB)+0.9}]      $width \
+    q3      4 $left                       [expr {$at(XBQ3)+1.16}] \
+    fdn     4 [expr {$at(XDN)+0.68}]      $fan_fdn \
+    fq1b    5 [expr {$at(XF1)+8.48}]      [expr {$at(XF3)+1.805}] \
+    fd_en_r 5 [expr {$at(XFEN)+7.05}]     [expr {$at(XACT)+2.16}] \
+    q1      6 $left                       [expr {$at(XBQ1)+1.16}] \
+    fdidle  6 [expr {$at(XIDL)+0.9}]      $width ]
   foreach {net track x1 x2} $tracks {
-    W m3 0.3 [expr {max($x1,0.15)}] [dig_track_above $track] [expr {min($x2,$width-0.15)}] [dig_track_above $track]
+    W m3 0.3 [expr {max($x1,$left+0.15)}] [dig_track_above $track] [expr {min($x2,$width-0.15)}] [dig_track_above $track]
   }
 
   # right pins
@@ -465,8 +487,8 @@ proc det_dig {} {
   foreach {net track} {fdact 0 fdnb 3 fdidle 6} {
     dig_port $net [expr {$width-0.4}] [expr {[dig_track_above $track]-0.2}] $width [expr {[dig_track_above $track]+0.2}]
   }
-  foreach {net track} {q2 0 q3 4} {
-    dig_port $net 0.0 [expr {[dig_track_above $track]-0.2}] 0.4 [expr {[dig_track_above $track]+0.2}]
+  foreach {net track} {q2 0 q3 4 q1 6} {
+    dig_port $net $left [expr {[dig_track_above $track]-0.2}] [expr {$left+0.4}] [expr {[dig_track_above $track]+0.2}]
   }
 
   # ---------------------------------------------------------------
@@ -486,24 +508,28 @@ proc det_dig {} {
   # ---------------------------------------------------------------
   # Buffer and kit cell supplies run on separate m2 straps that meet only at
   # the top pads, so logic switching current stays off the clock buffer rails.
+  # The straps and pads sit left of the kit cell row, at the cell's edge.
   # column straps
-  R m2 0.8 13.8 1.4 35.8
-  v23 1.1 14.1
-  R m2 2.8 14.8 3.4 35.8
-  v23 3.1 15.1
+  set x [expr {$left + 0.8}]
+  R m3 $x 13.8 0.8 14.4
+  R m3 [expr {$x+2.0}] 14.8 2.8 15.4
+  R m2 $x 13.8 [expr {$x+0.6}] 35.8
+  v23 [expr {$x+0.3}] 14.1
+  R m2 [expr {$x+2.0}] 14.8 [expr {$x+2.6}] 35.8
+  v23 [expr {$x+2.3}] 15.1
   # kit cell straps
-  R m1 1.8 [expr {$row_y-0.24}] $::dig_row(x) [expr {$row_y+0.24}]
-  R m2 1.8 [expr {$row_y-0.3}]  2.4           35.8
-  v12 2.1 $row_y
-  R m1 3.8 [expr {$row_y+2.48}] $::dig_row(x) [expr {$row_y+2.96}]
-  R m2 3.8 [expr {$row_y+2.42}] 4.4           35.8
-  v12 4.1 [expr {$row_y+2.72}]
+  R m1 [expr {$x+1.0}] [expr {$row_y-0.24}] $::dig_row(x) [expr {$row_y+0.24}]
+  R m2 [expr {$x+1.0}] [expr {$row_y-0.3}]  [expr {$x+1.6}] 35.8
+  v12 [expr {$x+1.3}] $row_y
+  R m1 [expr {$x+3.0}] [expr {$row_y+2.48}] $::dig_row(x) [expr {$row_y+2.96}]
+  R m2 [expr {$x+3.0}] [expr {$row_y+2.42}] [expr {$x+3.6}] 35.8
+  v12 [expr {$x+3.3}] [expr {$row_y+2.72}]
   # pads
-  foreach x_strap {1.1 2.1 3.1 4.1} {
-    foreach y_via {34.5 35.3} { v23 $x_strap $y_via }
+  foreach dx {0.3 1.3 2.3 3.3} {
+    foreach y_via {34.5 35.3} { v23 [expr {$x+$dx}] $y_via }
   }
-  dig_port vss 0.6 34.0 2.6 $height
-  dig_port vdd 3.0 34.0 5.0 $height
+  dig_port vss [expr {$left+0.6}] 34.0 [expr {$left+2.6}] $height
+  dig_port vdd [expr {$left+3.0}] 34.0 [expr {$left+5.0}] $height
 }
 
 # ----------------------------------------------------------------------
@@ -1976,8 +2002,8 @@ proc det_top {} {
   R m4 0.0   100.8 243.5 102.8
   R m3 238.5 98.4  240.5 268.0
   R m3 241.5 100.8 243.5 271.0
-  R m4 59.0  266.0 240.5 268.0
-  R m4 59.0  269.0 243.5 271.0
+  R m4 42.9  266.0 240.5 268.0
+  R m4 42.9  269.0 243.5 271.0
   foreach {x y} {239.5 99.4  242.5 101.8  239.5 267.0  242.5 270.0} {
     foreach dx {-0.5 0.5} { v34 [expr {$x+$dx}] $y }
   }
@@ -2009,16 +2035,16 @@ proc det_top {} {
   }
 
   # buffer pads
-  W m3 1.0 60.6 222.0 60.6 267.0
-  v34 60.6 267.0
-  W m3 1.0 63.0 222.0 63.0 270.0
-  v34 63.0 270.0
+  W m3 1.0 44.5 222.0 44.5 267.0
+  v34 44.5 267.0
+  W m3 1.0 46.9 222.0 46.9 270.0
+  v34 46.9 270.0
 
   # ----------------------------------------------------------------
   # ports
   # ----------------------------------------------------------------
-  foreach {net y} {ref 203.0 div_i 205.4 div_q 207.8 pump_en 210.2 q2 215.0 q3 218.2} {
-    W m3 0.4 0.2 $y 59.2 $y
+  foreach {net y} {ref 203.0 div_i 205.4 div_q 207.8 fd_en 209.4 pump_en 210.2 q2 215.0 q3 218.2 q1 219.8} {
+    W m3 0.4 0.2 $y 43.1 $y
     top_label $net m3 0.0 [expr {$y-0.2}] 0.4 [expr {$y+0.2}]
   }
   top_label cp      m4 0.0 103.35 0.4 103.65

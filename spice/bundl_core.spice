@@ -6,8 +6,8 @@
 * estimated loads of the wiring between blocks, scaled by the corner
 * parameter wire.
 
-.subckt bundl_core vdd vss ref_in bias_en vmid_en ring_en div_rst pump_en hold pre
-+ band0 band1 band2 clk_out div_i q2 q3 vctrl
+.subckt bundl_core vdd vss ref_in bias_en vmid_en ring_en div_rst pump_en fd_en hold pre
++ band0 band1 band2 clk_out div_i q1 q2 q3 vctrl
 
 * ----------------------------------------------------------------------
 * Bias
@@ -36,7 +36,7 @@ xdiv    vdd vss ck div_rst div_i div_q  divider
 * ----------------------------------------------------------------------
 * Phase and frequency detectors
 * ----------------------------------------------------------------------
-xdet    vdd vss ref_in div_i div_q pump_en ib_pump ib_ota vctrl cp fd q2 q3  detector
+xdet    vdd vss ref_in div_i div_q pump_en fd_en ib_pump ib_ota vctrl cp fd q1 q2 q3  detector
 
 * ----------------------------------------------------------------------
 * Loop filter

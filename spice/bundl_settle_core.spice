@@ -5,14 +5,14 @@
 * cells of bundl_core with the same estimated wire loads, and the ring and
 * divider are one behavioural block fitted to the ring at the corner.
 
-.subckt bundl_settle_core vdd vss ref_in bias_en vmid_en div_rst pump_en hold pre
-+ div_i q2 q3 vctrl
+.subckt bundl_settle_core vdd vss ref_in bias_en vmid_en div_rst pump_en fd_en hold pre
++ div_i q1 q2 q3 vctrl
 + f_fit=800e6 k1_fit=360e6 k2_fit=0 v_fit=0.9 t_start=15e-9
 
 xbias   vdd vss bias_en ib_ring ib_pump ib_ota vmid vmid_en  bias
 xring   vdd vss vctrl div_rst div_i div_q  ring_divider_behav
 +       f_fit={f_fit} k1_fit={k1_fit} k2_fit={k2_fit} v_fit={v_fit} t_start={t_start}
-xdet    vdd vss ref_in div_i div_q pump_en ib_pump ib_ota vctrl cp fd q2 q3  detector
+xdet    vdd vss ref_in div_i div_q pump_en fd_en ib_pump ib_ota vctrl cp fd q1 q2 q3  detector
 xfilt   vdd vss cp fd vctrl hold pre vmid  filter
 
 * Ring bias, loaded by the ring's bias input in bundl_core

@@ -2,11 +2,15 @@
 # test_loop_bench.py    Tests of the loop bench's own measurements
 # ----------------------------------------------------------------------
 
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from bundl.core_deck import T_REF, BenchError
-from bundl.loop_bench import RELEASE, Timing, edge_frequency, reference_edges, span_frequency
+from bundl.core_deck import T_REF, BenchError, band_levels, core_deck
+from bundl.loop_bench import RELEASE, Timing, edge_frequency, loop_controls, reference_edges, span_frequency
 
 
 # ----------------------------------------------------------------------
@@ -150,3 +154,25 @@ def test_a_log_without_release_steps_fails(tmp_path):
     with pytest.raises(BenchError):
         settled_state(_Folder(tmp_path), "released")
 
+
+
+# ----------------------------------------------------------------------
+# Core deck inputs
+# ----------------------------------------------------------------------
+
+CORNER = SimpleNamespace(vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"), root=Path("."))
+
+
+def test_loop_runs_hold_the_fd_gate_low_through_a_resistor():
+    deck = core_deck(CORNER, "lock", band_levels(3, 1.8), loop_controls(1.8, RELEASE, True), 5e-9, [])
+    assert re.search(r"(?m)^vfd_en\s+fd_en_drv\s+0\s+DC 0$", deck)
+    assert re.search(r"(?m)^rfd_en\s+fd_en_drv\s+fd_en\s+200$", deck)
+    assert re.search(r"(?m)^xcore .* pump_en fd_en hold pre$", deck)
+    assert re.search(r"(?m)^\+ .* div_i q1 q2 q3 vctrl  bundl_core$", deck)
+
+
+def test_core_deck_without_the_fd_gate_fails():
+    controls = loop_controls(1.8, RELEASE, True)
+    del controls["fd_en"]
+    with pytest.raises(BenchError, match="fd_en"):
+        core_deck(CORNER, "lock", band_levels(3, 1.8), controls, 5e-9, [])
