@@ -285,7 +285,8 @@ stated.
    takes the Q1 of the previous edge. Below 25% of frequency error both
    values agree, so the FD's sign is right wherever the band search leaves
    the loop. The detector's circuit is unchanged. The model's FD no longer
-   follows it since 5.15.
+   follows it since 5.15. Since 5.22 Q3 is on the reference clock, which
+   removes the race.
 
 5.7 Lock window still moving after its run-in
    The window's phase slope over its first three cycles was −2.1 to
@@ -1173,6 +1174,118 @@ stated.
    Run whole while designing, the row read 34.7 to 252.8 ps over its 20
    samples at tt on the extracted detector.
 
+5.22 Frequency detector gated by the logic
+   The FD that pumps in every cycle of a slip turns the frequency error
+   round (5.15), and the three circuits that drew the slip register and
+   dwell count in the detector made the benches too long (5.19). The
+   register and the count now live in the logic, which drives ``fd_en``
+   (architecture, section 2.1), and the detector keeps the sampling flops
+   and one retiming flop. Q3 is a kit ``edfxtp_1`` on the reference clock,
+   whose D is the Q_N of ``XF1`` (now a ``dfxbp_1``) and whose DE is Q2.
+   ``XFEN``, a ``dfxtp_1``, retimes ``fd_en`` on the rising reference edge
+   into ``fd_en_r``, and ``XACT``, a ``nor3b_1`` with ``fd_en_r`` on its
+   inverted input, runs the FD pump while Q2 is low, ``fd_en_r`` is high and
+   the pumps are enabled. ``XBQ1`` buffers Q1 out to ``q1``. The FD has 148
+   transistors against 102, with four flip-flops on the reference clock
+   against two on it and one on Q2. The first node of the ``div_q`` input
+   chain, which was named ``q1``, is now ``dq1``.
+
+   A deck of the detector alone on the extracted layout, with the
+   transistor bias, ``cp``, ``fd`` and ``vsense`` held at 0.9 V and the
+   divided clocks 4% fast and 4% slow through 300 Ω, drives ``fd_en``
+   through 1 kΩ as the logic would: high from the falling edge after each
+   first out-of-window edge for four cycles, and once for two cycles while
+   Q2 is high. Each run covers three slips in 70 reference cycles. The
+   charge into ``fd`` is taken from 1.6 ns after each reference edge to
+   1.6 ns after the next, since the pump current starts 2.0 ns and stops
+   1.15 ns after the reference source's edge (windows that began 2 and
+   5 ns after the edge gave part of the first pumping cycle to the exit
+   cycle). The following table gives the figures of ``signoff sim
+   tests/cases/fd_gate.toml fd_fast`` and ``fd_slow`` at tt on the tree of
+   c09a6fa.
+
+   ================================  ============================  ============================
+   Figure                            4% fast                       4% slow
+   ================================  ============================  ============================
+   First out-of-window edges         14, 39, 64                    14, 39, 64
+   Pumping cycles                    15-18, 40-43, 65-68           15-18, 40-43, 65-68
+   Charge of the four cycles (fC)    −1625, −1611, −1611, −1575    +1674, +1607, +1607, +1559
+   Charge of a slip                  −6.42 pC                      +6.45 pC
+   Whole pumping cycle               −80.54 µA                     +80.36 µA
+   Q2 low, ``fd_en_r`` low           at most 0.62 fC               at most 1.05 fC (exit edge)
+   ``fd_en_r`` high, Q2 high         at most 0.16 fC               at most 0.13 fC
+   Q2 high, ``fd_en_r`` low          at most 0.42 fC               at most 0.31 fC
+   ================================  ============================  ============================
+
+   Every slip pumped for exactly the four cycles in which ``fd_en_r`` was
+   high, down with the clocks fast and up with them slow, and Q3 took the
+   inverse of Q1 at each in-window edge. The first cycle of each run, from
+   the operating point, moved 1.9 and 1.3 fC. The pump's gate rose 1.21 ns
+   after the reference edge at ``ref`` and fell 0.77 ns after it. The
+   drawn FD of 5.15 gave −1.61 and +1.61 pC a cycle in its deck.
+
+   The pump deck's sequence is again the one of 7.13 that suits this Q3,
+   with ``fd_en`` rising at 60 ns, so that the edge at 90 ns retimes it
+   as the first FD window begins and the FD pump never runs from the
+   flops' power-up state. The detector-pump bench ties ``fd_en`` to
+   ``vss`` on its instance line for now. The following table gives the
+   benches at tt on the extracted layout, on the tree of c09a6fa and on an
+   unchanged copy of 1bd3ef0 (``signoff sim signoff/bundl.toml pumps`` and
+   ``model``, and ``signoff sim signoff/detector.toml pdcp --samples 0``,
+   each run beside one other).
+
+   ==========================================  ==================  ==================
+   Figure                                      Gated FD            Unchanged
+   ==========================================  ==================  ==================
+   PD pump mismatch (pumps)                    0.207%              0.219%
+   FD up, 0.5 / 0.9 / 1.3 V (pumps)            78.92 / 80.37 /     78.71 / 79.90 /
+                                               81.22 µA            78.97 µA
+   FD down, 0.5 / 0.9 / 1.3 V (pumps)          79.86 / 80.56 /     79.85 / 80.55 /
+                                               80.62 µA            80.63 µA
+   Reference to ``q2`` (pump deck)             801 ps              698 ps
+   Phase margin, bandwidth (model)             60.5°, 1.95 MHz
+   Relock at 125 °C, cold lock (model)         37.6 ps, 7.42 µs
+   Static phase, 0.5 / 0.9 / 1.3 V (pdcp)      −66.5 / −22.0 /     −67.2 / −18.0 /
+                                               −56.0 ps            −56.3 ps
+   Replica margin, hold bandwidth (pdcp)       72.9°, 36.0 MHz     72.9°, 36.0 MHz
+   Analysis time (pdcp)                        128.6 s             117.2 s
+   ==========================================  ==================  ==================
+
+   The delay to ``q2`` grew with the two more flip-flops on the FD's clock.
+   At 0.9 V the FD's up current in the pump deck's window (80.37 µA) now
+   equals its whole pumping cycle in the check deck (80.36 µA), where the
+   unchanged sequence read 79.90 µA.
+
+   The loop bench at tt (``signoff sim signoff/bundl.toml loop --corner
+   tt``) ran on c09a6fa side by side with the unchanged copy, each holding
+   ``fd_en`` low through 200 Ω in every run. Its figures are in the
+   following table.
+
+   ==========================  ==============  ==============
+   Figure                      Gated FD        Unchanged
+   ==========================  ==============  ==============
+   ``lock_wander_ps``          7.52            7.30
+   ``static_error_ps``         −2.55           −0.42
+   ``step_peak``               1.110           1.110
+   ``settle_us``               1.095           1.075
+   ``peak_error_pct``          1.81            1.75
+   ``settle_error_pct``        19.31           17.83
+   ``window_slope_ps``         3.12            3.19
+   ``spur_dbc``                −64.31          −64.34
+   ``dj_pp_ps``                3.97            4.07
+   ``fd_pulses``               0               0
+   ``power_mw``                5.347           5.339
+   CPU minutes                 16.8            15.6
+   ==========================  ==============  ==============
+
+   Every row at tt was met, with ``fd_silent`` at 0. The run took 1.08
+   times the CPU time of the unchanged detector beside it (settling run
+   4.0 against 3.6 minutes, lock window 6.4 against 6.0). The clean-clone
+   run of 55ec9b5 had taken 26.9 CPU minutes at tt, with the whole
+   sign-off running on eight cores. ``agree_settle`` at 19.3% is 0.7 points from its limit at tt,
+   and the settling time it compares is 20 ns longer than on the unchanged
+   detector.
+
 6 Behavioural loop
 ------------------
 
@@ -1533,6 +1646,7 @@ stated.
    110 ns and within 1 mV of ground at 170 ns, and met every row (a copy
    of the project with the FD of 5.18, ``signoff sim`` while designing).
    With that FD taken out again the sequence is back to the one above.
+   The gated FD of 5.22 takes this sequence again, with ``fd_en``.
 
    ===========  =========  =========  ==========
    Corner       FD up      FD down    fd_delay
@@ -1947,3 +2061,18 @@ stated.
    keep their end dummies. The OTA's input pairs and loads end in dummy
    poly on field instead.
 
+10.4 Kit-cell row of the gated FD
+   The row of kit cells in ``det_dig`` was full at 47 µm. The wider
+   ``edfxtp_1`` and ``dfxbp_1``, the ``nor3b_1``, the retiming
+   ``dfxtp_1``, the ``q1`` buffer and two more taps need 16.1 µm more, and
+   the FD pump's controls leave the cell's right edge into a channel that
+   cannot move. The row therefore starts 16.1 µm further left, over free
+   space beside the buffer columns, and ends where it ended, so the
+   right-hand pins keep their places. The three ``q`` buffers sit at its
+   left end beside their ports, the supply straps and pads moved to the new
+   left edge, the top supply rails reach it, and ``fd_en`` (channel below)
+   and ``q1`` (channel above) join the ports on that edge. ``signoff run
+   signoff/detector.toml --only drc,lvs`` passed both checks on c09a6fa,
+   with 275 devices matched. The planted UP drain fault moved from line
+   775 to 801 of the script, and in a copy with it applied LVS failed with
+   the drains of ``MUP``, ``MRP`` and ``MPD`` off ``sp``, ``rp`` and ``vbp``.
