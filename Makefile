@@ -114,8 +114,13 @@ pullin: netlists
 	signoff sim benches/pullin.toml pullin --corner tt --out build/pullin
 	@echo; cat build/pullin/spec/pullin/tt/command.log
 
-behav:
+# The FD gate runs in Icarus inside ngspice through d_cosim
+behav: build/behav/bundl_fd_gate.vvp
 	cd benches && ngspice -b loop_behav.spice
+
+build/behav/bundl_fd_gate.vvp: rtl/cosim/bundl_fd_gate_cosim.sv rtl/bundl_fd_gate.sv
+	@mkdir -p build/behav
+	iverilog -g2012 -s bundl_fd_gate_cosim -o $@ $^
 
 clean:
 	rm -rf build

@@ -5,6 +5,11 @@ BUNDL behavioural loop, 1 ns phase step at 800 MHz
 
 .include ../spice/behav_blocks.spice
 
+* The logic's FD gate, compiled by make behav
+* The delay stands for the gate's clock-to-output time.
+.model fd_gate_cosim d_cosim(simulation="ivlng" sim_args=["../build/behav/bundl_fd_gate.vvp"]
++                            delay=100e-12)
+
 * ----------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------
@@ -32,8 +37,9 @@ xbias   vdd vss vdd ib_ring ib_pump ib_ota vmid vdd               bias_behav
 xvco    vdd vss vctrl ib_ring vdd vss vss vdd ck ckb
 +       r1 r2 r3 r1b r2b r3b                                       vco_behav
 xdiv    vdd vss ck vss div_i div_q                                 divider_behav
-xdet    vdd vss ref_in div_i div_q vdd ib_pump ib_ota vctrl
-+       cp fd q2 q3                                                detector_behav
+xdet    vdd vss ref_in div_i div_q vdd fd_en ib_pump ib_ota vctrl
++       cp fd q1 q2 q3                                             detector_behav
+xgate   vdd vss ref_in vdd vdd q1 q2 q3 fd_en                      fd_gate_behav
 xfilt   vdd vss cp fd vctrl vss vss vmid                           filter_behav
 xbuf    vdd vss ckb clk_out                                        outbuf_behav
 
@@ -54,7 +60,7 @@ Cload   clk_out  vss  230f
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
-save v(ref_in) v(div_i) v(q2) v(vctrl)
+save v(ref_in) v(div_i) v(q2) v(fd_en) v(vctrl)
 tran 25p 4u 0 25p
 
 * ----------------------------------------------------------------------

@@ -24,6 +24,7 @@ MODEL = ROOT / "model" / "bundl_model.sv"
 BENCH = ROOT / "model" / "model_bench.sv"
 COLD_BENCH = ROOT / "model" / "cold_bench.sv"
 CONTROL = ROOT / "rtl" / "bundl_ctrl.sv"
+FD_GATE = ROOT / "rtl" / "bundl_fd_gate.sv"
 
 BANDS = 8
 PUMP_POINTS = 3
@@ -205,7 +206,9 @@ def build(folder, cold=False):
             raise ModelError(f"{CONTROL} is missing, so the cold start can't run")
         sources, top = [*sorted(CONTROL.parent.glob("*.sv")), MODEL, COLD_BENCH], "cold_bench"
     else:
-        sources, top = [MODEL, BENCH], "model_bench"
+        if not FD_GATE.is_file():
+            raise ModelError(f"{FD_GATE} is missing, so the model has no FD gate")
+        sources, top = [FD_GATE, MODEL, BENCH], "model_bench"
     work = folder / f"obj_{top}"
     # Built at -O0, since the build takes far longer than any run
     levels = [word for level in ("FAST", "SLOW", "GLOBAL") for word in ("-MAKEFLAGS", f"OPT_{level}=-O0")]

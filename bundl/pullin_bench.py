@@ -16,7 +16,7 @@ from bundl.blocks import divider_timing, filter_elements, pump_currents, ring_cu
 from bundl.core_deck import (DIVIDE, F_OUT, FAILURE, T_REF, BenchError, Corner, cpu_minutes, preset_lines,
                              pulse_reference, pwl_step, source, vector)
 from bundl.edges import check_edges, check_positive, crossings
-from bundl.loop_model import (BENCH, MODEL, ModelError, edges, pchip, ring_curve, run, voltage_for,
+from bundl.loop_model import (BENCH, FD_GATE, MODEL, ModelError, edges, pchip, ring_curve, run, voltage_for,
                               write_params)
 from bundl.raw import read_raw
 
@@ -447,7 +447,7 @@ def build_model(folder):
     levels = [word for level in ("FAST", "SLOW", "GLOBAL") for word in ("-MAKEFLAGS", f"OPT_{level}=-O0")]
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ns/1fs", "--top-module", "pullin_top", "-Mdir", str(work),
-               "-CFLAGS", "-O0", *levels, "-j", "1", str(MODEL), str(BENCH), str(monitor)]
+               "-CFLAGS", "-O0", *levels, "-j", "1", str(FD_GATE), str(MODEL), str(BENCH), str(monitor)]
     code, seconds = timed(command, folder, folder / "build.log")
     if code != 0:
         raise ModelError(f"verilator failed on the pull-in monitor; see {folder / 'build.log'}")

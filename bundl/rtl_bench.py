@@ -75,6 +75,8 @@ LOGIC_CASES = (
         Case("reset_before_edge", TYPICAL, pullin=True),
         Case("reset_after_edge", TYPICAL, pullin=True),
         Case("reset_ref_stopped", TYPICAL, pullin=True),
+        Case("ref_step_late", TYPICAL),
+        Case("ref_step_early", TYPICAL),
         Case("invalid_writes", TYPICAL),
         Case("retry_search", TYPICAL),
         Case("retry_count_reset", TYPICAL),

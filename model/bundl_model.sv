@@ -36,8 +36,10 @@ module bundl_model (
     input  logic       hold,
     input  logic       pre,
     input  logic [2:0] band,
+    input  logic       fd_en,
     output logic       div_i,
     output logic       div_q,
+    output logic       q1,
     output logic       q2,
     output logic       q3,
     output real        vctrl
@@ -54,7 +56,6 @@ module bundl_model (
     localparam int BANDS      = 8;
     localparam int RING_MAX   = 16;
     localparam int PUMP_COUNT = 3;
-    localparam int FD_SLIP    = 4;          // FD cycles at the start of a slip
 
     // ------------------------------------------------------------------
     // Parameters from the file
@@ -84,13 +85,7 @@ module bundl_model (
     real t_last = 0.0;
 
     bit  up_on, dn_on, fd_on, fd_dir, pre_on, ring_on, hold_on;
-    bit  q1 = 1'b0;
-
-    // FD slip register, dwell count and enable, as the detector's flip-flops
-    bit  [FD_SLIP-1:0] slip = '0;   // armed in-window edges, newest in bit 0
-    bit  [2:0] dwell = 3'd0;        // edges in the quadrant next to the exit
-    bit  dwell_pump = 1'b0;
-    bit  en_last = 1'b0;
+    bit  fd_en_r = 1'b0;            // the detector's retimed fd_en
 
     // Divider: four output edges a sequence, four ring cycles apart
     bit  counting  = 1'b0;
@@ -104,6 +99,7 @@ module bundl_model (
     initial begin
         div_i = 1'b1;
         div_q = 1'b1;
+        q1    = 1'b0;
         q2    = 1'b1;
         q3    = 1'b0;
         vctrl = 0.0;
@@ -458,15 +454,14 @@ module bundl_model (
     // Switch states
     // ==================================================================
     // UP = ref AND div_q and DN = div_i AND div_q. The FD pump runs while
-    // Q2 is low and either the slip register or the dwell pulse is set, up
-    // while Q3 is high. Both pumps reach the filter only with the hold
-    // switch closed.
+    // Q2 is low and the retimed fd_en is high, up while Q3 is high. Both
+    // pumps reach the filter only with the hold switch closed.
     task automatic update_switches;
         bit pumps;
         pumps   = pump_en && !hold && bias_en;
         up_on   = pumps && ref_clk && div_q;
         dn_on   = pumps && div_i && div_q;
-        fd_on   = pumps && !q2 && (slip != '0 || dwell_pump);
+        fd_on   = pumps && !q2 && fd_en_r;
         fd_dir  = q3;
         pre_on  = pre && vmid_en;
         hold_on = hold;
@@ -486,31 +481,19 @@ module bundl_model (
     // div_i and div_q, and Q2 is low while the phase is outside the PD's
     // window. While Q2 is high Q3 takes the inverse of Q1, so through a
     // slip it holds the side the phase left by, high (up) for the early
-    // side, where the ring is slow. The slip register shifts in Q2 AND the
-    // pump enable of the edge before. The pump runs while Q2 is low and a
-    // one is still in the register, so a slip gets its first FD_SLIP
-    // cycles, and none unless it began a whole cycle after the pumps were
-    // enabled. Pumping to the end of a slip would turn the frequency error
-    // round instead of removing it. The dwell count runs while the phase
-    // stays in the quadrant next to the side it left by, and every eighth
-    // edge there gives one more cycle, which frees a phase that the PD
-    // holds outside the window.
+    // side, where the ring is slow. The fourth flip-flop retimes fd_en,
+    // which the logic's FD gate sets on the falling edge.
     always @(posedge ref_clk) begin : frequency_detector
-        bit sample_i, sample_q, sample_en, run, dwell_next;
-        sample_i   = div_i;
-        sample_q   = div_q;
-        sample_en  = pump_en;
-        run        = !q2 && !slip[0] && q1 != q3 && en_last;
-        dwell_next = run && dwell == 3'd7;
+        bit sample_i, sample_q, sample_en;
+        sample_i  = div_i;
+        sample_q  = div_q;
+        sample_en = fd_en;
         #(fd_delay * 1e9);
         advance();
         if (q2) q3 = !q1;
-        slip       = {slip[FD_SLIP-2:0], q2 && en_last};
-        dwell      = run ? dwell + 3'd1 : 3'd0;
-        dwell_pump = dwell_next;
-        en_last    = sample_en;
-        q1         = sample_i;
-        q2         = sample_q;
+        fd_en_r = sample_en;
+        q1      = sample_i;
+        q2      = sample_q;
         update_switches();
     end
 

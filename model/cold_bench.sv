@@ -17,7 +17,7 @@ module cold_bench;
     wire        lock, lol, bias_en, vmid_en, ring_en, div_rst, pump_en, hold, pre, park, sel_req;
     wire  [2:0] band;
     wire  [1:0] sel;
-    wire        div_i, div_q, q2, q3;
+    wire        div_i, div_q, q1, q2, q3, fd_en;
     real        vctrl;
 
     bundl_ctrl ctrl (

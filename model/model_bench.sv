@@ -16,12 +16,20 @@ module model_bench;
     logic       hold    = 1'b1;
     logic       pre     = 1'b0;
     logic [2:0] band    = 3'd0;
-    wire        div_i, div_q, q2, q3;
+    logic       rst_n   = 1'b0;
+    wire        div_i, div_q, q1, q2, q3, fd_en;
     real        vctrl;
 
     bundl_model dut (
         .*
     );
+
+    // The logic's FD gate, out of reset from the start as in the logic
+    bundl_fd_gate fd_gate (
+        .*
+    );
+
+    initial #1 rst_n = 1'b1;
 
     // ------------------------------------------------------------------
     // Reference, rising at every whole multiple of 20 ns from 20 ns on

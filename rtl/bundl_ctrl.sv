@@ -24,12 +24,10 @@ module bundl_ctrl (
     output logic [1:0] sel,
     output logic       sel_req,
     input  logic       div_i,
+    input  logic       q1,
     input  logic       q2,
-    // The search and the lock detector never use the FD's sign, which
-    // aliases at harmonics of the reference, so q3 is left unread.
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic       q3
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic       q3,
+    output logic       fd_en
 );
 
   // ----------------------------------------------------------------------
@@ -133,6 +131,19 @@ module bundl_ctrl (
     else
       q2_last <= q2_fall;
   end
+
+  // FD gate
+  // The search and the lock detector never use the FD's sign, which
+  // aliases at harmonics of the reference. Only the gate reads q1 and q3.
+  bundl_fd_gate fd_gate (
+      .ref_clk (ref_clk),
+      .rst_n   (reset_n),
+      .pump_en (pump_en),
+      .q1      (q1),
+      .q2      (q2),
+      .q3      (q3),
+      .fd_en   (fd_en)
+  );
 
   // ----------------------------------------------------------------------
   // Divided-clock count

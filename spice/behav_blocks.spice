@@ -127,8 +127,8 @@ Bdivq   div_q  vss  V = v(vdd,vss)*v(master_level)
 * ----------------------------------------------------------------------
 * Phase and frequency detectors
 * ----------------------------------------------------------------------
-.subckt detector_behav vdd vss ref div_i div_q pump_en ib_pump ib_ota vsense
-+ cp fd q2 q3
+.subckt detector_behav vdd vss ref div_i div_q pump_en fd_en ib_pump ib_ota
++ vsense cp fd q1 q2 q3
 
 * Bias inputs
 Ribp    ib_pump  vss  70e3
@@ -140,6 +140,8 @@ Eref    ref_diff    half  ref      vss  1
 Edivi   div_i_diff  half  div_i    vss  1
 Edivq   div_q_diff  half  div_q    vss  1
 Epump   pump_diff   half  pump_en  vss  1
+Efden   fd_en_diff  half  fd_en    vss  1
+Rfden   fd_en       vss   1e9
 
 * Phase detector and pump
 * UP = ref.div_q and DN = div_i.div_q act on the analog edges, so the
@@ -155,7 +157,7 @@ Bcp     vss  cp  I = high(v(pump_diff))*det_icp*high(v(div_q_diff))
 * Q1 switches 10 ps ahead of Q2. Q2 starts high, so the FD is idle until
 * the first reference edge. Every other flop takes the values from before
 * the edge, as the detector's flops do.
-Ain     [ref_diff div_i_diff div_q_diff pump_diff]  [refd divid divqd pumpd]  det_adc
+Ain     [ref_diff div_i_diff div_q_diff fd_en_diff]  [refd divid divqd fdend]  det_adc
 Aq1     divid  refd  NULL  NULL  q1d  q1n  det_first
 Aq2     divqd  refd  NULL  NULL  q2d  q2n  det_second
 
@@ -167,44 +169,18 @@ Aq3old  [q2n q3d]  q3keep  det_and
 Aq3d    [q3load q3keep]  q3next  det_or
 Aq3     q3next  refd  NULL  NULL  q3d  NULL  det_state
 
-* Slip register
-* Shifts in Q2 and the pump enable of the edge before, so a slip pumps
-* for its first four cycles and not at all if it began before the pumps.
-Aenl    pumpd  refd  NULL  NULL  enl  NULL  det_state
-Aarm    [q2d enl]  arm  det_and
-Aslip0  arm    refd  NULL  NULL  slip0  slip0n  det_state
-Aslip1  slip0  refd  NULL  NULL  slip1  NULL    det_state
-Aslip2  slip1  refd  NULL  NULL  slip2  NULL    det_state
-Aslip3  slip2  refd  NULL  NULL  slip3  NULL    det_state
-Aslip   [slip0 slip1 slip2 slip3]  slipping  det_or
-
-* Dwell count
-* Counts edges in the quadrant next to the exit side after the exit cycle,
-* and every eighth gives one more FD cycle.
-Aside   [q1d q3d]  outside  det_xor
-Arun    [q2n slip0n outside enl]  run  det_and
-Aw0n    [run dw0n]  dw0next  det_and
-Aw01    [dw0 dw1]  dw01x  det_xor
-Aw1n    [run dw01x]  dw1next  det_and
-Aw01a   [dw0 dw1]  dw01  det_and
-Aw2x    [dw2 dw01]  dw2x  det_xor
-Aw2n    [run dw2x]  dw2next  det_and
-Aw0     dw0next  refd  NULL  NULL  dw0  dw0n  det_state
-Aw1     dw1next  refd  NULL  NULL  dw1  NULL  det_state
-Aw2     dw2next  refd  NULL  NULL  dw2  NULL  det_state
-Apulse  [run dw0 dw1 dw2]  dwnext  det_and
-Adwp    dwnext  refd  NULL  NULL  dwell  NULL  det_state
-
 * FD pump enable
-Aact    [slipping dwell]  armed  det_or
-Afdon   [q2n armed]  fdon  det_and
+* fd_en from the logic, retimed on the rising edge
+Afden   fdend  refd  NULL  NULL  fdenr  NULL  det_state
+Afdon   [q2n fdenr]  fdon  det_and
 
 * Frequency detector pump and outputs
-Aout    [q2d q3d fdon]  [q2_level q3_level fd_level]  det_dac
+Aout    [q1d q2d q3d fdon]  [q1_level q2_level q3_level fd_level]  det_dac
 Bfd     vss  fd  I = high(v(pump_diff))*det_ifd*v(fd_level)
 +                    *(v(q3_level)*min(max(v(vdd,fd)/0.05, 0), 1)
 +                      - (1 - v(q3_level))*min(max(v(fd,vss)/0.05, 0), 1))
 +                  + (1 - high(v(pump_diff)))*2e-5*v(vsense,fd)
+Bq1     q1  vss  V = v(vdd,vss)*v(q1_level)
 Bq2     q2  vss  V = v(vdd,vss)*v(q2_level)
 Bq3     q3  vss  V = v(vdd,vss)*v(q3_level)
 
@@ -217,10 +193,40 @@ Bq3     q3  vss  V = v(vdd,vss)*v(q3_level)
 +                       rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model det_and    d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model det_or     d_or(rise_delay=1e-12 fall_delay=1e-12)
-.model det_xor    d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model det_dac    dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
 
 .ends detector_behav
+
+* ----------------------------------------------------------------------
+* FD gate of the logic
+* ----------------------------------------------------------------------
+* The logic's bundl_fd_gate, co-simulated in Icarus through d_cosim. The
+* calling deck defines the model fd_gate_cosim with the path of the
+* compiled wrapper (rtl/cosim), because d_cosim takes a file name only.
+.subckt fd_gate_behav vdd vss ref rst_n pump_en q1 q2 q3 fd_en
+
+* Inputs against half the supply
+Ehalf   half       0     vss      vdd  0.5
+Eref    ref_diff   half  ref      vss  1
+Erst    rst_diff   half  rst_n    vss  1
+Epump   pump_diff  half  pump_en  vss  1
+Eq1     q1_diff    half  q1       vss  1
+Eq2     q2_diff    half  q2       vss  1
+Eq3     q3_diff    half  q3       vss  1
+Ain     [ref_diff rst_diff pump_diff q1_diff q2_diff q3_diff]
++       [refd rstd pumpd q1d q2d q3d]  gate_adc
+
+* Gate, one input vector and one output
+Agate   [refd rstd pumpd q1d q2d q3d]  [fdd]  fd_gate_cosim
+
+* Output
+Aout    [fdd]  [fd_level]  gate_dac
+Bfden   fd_en  vss  V = v(vdd,vss)*v(fd_level)
+
+.model gate_adc  adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
+.model gate_dac  dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
+
+.ends fd_gate_behav
 
 * ----------------------------------------------------------------------
 * Loop filter

@@ -38,13 +38,19 @@ module bundl_logic_tb;
   // ----------------------------------------------------------------------
   // Reference clock
   // ----------------------------------------------------------------------
-  real  ref_half = 10.0;
-  bit   ref_run  = 1'b1;
-  logic ref_clk  = 1'b0;
+  real  ref_half  = 10.0;
+  real  ref_delay = 0.0;
+  bit   ref_run   = 1'b1;
+  logic ref_clk   = 1'b0;
 
+  // A step of the reference's phase lengthens or shortens one low half
   initial
     forever begin
-      #(ref_half);
+      if (!ref_clk && ref_delay != 0.0) begin
+        #(ref_half + ref_delay);
+        ref_delay = 0.0;
+      end else
+        #(ref_half);
       if (ref_run)
         ref_clk = !ref_clk;
     end
@@ -61,7 +67,7 @@ module bundl_logic_tb;
   logic       lock, lol, bias_en, vmid_en, ring_en, div_rst, pump_en, hold, pre, park, sel_req;
   logic [2:0] band;
   logic [1:0] sel;
-  logic       div_i, div_q, q2, q3;
+  logic       div_i, div_q, q1, q2, q3, fd_en;
   real        vctrl;
   bit         ring_dead = 1'b0;
 
@@ -302,6 +308,36 @@ module bundl_logic_tb;
     last_div_edge   = $realtime;
     park_high_since = park;
   end
+
+  // FD cycles against the phase error
+  // div_i's lead on each reference edge, within half a period. An FD cycle
+  // pumps against the error when it pumps up with div_i ahead or down with
+  // div_i behind.
+  real ref_lead = 0.0;
+  bit  fd_watch = 1'b0;
+  int  fd_cycles, fd_up_cycles, fd_against, q2_low_cycles;
+
+  always @(posedge ref_clk) begin
+    ref_lead = $realtime - last_div_edge;
+    if (ref_lead > ref_half)
+      ref_lead -= 2.0 * ref_half;
+  end
+
+  always @(negedge ref_clk)
+    if (fd_watch) begin
+      if (!q2)
+        q2_low_cycles++;
+      if (model.fd_on) begin
+        fd_cycles++;
+        if (model.fd_dir)
+          fd_up_cycles++;
+        if (model.fd_dir ? ref_lead > 0.0 : ref_lead < 0.0) begin
+          fd_against++;
+          $display("FD cycle %s against a lead of %.3f ns at %.1f ns", model.fd_dir ? "up" : "down", ref_lead,
+                   $realtime);
+        end
+      end
+    end
 
   // ----------------------------------------------------------------------
   // Register port and waits
@@ -1081,6 +1117,40 @@ module bundl_logic_tb;
       hold_lock(100);
   endtask
 
+  // Step of the reference's phase in lock
+  // The loop must pull the phase back with no FD cycle against the error,
+  // whichever side of the window Q3 holds from lock.
+  task automatic case_ref_step(input real shift);
+    bit  locked;
+    int  waited;
+    real lead;
+
+    lock_from_cold(locked);
+    if (!locked)
+      return;
+    cycles(200);
+    lead = ref_lead;
+    fd_watch = 1'b1;
+    @(posedge ref_clk);
+    #2.0;
+    ref_delay = shift;
+    cycles(2);
+    $display("lead %.3f ns before the step and %.3f ns after, q1 %b q3 %b", lead, ref_lead, q1, q3);
+
+    // Two cycles of q2 low clear lock, which is then qualified again
+    for (int k = 0; k < 20 && lock === 1'b1; k++)
+      @(posedge ref_clk);
+    wait_lock(ACQUIRE_CYCLES, waited);
+    check(lock === 1'b1, $sformatf("no relock %0d cycles after the step", waited));
+    cycles(100);
+    fd_watch = 1'b0;
+    $display("FD cycles %0d (%0d up), q2 low in %0d cycles, relock %0d cycles after the lock fell", fd_cycles,
+             fd_up_cycles, q2_low_cycles, waited);
+    check(q2_low_cycles > 0, "the phase never left the PD's window");
+    check(fd_against == 0, $sformatf("%0d FD cycles against the phase error", fd_against));
+    check(lock === 1'b1, "lock not held after the relock");
+  endtask
+
   // Acquisitions from now until the state is failed or locked, each
   // checked for cal_fail clear while it runs
   task automatic count_acquisitions(input int limit, output int count, output status_t status);
@@ -1285,6 +1355,10 @@ module bundl_logic_tb;
         case_reset_edge(1'b0);
       "reset_ref_stopped":
         case_reset_ref_stopped();
+      "ref_step_late":
+        case_ref_step(7.0);
+      "ref_step_early":
+        case_ref_step(-7.0);
       "retry_search":
         case_retry_search();
       "retry_count_reset":

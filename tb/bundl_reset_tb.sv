@@ -19,11 +19,12 @@ module bundl_reset_tb;
   logic [7:0] reg_wdata;
   logic       div_i = 1'b1;
   logic       div_on;
+  logic       q1;
   logic       q2;
   logic       q3;
 
   logic [7:0] reg_rdata;
-  logic       lock, lol, bias_en, vmid_en, ring_en, div_rst, pump_en, hold, pre, park, sel_req;
+  logic       lock, lol, bias_en, vmid_en, ring_en, div_rst, pump_en, hold, pre, park, sel_req, fd_en;
   logic [2:0] band;
   logic [1:0] sel;
 
@@ -58,12 +59,12 @@ module bundl_reset_tb;
   // Checker
   // ----------------------------------------------------------------------
   function automatic int unsigned unknown_bits();
-    logic [34:0] outputs;
+    logic [35:0] outputs;
     int unsigned n;
     outputs = {reg_rdata, lock, lol, bias_en, vmid_en, ring_en, div_rst, pump_en,
-               hold, pre, band, park, sel, sel_req};
+               hold, pre, band, park, sel, sel_req, fd_en};
     n = 0;
-    for (int i = 0; i < 35; i++)
+    for (int i = 0; i < 36; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         n++;
     return n;
@@ -106,6 +107,7 @@ module bundl_reset_tb;
     rst_n   = 1'b0;
     standby = 1'b0;
     div_on  = 1'b1;
+    q1      = 1'b0;
     q2      = 1'b1;
     q3      = 1'b0;
     idle_inputs();
@@ -120,6 +122,7 @@ module bundl_reset_tb;
     for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       @(negedge ref_clk);
       random_access();
+      q1 = $urandom(seed) % 2;
       q2 = ($urandom(seed) % 8) != 0;
       q3 = $urandom(seed) % 2;
       if ($urandom(seed) % 500 == 0)

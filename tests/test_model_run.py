@@ -84,7 +84,7 @@ def test_garbled_parameters_stop_the_model(bench, tmp_path):
 def test_icarus_compiles_the_model(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    sources = [ROOT / "model" / "bundl_model.sv", ROOT / "model" / "model_bench.sv"]
+    sources = [ROOT / "rtl" / "bundl_fd_gate.sv", ROOT / "model" / "bundl_model.sv", ROOT / "model" / "model_bench.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "model.vvp"), *map(str, sources)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
