@@ -108,11 +108,11 @@ startup-sweep: netlists
 	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep --jobs 4
 	$(PYTHON) benches/startup_sweep.py --out build/startup_sweep_1v1 --jobs 4 --controls 1.1
 
-# Pull-in through the FD at tt, transistor detector against the model,
-# outside CI
-pullin: netlists
-	signoff sim benches/pullin.toml pullin --corner tt --out build/pullin
-	@echo; cat build/pullin/spec/pullin/tt/command.log
+# Pull-in through the FD at tt, slow and fast, transistor detector with
+# the logic's FD gate against the model, outside CI
+pullin: netlists layout
+	@status=0; signoff sim benches/pullin.toml pullin --corner tt,slow,fast -j 1 --out build/pullin || status=1; \
+	for corner in tt slow fast; do echo; cat build/pullin/spec/pullin/$$corner/command.log; done; exit $$status
 
 # The FD gate runs in Icarus inside ngspice through d_cosim
 behav: build/behav/bundl_fd_gate.vvp

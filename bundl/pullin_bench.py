@@ -2,8 +2,8 @@
 # pullin_bench.py    Pull-in through the FD, transistors against model
 # ----------------------------------------------------------------------
 
+import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -23,7 +23,7 @@ from bundl.raw import read_raw
 # ----------------------------------------------------------------------
 # Bench constants
 # ----------------------------------------------------------------------
-OFFSETS_PCT = (-1.5, 1.5)
+STARTS_PCT = {"tt": (-4.0, -1.5, 1.5, 4.0), "slow": (-4.0, 4.0), "fast": (-4.0, 4.0)}
 START_PHASE = 8e-9
 RUN_CYCLES = 300
 RUN_STEP = 100e-12
@@ -38,12 +38,18 @@ PATH_MARGIN = 0.25
 PATH_POINTS = 41
 JOBS = 2
 
-PROBES = ("ref_in", "div_i", "vctrl", "q2", "q3", "xcore.xdet.fdact")
+PROBES = ("v(ref_in)", "v(div_i)", "v(vctrl)", "v(q2)", "v(q3)", "v(fd_en)", "i(vfdp)")
+PRESET_NODES = ("vctrl", "cp", "fd", "xfilt.p", "xfilt.c1")
 
-# Detector whose Q3 is clocked by Q2, and the start of its FD flip-flops
-CLOCKED_Q3 = re.compile(r"^XF3\s+fq2\s+fq1\s.*sky130_fd_sc_hd__dfxtp_1\s*$", re.M | re.I)
-FLOP_START = {"xf1": 1, "xf2": 1, "xf3": 0}
-SLAVE_NODES = ("a_891_413#", "a_1059_315#")
+# Estimated wire loads of the settling run's core
+WIRE_LOADS = (("div_i", "10f"), ("div_q", "10f"), ("ref_in", "10f"), ("cp", "20f"), ("fd", "20f"),
+              ("vctrl", "20f"), ("ib_ring", "10f"), ("ib_pump", "10f"), ("ib_ota", "10f"), ("vmid", "20f"))
+
+# A cycle pumps when the FD moves more than a quarter of a whole cycle's
+# charge (80 uA for 20 ns), against under 1 fC in a quiet cycle
+FD_CHARGE = 0.4e-12
+
+GATE_SOURCES = ("rtl/cosim/bundl_fd_gate_cosim.sv", "rtl/bundl_fd_gate.sv")
 
 
 # ----------------------------------------------------------------------
@@ -292,24 +298,6 @@ def measure(corner):
 # ----------------------------------------------------------------------
 # Transistor run
 # ----------------------------------------------------------------------
-def flop_preset(netlist_text, vdd):
-    """.ic card that starts the FD flip-flops as the model's, for a detector whose Q3 is clocked by Q2.
-
-    Such a Q3 moves only when Q2 rises, so at the first slip it still holds
-    its operating point (up at tt), where the model's Q3 is the inverse of
-    Q1 in the divider's reset state (down). Q1 and Q2 start high and Q3
-    low, through the slave latch of each dfxtp_1, whose first node is Q.
-    A detector whose Q3 follows Q1 at every edge gets no card.
-    """
-    if not CLOCKED_Q3.search(netlist_text):
-        return []
-    words = []
-    for flop, level in FLOP_START.items():
-        for node, value in zip(SLAVE_NODES, (level, 1 - level)):
-            words.append(f"v(xcore.xdet.{flop}.{node})={value * vdd:g}")
-    return [".ic " + " ".join(words)]
-
-
 def timed(command, folder, log):
     """Run `command` in `folder` with its output to `log`; returns its exit code and CPU seconds.
 
@@ -336,9 +324,25 @@ def simulate_timed(corner, name, deck):
     return seconds
 
 
-def pullin_deck(corner, name, vctrl, ring, cycles, flops=()):
+def compile_gate(folder):
+    """The logic's FD gate in its d_cosim wrapper, compiled by Icarus into `folder`."""
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not on PATH, so the FD gate can't be co-simulated")
+    root = Path(__file__).resolve().parent.parent
+    image = Path(folder) / "fd_gate.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "bundl_fd_gate_cosim", "-o", str(image),
+                           *(str(root / name) for name in GATE_SOURCES)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the FD gate: {(done.stdout + done.stderr).strip()}")
+    return image
+
+
+def pullin_deck(corner, name, vctrl, ring, cycles, detector="detector"):
     """Transistor bias, detector and filter around the fitted ring, from the filter at `vctrl`.
 
+    The logic's FD gate runs in Icarus through d_cosim on fd_gate.vvp in
+    the run's folder and drives fd_en through 200 ohm. A zero-volt source
+    between the detector's fd and the filter carries the FD pump's charge.
     The reference rises every 20 ns from 20 ns, as in the model's bench,
     and the divider, pumps and hold switch are released RELEASE_LEAD before
     the edge at RELEASE_EDGE.
@@ -353,13 +357,15 @@ def pullin_deck(corner, name, vctrl, ring, cycles, flops=()):
         "pump_en": pwl_step(0, 1, release - 50e-12, vdd),
         "hold":    "DC 0",
         "pre":     "DC 0",
+        "rst_n":   f"DC {vdd:g}",
     }
+    fitted = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
     lines = [
         f"* pull-in, {name}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{corner.root / "spice" / "ring_divider_behav.spice"}"',
-        f'.include "{corner.root / "spice" / "bundl_settle_core.spice"}"',
+        f'.include "{corner.root / "spice" / "behav_blocks.spice"}"',
         "",
         "* Supply",
         source("vsup", "vdd", "DC {vdd}"),
@@ -373,29 +379,50 @@ def pullin_deck(corner, name, vctrl, ring, cycles, flops=()):
     for signal, level in controls.items():
         lines.append(source(f"v{signal}", f"{signal}_drv", level))
         lines.append(f"r{signal:<7} {signal}_drv  {signal}  200")
-    fitted = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
     lines += [
         "",
-        "* Core with the fitted ring",
-        "xcore    vdd 0 ref_in bias_en vmid_en div_rst pump_en hold pre div_i q2 q3 vctrl",
-        f"+        bundl_settle_core {fitted}",
+        "* Core with the fitted ring, as the settling run's",
+        "xbias    vdd 0 bias_en ib_ring ib_pump ib_ota vmid vmid_en  bias",
+        "xring    vdd 0 vctrl div_rst div_i div_q  ring_divider_behav",
+        f"+        {fitted}",
+        f"xdet     vdd 0 ref_in div_i div_q pump_en fd_en ib_pump ib_ota vctrl cp fd_det q1 q2 q3  {detector}",
+        "vfdp     fd_det  fd  0",
+        "xfilt    vdd 0 cp fd vctrl hold pre vmid  filter",
+        "rib      ib_ring  0  35e3",
+        *(f"cw_{node:<7} {node:<8} 0  {{{load}*wire}}" for node, load in WIRE_LOADS),
+        "",
+        "* The logic's FD gate",
+        '.model fd_gate_cosim d_cosim(simulation="ivlng" sim_args=["fd_gate.vvp"] delay=100e-12)',
+        "xgate    vdd 0 ref_in rst_n pump_en q1 q2 q3 fd_gate  fd_gate_behav",
+        "rfden    fd_gate  fd_en  200",
         "",
         "* Analysis",
-        preset_lines(vctrl)[0],
-        *flops,
+        ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in PRESET_NODES),
         "* reltol 1e-4, as in the settling run, for the pump edges",
         ".option reltol=1e-4",
-        ".save " + " ".join(f"v({probe})" for probe in PROBES),
+        ".save " + " ".join(PROBES),
         f".tran 10p {end:.9e} 0 {RUN_STEP:.4e}",
         ".control", "set noaskquit", "run",
-        f"write {name}.raw " + " ".join(f"v({probe})" for probe in PROBES),
+        f"write {name}.raw " + " ".join(PROBES),
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def cycle_charges(t, current, bounds):
+    """Charge of `current` between successive times of `bounds`, the last clipped to the run's end."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    total = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    return np.diff(np.interp(np.minimum(bounds, t[-1]), t, total))
+
+
 def transistor_cycles(path, vdd, cycles):
-    """Phase errors, and q2, FD pump, its sign and vctrl at each falling edge, from the release edge."""
+    """Phase errors, and q2, FD pump, its sign and vctrl at each falling edge, from the release edge.
+
+    The FD pumps in a cycle, from one reference rise to the next, that
+    carries more than FD_CHARGE through the fd probe, up when it is positive.
+    """
     data = read_raw(path)
     t = data["time"]
     reference = vector(data, "ref_in")
@@ -404,8 +431,10 @@ def transistor_cycles(path, vdd, cycles):
         raise BenchError(f"{path.name} holds {len(rises)} reference cycles after the release, not {cycles}")
     errors = nearest_errors(rises, crossings(t, vector(data, "div_i"), vdd / 2, "rise"))
     at = sample_times(rises, crossings(t, reference, vdd / 2, "fall"))
-    samples = {key: np.interp(at, t, vector(data, node)) > vdd / 2
-               for key, node in (("q2", "q2"), ("fd_on", "xcore.xdet.fdact"), ("fd_up", "q3"))}
+    samples = {"q2": np.interp(at, t, vector(data, "q2")) > vdd / 2}
+    charges = cycle_charges(t, vector(data, "i(vfdp)"), np.append(rises, rises[-1] + T_REF))
+    samples["fd_on"] = np.abs(charges) > FD_CHARGE
+    samples["fd_up"] = charges > 0
     samples["vctrl"] = np.interp(at, t, vector(data, "vctrl"))
     return errors, samples
 
@@ -504,21 +533,41 @@ def save_cycles(path, errors, samples, model_errors, model_samples):
     np.savetxt(path, np.column_stack(columns), fmt="%.6g", header=header)
 
 
-def sides(words):
-    """Start offsets in percent, from the command line or OFFSETS_PCT, named below or above."""
+def start_name(pct):
+    """below_4p0 for -4%, above_1p5 for +1.5%."""
+    return f"{'below' if pct < 0 else 'above'}_{abs(pct):.1f}".replace(".", "p")
+
+
+def sides(words, corner):
+    """Start offsets in percent, from the command line or the corner's STARTS_PCT, by name."""
     try:
-        offsets = [float(word) for word in words] or list(OFFSETS_PCT)
+        offsets = [float(word) for word in words] if words else list(STARTS_PCT[corner])
     except ValueError:
         raise BenchError(f"the start offsets {' '.join(words)} are not percentages") from None
-    named = {("below" if pct < 0 else "above"): pct for pct in offsets if pct != 0}
-    if len(named) != len(offsets):
-        raise BenchError("give at most one offset below and one above 800 MHz, none zero")
+    except KeyError:
+        raise BenchError(f"no start offsets for the corner {corner}; give them on the command line") from None
+    named = {start_name(pct): pct for pct in offsets}
+    if any(pct == 0 for pct in offsets) or len(named) != len(offsets):
+        raise BenchError("each start offset must be off 800 MHz and given once")
     return named
+
+
+def options(words):
+    parser = argparse.ArgumentParser(prog="pullin_bench")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--detector", default="detector")
+    parser.add_argument("starts", nargs="*")
+    found = parser.parse_args(words)
+    if found.cycles < LOCK_HOLD:
+        raise BenchError(f"a run of {found.cycles} cycles can't show a lock of {LOCK_HOLD}")
+    return found
 
 
 def main():
     corner = Corner()
-    offsets = sides(sys.argv[1:])
+    chosen = options(sys.argv[1:])
+    offsets = sides(chosen.starts, corner.name)
+    cycles = chosen.cycles
 
     # Blocks the model and the fitted ring need
     values, blocks = measure(corner)
@@ -544,16 +593,15 @@ def main():
         plans[side] = {"pct": pct, "model_volts": model_volts, "volts": fitted_voltage(ring, start),
                        "ring": ring, "fit_error": fit_error, "step": step, "first_edge": first_edge}
 
-    # Transistor runs side by side
-    flops = flop_preset(corner.netlist.read_text(errors="replace"), corner.vdd)
-    found["flops_preset"] = len(flops)
+    # Transistor runs, two at a time
+    compile_gate(corner.folder)
 
     def transistor(side):
         plan = plans[side]
         name = f"pullin_{side}"
-        deck = pullin_deck(corner, name, plan["volts"], plan["ring"], RUN_CYCLES, flops)
+        deck = pullin_deck(corner, name, plan["volts"], plan["ring"], cycles, chosen.detector)
         seconds = simulate_timed(corner, name, deck)
-        return seconds, transistor_cycles(corner.folder / f"{name}.raw", corner.vdd, RUN_CYCLES)
+        return seconds, transistor_cycles(corner.folder / f"{name}.raw", corner.vdd, cycles)
 
     with ThreadPoolExecutor(JOBS) as pool:
         jobs = {side: pool.submit(transistor, side) for side in plans}
@@ -567,9 +615,9 @@ def main():
         seconds, (errors, samples) = outcomes[side]
         log = corner.folder / f"model_{side}.log"
         started = os.times()
-        lines = run(binary, params, model_arguments(band, plan["model_volts"], plan["first_edge"], RUN_CYCLES), log)
+        lines = run(binary, params, model_arguments(band, plan["model_volts"], plan["first_edge"], cycles), log)
         used = os.times()
-        model_errors, model_samples = model_cycles(lines, log, RUN_CYCLES)
+        model_errors, model_samples = model_cycles(lines, log, cycles)
         transistors = pullin_figures(errors, samples)
         model = pullin_figures(model_errors, model_samples)
         figures = {"offset_pct": plan["pct"], "start_v": plan["volts"], "model_start_v": plan["model_volts"],
@@ -591,7 +639,7 @@ def main():
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     if failed:
-        raise BenchError(f"no lock within {RUN_CYCLES} cycles: {', '.join(failed)}")
+        raise BenchError(f"no lock within {cycles} cycles: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

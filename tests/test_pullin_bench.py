@@ -12,9 +12,9 @@ import pytest
 
 from bundl.core_deck import T_REF, BenchError
 from bundl.loop_model import ModelError, read_params
-from bundl.pullin_bench import (FIRST_EDGE, RELEASE_EDGE, RELEASE_LEAD, fd_events, fd_pattern, fd_table,
-                                first_edge_after_release, first_run, fitted_ring, flop_preset, fitted_voltage, lock_cycle,
-                                model_arguments, model_cycles, model_voltage, nearest_errors, path_fit,
+from bundl.pullin_bench import (FIRST_EDGE, RELEASE_EDGE, RELEASE_LEAD, cycle_charges, fd_events, fd_pattern,
+                                fd_table, first_edge_after_release, first_run, fitted_ring, fitted_voltage, lock_cycle,
+                                model_arguments, model_cycles, model_voltage, nearest_errors, options, path_fit,
                                 pullin_deck, pullin_figures, release_cycles, ring_start, runs_of, sample_times,
                                 sides, start_step, transistor_cycles)
 
@@ -323,33 +323,50 @@ def test_ring_start_puts_the_first_rise_seven_eighths_of_a_cycle_on():
 
 def test_deck_releases_before_the_edge_and_saves_the_fd():
     corner = SimpleNamespace(vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"), root=Path("."))
-    deck = pullin_deck(corner, "pullin_below", 0.85, dict(RING, t_start=50e-9), 10)
-    assert "v(xcore.xdet.fdact)" in deck and "bundl_settle_core" in deck
+    deck = pullin_deck(corner, "pullin_below_1p5", 0.85, dict(RING, t_start=50e-9), 10)
+    assert "i(vfdp)" in deck and "vfdp     fd_det  fd  0" in deck
     assert "PULSE(0 1.8 1.990000e-08" in deck
     assert "PWL(0 1.8 3.895000e-08 1.8 3.905000e-08 0)" in deck
-    assert ".ic v(vctrl)=0.850000" in deck
+    assert ".ic v(vctrl)=0.850000 v(cp)=0.850000" in deck
     assert "t_start=5e-08" in deck
 
 
-def test_flops_start_as_the_model_only_where_q3_is_clocked_by_q2():
-    clocked = "XF3 fq2 fq1 vss vss vdd vdd fq3 sky130_fd_sc_hd__dfxtp_1\n"
-    cards = flop_preset(clocked, 1.8)
-    assert len(cards) == 1
-    assert "v(xcore.xdet.xf2.a_891_413#)=1.8 v(xcore.xdet.xf2.a_1059_315#)=0" in cards[0]
-    assert "v(xcore.xdet.xf3.a_891_413#)=0 v(xcore.xdet.xf3.a_1059_315#)=1.8" in cards[0]
-    enabled = "XF3 fclk fq1n fq2 vss vss vdd vdd fq3 sky130_fd_sc_hd__edfxtp_1\n"
-    assert flop_preset(enabled, 1.8) == []
+def test_deck_drives_the_detector_from_the_co_simulated_gate():
     corner = SimpleNamespace(vdd=1.8, header=Path("header.spice"), netlist=Path("cells.spice"), root=Path("."))
-    assert cards[0] in pullin_deck(corner, "pullin_above", 0.9, dict(RING, t_start=50e-9), 10, cards)
+    deck = pullin_deck(corner, "pullin_above_4p0", 0.9, dict(RING, t_start=50e-9), 10)
+    assert "pump_en fd_en ib_pump ib_ota vctrl cp fd_det q1 q2 q3  detector\n" in deck
+    assert 'simulation="ivlng" sim_args=["fd_gate.vvp"] delay=100e-12' in deck
+    assert "xgate    vdd 0 ref_in rst_n pump_en q1 q2 q3 fd_gate  fd_gate_behav" in deck
+    assert "rfden    fd_gate  fd_en  200" in deck
+    stand_in = pullin_deck(corner, "pullin_above_4p0", 0.9, dict(RING, t_start=50e-9), 10, "detector_behav")
+    assert "q1 q2 q3  detector_behav\n" in stand_in
+
+
+def test_cycle_charges_clip_the_last_cycle():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.where((t > 20e-9) & (t <= 40e-9), -80e-6, 0.0)
+    charges = cycle_charges(t, current, np.array([0, 20e-9, 40e-9, 60e-9, 120e-9]))
+    assert charges == pytest.approx([0, -1.6e-12, 0, 0], abs=5e-15)
 
 
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
-def test_sides_by_sign():
-    assert sides([]) == {"below": -1.5, "above": 1.5}
-    assert sides(["-5"]) == {"below": -5.0}
-    for words in (["-5", "-3"], ["0"], ["five"]):
+def test_sides_by_sign_and_size():
+    assert sides([], "tt") == {"below_4p0": -4.0, "below_1p5": -1.5, "above_1p5": 1.5, "above_4p0": 4.0}
+    assert sides([], "slow") == sides([], "fast") == {"below_4p0": -4.0, "above_4p0": 4.0}
+    assert sides(["-5", "-3"], "slow_cold") == {"below_5p0": -5.0, "below_3p0": -3.0}
+    for words in (["-5", "-5"], ["0"], ["five"]):
         with pytest.raises(BenchError):
-            sides(words)
+            sides(words, "tt")
+    with pytest.raises(BenchError):
+        sides([], "slow_cold")
+
+
+def test_options_take_negative_starts_and_a_cycle_count():
+    found = options(["--cycles", "200", "-4"])
+    assert found.cycles == 200 and found.starts == ["-4"] and found.detector == "detector"
+    assert options([]).cycles == 300
+    with pytest.raises(BenchError):
+        options(["--cycles", "10"])
