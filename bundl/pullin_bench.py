@@ -402,7 +402,7 @@ def pullin_deck(corner, name, vctrl, ring, cycles, detector="detector"):
         ".option reltol=1e-4",
         ".save " + " ".join(PROBES),
         f".tran 10p {end:.9e} 0 {RUN_STEP:.4e}",
-        ".control", "set noaskquit", "run",
+        ".control", "set noaskquit", "set num_threads=1", "run",
         f"write {name}.raw " + " ".join(PROBES),
         ".endc", ".end",
     ]

@@ -1211,6 +1211,30 @@ stated.
    settled in 1.32 µs with a peak of 7.8 ns on the new FD, and in 2.8 µs
    with a peak of 16.8 ns and three missed edges on the old one.
 
+6.7 Behavioural FD through the logic's gate
+   The behavioural detector carried its own copy of the slip register and
+   the dwell count (6.6), a third copy of the rule beside the model's and
+   the drawn attempts. It now keeps only Q1, Q2, Q3 and a flop that retimes
+   ``fd_en`` on the rising reference edge, with the detector cell's port
+   list (``fd_en`` in, ``q1`` out). The rule comes from ``bundl_fd_gate``
+   itself, which ``fd_gate_behav`` runs in Icarus inside ngspice through
+   ``d_cosim`` (``simulation="ivlng"``). The wrapper in ``rtl/cosim`` has
+   one input vector and one output, because ``ivlng`` maps ports by
+   position, and it declares the vector ``[0:5]``, because ``ivlng`` puts
+   the first element of ``d_in`` on the vector's left bit. The model's
+   ``delay`` is set to 100 ps, since it defaults to 1 ns. A design-time
+   deck with the gate driven from sources gave four cycles of ``fd_en`` for
+   a slip beside Q3's side and none with Q3 on the other side or the pumps
+   off.
+
+   ``make behav`` on commit bf2a5aa, which compiles the wrapper first, gave
+   a phase error of −3.6 ps, lock wander 1.6 ps, no FD pulse, a settling
+   time of 1.22 µs and a peak of 1118.5 ps (ratio 1.116) from the 1 ns
+   step, in about 30 CPU seconds. The deck of 1bd3ef0 run in the same session
+   gave −5.2 ps, 2.2 ps, none, 1.22 µs and 1122.0 ps. That step does not
+   slip, so the FD is idle in both, and the few picoseconds come from the
+   time points that the gate's events add.
+
 7 Benches
 ---------
 
@@ -1874,6 +1898,125 @@ stated.
    and releases reset; it passed with a pull-in of 81 cycles, and the
    logic bench passed all 168 cases (``signoff sim``, rtl bench, while
    designing).
+
+8.12 Slip register and dwell count in the logic
+   The rule that bounds the FD (5.15) was written into the model, again as
+   XSPICE gates into the behavioural detector, and drawn three times into
+   the transistor detector, so each copy could drift from the others. It
+   is now ``bundl_fd_gate``, instantiated in ``bundl_ctrl`` (``q1`` in,
+   ``fd_en`` out, ``q3`` read). The model has an input ``fd_en``, an output
+   ``q1`` and the detector's retiming flop, and its FD pump runs while the
+   pumps are on, Q2 is low and the retimed ``fd_en`` is high. The model
+   bench builds the same module beside the model, and the cold-start bench
+   takes it through ``bundl_ctrl``. The gate samples on the falling
+   reference edge and holds the registers in the following table.
+
+   ============  ====  =====================================================
+   Register      Bits  Contents
+   ============  ====  =====================================================
+   ``armed``     4     Q2 high with the pumps on at the sample before, for
+                       the last four samples
+   ``pump_last`` 1     ``pump_en`` at the last sample
+   ``toward``    1     the first sample outside lay beside the side Q3 names
+   ``dwell``     3     samples in a row beside the exit side, past the exit
+   ``fd_en``     1     the output
+   ============  ====  =====================================================
+
+   Each sample decides the next reference cycle, because the detector
+   retimes ``fd_en`` on the rising edge. With ``fd_en`` low in lock, the
+   gate can raise it only from a sample with Q2 low, so the first cycle of
+   a slip cannot pump. A register read together with the present sample,
+   as the model read its own, gives that slip three FD cycles. The gate
+   reads it before the present sample enters, so the FD pumps in the
+   second to fifth cycles of a slip instead of the first to fourth. The
+   dwell pulse keeps its timing, every eighth sample beside the exit side,
+   the first in the slip's tenth cycle. Yosys maps the gate to ten flops
+   clocked on the falling edge with an asynchronous reset.
+
+   A burst now starts only when the first sample outside the window lies
+   beside the side that Q3 names (Q1 the inverse of Q3). The logic bench
+   has two cases, ``ref_step_late`` and ``ref_step_early``, that step the
+   reference's phase by 7 ns in lock, later and earlier, with automatic
+   recalibration off. Each counts the model's FD cycles against the lead
+   of ``div_i`` on its reference edge and fails on any that pumps up with
+   ``div_i`` ahead or down with it behind. At tt the model locks with
+   ``div_i`` 2 ps late, so Q3 holds up. Around the model of 1bd3ef0 with
+   the two cases added (run while designing), ``ref_step_late`` pumped up
+   for four cycles against a lead of +7.0 to +6.4 ns, and the ring reached
+   840.6 MHz with ``clk_out`` live. With the gate it takes no FD cycle and
+   relocks 69 cycles after the lock fell.
+
+   ``ref_step_early`` still fails, on the bench's live-ring monitor. The
+   phase lands 7 ns late beside the early side, where a slip of a slow ring
+   lands, so the gate gives a burst of the right sign (three cycles up,
+   until the phase comes back). The ring overshoots, the phase leaves again
+   by the late side and takes four cycles down, and ``div_i`` shows the
+   ring at 844.8 MHz with ``clk_out`` live, where the monitor allows 840.
+   The landed FD reached 842.7 MHz in the same case. With the FD pump held
+   off in a copy of the model, both steps relock in 68 and 69 cycles with
+   no overshoot, so the burst, not the PD, carries the ring past 840 MHz.
+   Over the corners' parameters the early step reaches 841.6 MHz at
+   ``slow``, 851.1 at ``fast`` and 845.1 at ``fast_hot``, and at
+   ``slow_cold``, where the model locks with Q3 low, the late step bursts
+   down first and no case passes 840 MHz. The quadrant samples cannot tell
+   such a step from a slip, so the case is kept and stays missed.
+
+   The logic bench through ``signoff sim signoff/bundl.toml rtl`` on commit
+   bf2a5aa (37 s of wall time) ran 170 cases with one failure,
+   ``ref_step_early``, and the reset test read 0 unknown bits of 36, with
+   ``fd_en`` among them. The worst pull-in was 103 cycles
+   (``search_reset_slow_cold_9``, 100 before). The following table gives
+   the worst pull-ins in reference cycles for each corner's parameters.
+
+   =========  ============  ===================  ==========
+   Corner     Sweep worst   Reset-point worst    Cold start
+   =========  ============  ===================  ==========
+   tt         90            87                   81
+   slow       102           103                  94
+   fast       91            82                   81
+   slow_cold  102           103                  101
+   fast_hot   91            81                   73
+   =========  ============  ===================  ==========
+
+   Against the landed model in the same bench, 81 of the 143 pull-ins are
+   unchanged and 62 are 1 to 6 cycles longer, because every burst starts a
+   cycle later in its slip. The planted fault ``logic_park_wait``, applied
+   to a copy of bf2a5aa, missed ``override_park``, ``retry_override`` and
+   ``override_timeout`` on the park monitors, besides ``ref_step_early``.
+
+8.13 FD gate in the pull-in bench
+   The pull-in bench's transistor run now holds the logic's FD gate,
+   co-simulated through ``d_cosim`` as in 6.7 and compiled by the bench
+   into its folder. The gate drives ``fd_en`` through 200 Ω, and the
+   detector is instantiated with the cell's new port list in a flat core
+   beside the fitted ring, with the settling run's wire loads. The FD's
+   cycles are taken from the charge that a zero-volt source between the
+   detector's ``fd`` and the filter carries from one reference rise to the
+   next: a cycle pumps above 0.4 pC (a quarter of 80 µA for 20 ns), up when
+   the charge is positive. This needs no node inside the detector. The
+   starts are 1.5% and 4% below and above 800 MHz at tt and 4% at
+   ``slow`` and ``fast``. The configuration variables ``starts``,
+   ``cycles`` and ``detector`` of ``benches/pullin.toml`` pick other
+   starts, a shorter run, or ``detector_behav`` as a stand-in for the cell.
+
+   With ``detector_behav`` in place of the cell (commit 171930e, one start
+   4% below at tt, 100 cycles, ``signoff sim benches/pullin.toml pullin
+   --corner tt -D starts=-4 -D cycles=100 -D detector=detector_behav``),
+   the stand-in and the model both took two slips, the first from the
+   release with no FD cycle, and four FD cycles up, in cycles 23 to 26
+   against 24 to 27. The whole bench took 1.6 CPU minutes, 0.19 of them in
+   the transistor run. The drawn detector with ``fd_en`` and ``q1`` is not
+   in the project yet, so no run of the bench on it was made.
+
+   To time the deck, a copy of that run's deck held the extracted detector
+   of 1bd3ef0 (the FD that pumps in every cycle of a slip) behind a
+   wrapper with the new ports, ``fd_en`` unused and ``q1`` held low, for
+   300 cycles from 4% below at tt. It took 16.9 CPU minutes on one thread
+   (17.0 minutes of wall time). The reader counted 73 FD cycles in 8 bursts,
+   one in every cycle with ``q2`` low, as that FD pumps, and lock at cycle
+   226. The pull-in deck had left ``num_threads`` to ngspice, and a first
+   run of the copy without it took 28.7 CPU minutes on several threads.
+   The deck now sets one thread, as the block decks do.
 
 9 Model
 -------
