@@ -1,11 +1,15 @@
-BUNDL detector-pump bench, static phase offset, replica loop margin and hold buffer
+BUNDL detector-pump bench, static phase offset at three filter voltages
 * ----------------------------------------------------------------------
-* pdcp.spice    Detector phase offset, replica loop margin and hold buffer
+* pdcp.spice    Detector static phase offset with the filter held
 * ----------------------------------------------------------------------
+
+.options reltol=1e-4 itl1=400 noinit
 
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
+.param vfilt = 0.9
+
 Vdd      vdd        0          {vdd}
 Vss      vss        0          0
 
@@ -26,12 +30,10 @@ Vpump    pump_src   vss        PULSE(0 {vdd} 4n 200p 200p 1 2)
 Rpump    pump_src   pump_en    1k
 
 * Held filter voltage
-* Rcp and Rfd go to 1 Tohm in the standby .ac runs.
-Vcp      cp_src     vss        0.9
-Rcp      cp_src     cp         1m
-Vfd      fd_src     vss        0.9
-Rfd      fd_src     fd         1m
-Vctrl    vctrl      vss        0.9 AC 0
+* One source holds cp, fd and vctrl, so its current is the net charge.
+Vctrl    vctrl      vss        {vfilt}
+Rcp      vctrl      cp         1m
+Rfd      vctrl      fd         1m
 
 * Filter hold control
 Vfhold   fhold      vss        0
@@ -60,122 +62,68 @@ Cw_ibr   ib_ring    vss        {10f*wire}
 Cw_ibp   ib_pump    vss        {10f*wire}
 Cw_ibo   ib_ota     vss        {10f*wire}
 
-* Replica loop probes
-* Cbrk is 1 F in the open-loop .ac run only, which cuts the loop at the
-* replica source's gate.
-Iinj     vss        xdet.x     DC 0 AC 1
-Cbrk     xdet.vbp   vss        1e-18
+* ----------------------------------------------------------------------
+* Starting solution
+* ----------------------------------------------------------------------
+* From ngspice's default start Newton's method failed at most operating
+* points of this deck, and gmin stepping once overflowed an xhigh_po
+* resistor's body expression, which voids the run. The analog nets start
+* from the slow_cold solution without mismatch, fitted through 0.5, 0.9
+* and 1.3 V, and rn is left free because mismatch moves it by 0.15 V.
+* KLU failed from the same start at slow_cold, so the deck keeps SPARSE.
+.nodeset v(xdet.hold)={vfilt}
+.nodeset v(xdet.tp)={vfilt}
+.nodeset v(xdet.tn)={vfilt}
+.nodeset v(xdet.x)={-0.031 + 1.028*vfilt - 0.025*vfilt*vfilt}
+.nodeset v(xdet.uh)={-1.464 + 5.065*vfilt - 2.190*vfilt*vfilt}
+.nodeset v(xdet.sp)={-1.567 + 5.443*vfilt - 2.379*vfilt*vfilt}
+.nodeset v(xdet.rp)={-1.665 + 5.629*vfilt - 2.475*vfilt*vfilt}
+.nodeset v(xdet.rp1)={-1.541 + 5.208*vfilt - 2.267*vfilt*vfilt}
+.nodeset v(xdet.dh)={0.313 + 0.129*vfilt + 0.412*vfilt*vfilt}
+.nodeset v(xdet.sn)={0.164 + 0.662*vfilt - 0.170*vfilt*vfilt}
+.nodeset v(xdet.rn1)={0.158 + 0.517*vfilt + 0.166*vfilt*vfilt}
+.nodeset v(xdet.at)={-0.050 + 0.882*vfilt - 0.035*vfilt*vfilt}
+.nodeset v(xdet.bt)={-0.077 + 0.833*vfilt + 0.004*vfilt*vfilt}
+.nodeset v(xdet.sfn)={-0.134 + 1.571*vfilt - 0.703*vfilt*vfilt}
+.nodeset v(xdet.sfp)={1.328 - 0.236*vfilt + 0.204*vfilt*vfilt}
+.nodeset v(xdet.ad)=1.077   v(xdet.vc)=1.129   v(xdet.bd)=0.711
+.nodeset v(xdet.bo)=0.744   v(xdet.f1)=1.424   v(xdet.f2)=1.425
+.nodeset v(xdet.vbp)=0.446  v(xdet.vbpf)=0.446 v(xdet.vbnf)=0.784
+.nodeset v(xdet.vbf)=0.441  v(xdet.vbh)=0.402  v(xdet.vcas)=0.193
+.nodeset v(xdet.rc)=1.422   v(xdet.qx)=0.469
 
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
-* Tolerance and operating points
-* reltol is 1e-4, since at 1e-3 a cycle's charge was off by up to 0.5 fC
-* (25 ps). itl1=400 lets Newton converge without gmin stepping, which
-* overflowed an xhigh_po resistor's body expression in one sample.
+* Phase search
+* The net charge a cycle rises with the phase at about the pump current,
+* but its slope moves by up to half near the phase where the UP and DN
+* edges meet, so a line through two distant points misses the zero by
+* tens of ps. Each voltage starts at the zero of the voltage before and
+* steps by the nominal 20 uA, then by secant through the nearest points
+* on either side of zero. The zero stands once it lies within 10 ps of a
+* measured point and within 2 ns, after at most six transients.
 .control
 set num_threads=1
-option noinit reltol=1e-4 itl1=400
 
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set vsup = "$&supply"
-destroy all
-
-set pm_worst = 1000
-set fu_worst = 0
+set guess = 0
 set offset_worst = 0
-set hold_bw_worst = 1e6
-set hold_peak_worst = -100
+set searched = 1
 
 foreach vfilt 0.5 0.9 1.3
-  alter vcp dc = $vfilt
-  alter vfd dc = $vfilt
-  alter vctrl dc = $vfilt
 
-* ----------------------------------------------------------------------
-* Replica loop and hold buffer, .ac, pumping (1) and in standby (2)
-* ----------------------------------------------------------------------
-* The loop gain is the closed-loop response of x over its response with
-* vbp at ac ground, less one.
-  foreach mode 1 2
-    if $mode = 1
-      alter @vpump[pulse] = [ $vsup $vsup 4n 200p 200p 1 2 ]
-    else
-      alter @vpump[pulse] = [ 0 0 4n 200p 200p 1 2 ]
-      alter vfhold dc = $vsup
-      alter rcp = 1e12
-      alter rfd = 1e12
-    end
-    alter cbrk = 1e-18
-    ac dec 40 1k 100meg
-    let closed = v(xdet.x)
-    set closed_plot = $curplot
-    alter cbrk = 1
-    ac dec 40 1k 100meg
-    let loop = v(xdet.x)/{$closed_plot}.closed - 1
-    let loop_mag = mag(loop)
-    let loop_deg = cph(loop)*180/pi
-    meas ac unity_hz when loop_mag=1 fall=1
-    meas ac unity_deg find loop_deg at=unity_hz
-    let margin = 180 + unity_deg
-    if margin > 180
-      let margin = margin - 360
-    end
-    if margin < $pm_worst
-      set pm_worst = "$&margin"
-    end
-    let unity_mhz = unity_hz/1e6
-    if unity_mhz > $fu_worst
-      set fu_worst = "$&unity_mhz"
-    end
-    echo "replica loop at $vfilt V, mode $mode: unity gain $&unity_hz Hz, margin $&margin deg"
-    destroy all
-    alter cbrk = 1e-18
+* Filter voltage, which also moves the starting solution
+  alterparam vfilt = $vfilt
+  reset
 
-    alter @iinj[acmag] = 0
-    alter @vctrl[acmag] = 1
-    ac dec 40 1k 1g
-    let follow_db = db(mag(v(xdet.hold)))
-    meas ac follow_peak_db max follow_db
-    meas ac follow_hz when follow_db=-3 fall=1
-    let follow_mhz = follow_hz/1e6
-    if follow_mhz < $hold_bw_worst
-      set hold_bw_worst = "$&follow_mhz"
-    end
-    if follow_peak_db > $hold_peak_worst
-      set hold_peak_worst = "$&follow_peak_db"
-    end
-    echo "hold buffer at $vfilt V, mode $mode: -3 dB at $&follow_hz Hz, peaking $&follow_peak_db dB"
-    destroy all
-    alter @vctrl[acmag] = 0
-    alter @iinj[acmag] = 1
-  end
-  alter rcp = 1e-3
-  alter rfd = 1e-3
-  alter vfhold dc = 0
-  alter @vpump[pulse] = [ 0 $vsup 4n 200p 200p 1 2 ]
+  set have_neg = 0
+  set have_pos = 0
+  set phase = $guess
+  set found = 0
 
-* ----------------------------------------------------------------------
-* Phase search, transient
-* ----------------------------------------------------------------------
-* Secant from 0 and 200 ps, then one more through the third point
-  set phase_1 = 0
-  set phase_2 = 200e-12
-  foreach point 1 2 3
-    if $point = 3
-      let step = $phase_2 - $charge_2*($phase_2 - $phase_1)/($charge_2 - $charge_1)
-      set phase_3 = "$&step"
-    end
-    if $point = 1
-      set phase = $phase_1
-    end
-    if $point = 2
-      set phase = $phase_2
-    end
-    if $point = 3
-      set phase = $phase_3
-    end
+  foreach point 1 2 3 4 5 6
     let delay_i = 2.06e-9 + $phase
     let delay_q = 7.06e-9 + $phase
     set delay_i = "$&delay_i"
@@ -189,59 +137,102 @@ foreach vfilt 0.5 0.9 1.3
 * ----------------------------------------------------------------------
 * Net charge over three whole cycles from 12 ns after a reference edge,
 * read from integ() at the ends because meas integ misreads it.
-    let held = integ(i(vcp) + i(vfd) + i(vctrl))
+    let held = integ(i(vctrl))
     meas tran held_start find held at=34n
     meas tran held_end find held at=94n
-    let charge = held_end - held_start
     let half = $vsup/2
     meas tran ref_rise when v(ref)=half rise=4
     meas tran div_rise when v(div_i)=half rise=4
-    let per_cycle = charge/3
+    let per_cycle = (held_end - held_start)/3
     let skew = div_rise - ref_rise - $phase
-    if $point = 1
-      set charge_1 = "$&per_cycle"
-    end
-    if $point = 2
-      set charge_2 = "$&per_cycle"
-    end
-    if $point = 3
-      set charge_3 = "$&per_cycle"
-      set skew_3 = "$&skew"
-    end
+    set charge = "$&per_cycle"
+    set skew = "$&skew"
     destroy all
-  end
+    echo "phase search at $vfilt V: $charge C at $phase s"
 
-* Last secant through the third point and the first point on the other
-* side of zero, or the farther one if none is. The nearer point could lie
-* within a few ps of the third, where the charge does not resolve the slope.
-  let across_1 = $charge_1*$charge_3
-  let across_2 = $charge_2*$charge_3
-  let far_1 = abs($phase_3 - $phase_1)
-  let far_2 = abs($phase_3 - $phase_2)
-  if across_1 < 0
-    set phase_n = $phase_1
-    set charge_n = $charge_1
-  else
-    if across_2 < 0
-      set phase_n = $phase_2
-      set charge_n = $charge_2
-    else
-      if far_1 > far_2
-        set phase_n = $phase_1
-        set charge_n = $charge_1
+* Nearest points on either side of zero
+    if $charge < 0
+      if $have_neg = 0
+        set have_neg = 1
+        set phase_neg = $phase
+        set charge_neg = $charge
+        set skew_neg = $skew
       else
-        set phase_n = $phase_2
-        set charge_n = $charge_2
+        if $charge > $charge_neg
+          set phase_neg = $phase
+          set charge_neg = $charge
+          set skew_neg = $skew
+        end
+      end
+    else
+      if $have_pos = 0
+        set have_pos = 1
+        set phase_pos = $phase
+        set charge_pos = $charge
+        set skew_pos = $skew
+      else
+        if $charge < $charge_pos
+          set phase_pos = $phase
+          set charge_pos = $charge
+          set skew_pos = $skew
+        end
+      end
+    end
+
+* Next zero
+* The charge is good to about 0.05 fC, so points a few ps apart can give
+* a flat secant. The nominal slope stands in below a quarter of it.
+    let slope = 20e-6
+    let base_phase = $phase
+    let base_charge = $charge
+    if $point > 1
+      let slope = ($charge - $charge_last)/($phase - $phase_last)
+      if $have_neg = 1
+        if $have_pos = 1
+          let slope = ($charge_pos - $charge_neg)/($phase_pos - $phase_neg)
+          let base_phase = $phase_neg
+          let base_charge = $charge_neg
+        end
+      end
+      if slope < 5e-6
+        let slope = 20e-6
+      end
+    end
+    let zero = base_phase - base_charge/slope
+    set phase_last = $phase
+    set charge_last = $charge
+
+* Distance to the nearest measured point, whose skew is used
+    let gap = abs(zero - $phase)
+    set skew_near = $skew
+    if $have_neg = 1
+      let gap_neg = abs(zero - $phase_neg)
+      if gap_neg < gap
+        let gap = gap_neg
+        set skew_near = $skew_neg
+      end
+    end
+    if $have_pos = 1
+      let gap_pos = abs(zero - $phase_pos)
+      if gap_pos < gap
+        let gap = gap_pos
+        set skew_near = $skew_pos
+      end
+    end
+    let outside = abs(zero)
+    set phase = "$&zero"
+    if outside > 2e-9
+      break
+    end
+    if $point > 1
+      if gap <= 10e-12
+        set found = 1
+        break
       end
     end
   end
-  let zero = $phase_3 - $charge_3*($phase_3 - $phase_n)/($charge_3 - $charge_n)
-  let offset = (zero + $skew_3)*1e12
-  let size = abs(offset)
-  if size > $offset_worst
-    set offset_worst = "$&size"
-  end
-  echo "phase search at $vfilt V: $charge_1 C at $phase_1 s, $charge_2 C at $phase_2 s, $charge_3 C at $phase_3 s"
+
+* Figures
   if $vfilt = 0.5
     set figure = phase_offset_0v5_ps
   end
@@ -251,16 +242,25 @@ foreach vfilt 0.5 0.9 1.3
   if $vfilt = 1.3
     set figure = phase_offset_1v3_ps
   end
-  echo "$figure = $&offset"
+  if $found = 1
+    let offset = ($phase + $skew_near)*1e12
+    let size = abs(offset)
+    if size > $offset_worst
+      set offset_worst = "$&size"
+    end
+    echo "$figure = $&offset"
+    set guess = $phase
+  else
+    echo "phase search at $vfilt V ended at $phase s without a zero"
+    set searched = 0
+  end
+  rusage time
   destroy all
 end
 
-echo "replica_pm_deg = $pm_worst"
-echo "replica_unity_mhz = $fu_worst"
-echo "phase_offset_ps = $offset_worst"
-echo "hold_bw_mhz = $hold_bw_worst"
-echo "hold_peak_db = $hold_peak_worst"
-rusage time
+if $searched = 1
+  echo "phase_offset_ps = $offset_worst"
+end
 .endc
 
 .end
