@@ -26,6 +26,9 @@ Rdivq    divq_src   div_q      300
 Vpump    pump_src   vss        {vdd}
 Rpump    pump_src   pump_en    1k
 
+* FD gate at its lock level
+Rfden    fd_en      vss        1k
+
 * Held filter voltage
 * Rcp and Rfd go to 1 Tohm in standby.
 Vcp      cp_src     vss        {vfilt}
@@ -41,8 +44,8 @@ Vfhold   fhold      vss        0
 * Device under test
 * ----------------------------------------------------------------------
 xbias    vdd vss vdd ib_ring ib_pump ib_ota vmid vss                 bias
-xdet     vdd vss ref div_i div_q pump_en ib_pump ib_ota vctrl
-+        cp fd q2 q3                                                 detector
+xdet     vdd vss ref div_i div_q pump_en fd_en ib_pump ib_ota vctrl
++        cp fd q1 q2 q3                                              detector
 
 * ----------------------------------------------------------------------
 * Load

@@ -29,6 +29,9 @@ Rdivq    divq_src   div_q      300
 Vpump    pump_src   vss        PULSE(0 {vdd} 4n 200p 200p 1 2)
 Rpump    pump_src   pump_en    1k
 
+* FD gate at its lock level
+Rfden    fd_en      vss        1k
+
 * Held filter voltage
 * One source holds cp, fd and vctrl, so its current is the net charge.
 Vctrl    vctrl      vss        {vfilt}
@@ -42,7 +45,7 @@ Vfhold   fhold      vss        0
 * Device under test
 * ----------------------------------------------------------------------
 xbias    vdd vss vdd ib_ring ib_pump ib_ota vmid vss                 bias
-xdet     vdd vss ref div_i div_q pump_en vss ib_pump ib_ota vctrl
+xdet     vdd vss ref div_i div_q pump_en fd_en ib_pump ib_ota vctrl
 +        cp fd q1 q2 q3                                              detector
 
 * ----------------------------------------------------------------------
