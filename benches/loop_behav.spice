@@ -29,6 +29,10 @@ Vss     vss  0  0
 Vref    ref_source  0       PULSE(0 {supply} {first_div - 1.1n} 200p 200p 9.8n 20n)
 Rref    ref_source  ref_in  500
 
+* The logic's reset, held over the first falling reference edge, because
+* the co-simulated gate's flops start unknown and reset only on an edge
+Vrstn   rst_n       0       PWL(0 0 {first_div + 10n} 0 {first_div + 10.1n} {supply})
+
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
@@ -39,7 +43,7 @@ xvco    vdd vss vctrl ib_ring vdd vss vss vdd ck ckb
 xdiv    vdd vss ck vss div_i div_q                                 divider_behav
 xdet    vdd vss ref_in div_i div_q vdd fd_en ib_pump ib_ota vctrl
 +       cp fd q1 q2 q3                                             detector_behav
-xgate   vdd vss ref_in vdd vdd q1 q2 q3 fd_en                      fd_gate_behav
+xgate   vdd vss ref_in rst_n vdd q1 q2 q3 fd_en                    fd_gate_behav
 xfilt   vdd vss cp fd vctrl vss vss vmid                           filter_behav
 xbuf    vdd vss ckb clk_out                                        outbuf_behav
 

@@ -341,7 +341,9 @@ def pullin_deck(corner, name, vctrl, ring, cycles, detector="detector"):
     """Transistor bias, detector and filter around the fitted ring, from the filter at `vctrl`.
 
     The logic's FD gate runs in Icarus through d_cosim on fd_gate.vvp in
-    the run's folder and drives fd_en through 200 ohm. A zero-volt source
+    the run's folder and drives fd_en through 200 ohm. Its flops start
+    unknown and reset only on an edge, so its rst_n is held low over the
+    first falling reference edge. A zero-volt source
     between the detector's fd and the filter carries the FD pump's charge.
     The reference rises every 20 ns from 20 ns, as in the model's bench,
     and the divider, pumps and hold switch are released RELEASE_LEAD before
@@ -357,7 +359,7 @@ def pullin_deck(corner, name, vctrl, ring, cycles, detector="detector"):
         "pump_en": pwl_step(0, 1, release - 50e-12, vdd),
         "hold":    "DC 0",
         "pre":     "DC 0",
-        "rst_n":   f"DC {vdd:g}",
+        "rst_n":   pwl_step(0, 1, RELEASE_EDGE - T_REF / 4, vdd),
     }
     fitted = " ".join(f"{key}={value:.9g}" for key, value in ring.items())
     lines = [

@@ -24,12 +24,14 @@ module model_bench;
         .*
     );
 
-    // The logic's FD gate, out of reset from the start as in the logic
+    // The logic's FD gate
     bundl_fd_gate fd_gate (
         .*
     );
 
-    initial #1 rst_n = 1'b1;
+    // Reset held over the first falling reference edge, which clears the
+    // gate's flops in a four-state simulator too
+    initial #(1.75 * T_REF) rst_n = 1'b1;
 
     // ------------------------------------------------------------------
     // Reference, rising at every whole multiple of 20 ns from 20 ns on
