@@ -1227,13 +1227,30 @@ stated.
    a slip beside Q3's side and none with Q3 on the other side or the pumps
    off.
 
-   ``make behav`` on commit bf2a5aa, which compiles the wrapper first, gave
-   a phase error of −3.6 ps, lock wander 1.6 ps, no FD pulse, a settling
-   time of 1.22 µs and a peak of 1118.5 ps (ratio 1.116) from the 1 ns
-   step, in about 30 CPU seconds. The deck of 1bd3ef0 run in the same session
-   gave −5.2 ps, 2.2 ps, none, 1.22 µs and 1122.0 ps. That step does not
-   slip, so the FD is idle in both, and the few picoseconds come from the
-   time points that the gate's events add.
+   ``make behav`` on commit c27e7e6, which compiles the wrapper first, gave
+   a phase error of −2.4 ps, lock wander 4.8 ps, no FD pulse, a settling
+   time of 1.24 µs and a peak of 1120.1 ps (ratio 1.118) from the 1 ns
+   step, in about 30 CPU seconds, with ``fd_en`` at 0 V throughout. The
+   deck of 1bd3ef0 run in the same session gave −5.2 ps, 2.2 ps, none,
+   1.22 µs and 1122.0 ps. That step does not slip, so the FD is idle in
+   both, and the few picoseconds come from the time points that the gate's
+   events add, within the bridges' sampling error of 6.1.
+
+6.8 Unknown FD gate at the start of a co-simulation
+   In the first form of the decks (bf2a5aa) the gate's ``rst_n`` was high
+   from the start. Icarus starts the gate's flops unknown, and its
+   asynchronous reset acts only on an edge, which a level that is high
+   from time zero never gives. The unknown bits left the slip register
+   over its first four samples, and ``fd_en`` came out of the bridge at
+   0.9 V over the samples at 70 and 90 ns. In the pull-in bench's run on
+   the drawn detector (4% below at tt) the detector read that as high and
+   pumped down for the second and third cycles after the release, which
+   the rule forbids for a slip that begins with the pumps. ``make behav``
+   on bf2a5aa, with ``fd_en`` at the behavioural detector's own threshold
+   for those samples, gave −3.6 ps, 1.6 ps, no FD pulse, 1.22 µs and
+   1118.5 ps. Every deck that co-simulates the gate, and the
+   model bench, now holds ``rst_n`` low over the first falling reference
+   edge, where the gate's own reset branch clears the flops.
 
 7 Benches
 ---------
@@ -1999,24 +2016,47 @@ stated.
    ``cycles`` and ``detector`` of ``benches/pullin.toml`` pick other
    starts, a shorter run, or ``detector_behav`` as a stand-in for the cell.
 
-   With ``detector_behav`` in place of the cell (commit 171930e, one start
+   With ``detector_behav`` in place of the cell (commit c27e7e6, one start
    4% below at tt, 100 cycles, ``signoff sim benches/pullin.toml pullin
    --corner tt -D starts=-4 -D cycles=100 -D detector=detector_behav``),
    the stand-in and the model both took two slips, the first from the
    release with no FD cycle, and four FD cycles up, in cycles 23 to 26
-   against 24 to 27. The whole bench took 1.6 CPU minutes, 0.19 of them in
-   the transistor run. The drawn detector with ``fd_en`` and ``q1`` is not
-   in the project yet, so no run of the bench on it was made.
+   against 24 to 27. The whole bench took 1.5 CPU minutes.
 
-   To time the deck, a copy of that run's deck held the extracted detector
-   of 1bd3ef0 (the FD that pumps in every cycle of a slip) behind a
-   wrapper with the new ports, ``fd_en`` unused and ``q1`` held low, for
-   300 cycles from 4% below at tt. It took 16.9 CPU minutes on one thread
-   (17.0 minutes of wall time). The reader counted 73 FD cycles in 8 bursts,
-   one in every cycle with ``q2`` low, as that FD pumps, and lock at cycle
-   226. The pull-in deck had left ``num_threads`` to ngspice, and a first
-   run of the copy without it took 28.7 CPU minutes on several threads.
-   The deck now sets one thread, as the block decks do.
+   Before the drawn detector with ``fd_en`` and ``q1`` came in, a copy of
+   that deck held the extracted detector of 1bd3ef0 (the FD that pumps in
+   every cycle of a slip) behind a wrapper with the new ports, ``fd_en``
+   unused and ``q1`` held low, for 300 cycles from 4% below at tt. The
+   reader counted 73 FD cycles in 8 bursts, one in every cycle with ``q2``
+   low, as that FD pumps, and lock at cycle 226. The pull-in deck had left
+   ``num_threads`` to ngspice, and that copy took 28.7 CPU minutes on
+   several threads and 16.9 on one. The deck now sets one thread, as the
+   block decks do.
+
+   On the drawn detector of the merged branch (commit c27e7e6, ``signoff
+   sim benches/pullin.toml pullin --corner tt -D starts=-4 -D cycles=300
+   -j 1 --out build/pullin_tt``) the transistors follow the model, as the
+   following table shows. Every figure is counted as the logic counts, at
+   the falling reference edge.
+
+   ===========================  ============  =====
+   Figure, 4% below at tt       Transistors   Model
+   ===========================  ============  =====
+   Slips                        2             2
+   FD cycles, all up            4             4
+   First and last FD cycle      22 and 25     24 and 27
+   Cycles with ``q2`` low       18            15
+   ``q2`` high from cycle       30            28
+   Lock, cycles                 125           129
+   ===========================  ============  =====
+
+   The first slip begins at the release and gets no FD cycle in either.
+   The transistor run took 31.1 CPU minutes and the whole bench 32.6 (32.0
+   minutes of wall time), with the machine's load near seven. An earlier
+   run of the same deck at a lower load took 21.7 CPU minutes, but its
+   gate started unknown (6.8). ``make pullin`` runs eight such starts, two
+   at a time at each corner, about three to four CPU hours, and its bench
+   time-out is 120 minutes a corner.
 
 9 Model
 -------
