@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from bundl import rtl_bench
 from bundl.rtl_bench import CORNERS, LOGIC_CASES, BenchError, CaseResult, parse_case, parse_reset, worst_pullin
 
 # ----------------------------------------------------------------------
@@ -231,3 +232,22 @@ def test_scaled_set_is_the_typical_set_scaled(name):
     for key, value in typical.items():
         expected = value * factor if key.startswith("ring_f_") else value
         assert scaled[key] == pytest.approx(expected, rel=1e-8), key
+
+
+# Listed misses
+def test_listed_miss_counts_apart_from_failures():
+    failures, listed = rtl_bench.split_misses(["ref_step_early", "outsel"])
+    assert failures == ["outsel"]
+    assert listed == ["ref_step_early"]
+
+
+def test_unlisted_misses_all_fail_in_either_order():
+    for missed in (["outsel", "dead_ring"], ["dead_ring", "outsel"]):
+        failures, listed = rtl_bench.split_misses(missed)
+        assert sorted(failures) == ["dead_ring", "outsel"]
+        assert listed == []
+
+
+def test_listed_miss_naming_no_case_fails():
+    with pytest.raises(rtl_bench.BenchError):
+        rtl_bench.split_misses(["outsel"], {"no_such_case": "garbled list"})
