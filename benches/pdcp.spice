@@ -180,7 +180,7 @@ foreach vfilt 0.5 0.9 1.3
     end
 
 * Next zero
-* The charge is good to about 0.05 fC, so points a few ps apart can give
+* The charge is good to about 0.1 fC, so points a few ps apart can give
 * a flat secant. The nominal slope stands in below a quarter of it.
     let slope = 20e-6
     let base_phase = $phase

@@ -1714,6 +1714,206 @@ stated.
    while designing, it gave the same 197.2 ps at 1.3 V, -13.9 ps at 0.5 V
    and -36.5 ps at 0.9 V.
 
+7.19 Operating points of the detector-pump bench
+   From ngspice's default start Newton's method failed within its 400
+   iterations at nearly every operating point of the detector-pump
+   bench, and dynamic gmin stepping took over: in 28 of the 28 analyses
+   at tt, 25 at ``slow_cold`` and 13 at ``fast_hot`` in the runs of
+   1bd3ef0 in 7.20, each about 1.6 s and 1100 iterations at
+   ``slow_cold``. With ``pump_en`` low the standby switches tie the held
+   ``cp`` and ``fd`` to the hold buffer, and at ``slow_cold`` the UP
+   stack rests near vdd behind its HVT switches (``uh`` at 1.32 V with
+   the filter at 0.9 V, against 0.96 V at tt). Gmin stepping is where an
+   xhigh_po resistor's body expression overflowed in one mismatch sample
+   (7.4), and where one ``slow_cold`` sample of an earlier 20-sample run
+   was voided the same way.
+
+   The bench now gives 29 analog nets of the detector a starting solution
+   (``.nodeset``): the ``slow_cold`` solution without mismatch, fitted by
+   a quadratic in the filter voltage through 0.5, 0.9 and 1.3 V. The
+   filter voltage is a parameter that the control section sets with
+   ``alterparam`` and ``reset``, so the start follows it. ``rn`` is left
+   free, because with it sample 17 at ``slow_cold`` and 1.3 V, where
+   mismatch had moved it from 0.68 to 0.53 V, still needed gmin stepping
+   in the first 20-sample run. Design-time decks of the operating points
+   alone (the bench's circuit at 0.5, 0.9 and 1.3 V, without mismatch and
+   with the seeds of samples 1 to 20) converged by Newton's method in 30
+   to 52 iterations at tt, ``slow_cold`` and ``fast_hot``, 189 points
+   with no gmin stepping, and at ``slow`` with the seeds tried. At
+   ``fast`` (1.89 V, −40 °C) they do not: there Newton's method also
+   needs the states inside the kit flip-flops, whose net names follow the
+   extraction, so gmin stepping still runs there, as before. No row runs
+   mismatch samples at ``fast``.
+
+   Several starts failed first. Values from tt needed gmin stepping at
+   ``slow_cold``, lines in the filter voltage at 0.5 and 1.3 V, and the
+   0.9 V solution moved to the other voltages at 0.5 V. A dc sweep of the
+   filter voltage, to carry each solution to the next voltage, needed
+   gmin stepping at six of its eight steps and took 11 s, and a transient
+   from zero had not settled the replica node after 3 µs. With KLU,
+   Newton's method failed from the same start at every point at
+   ``slow_cold``, although its charges agreed with SPARSE's within 1e-5,
+   so the deck stays on SPARSE 1.3. A nodeset on a net that the detector
+   no longer has draws a warning from ngspice and is ignored.
+
+   The start also fixes the state of the flip-flops at the operating
+   point, which gmin stepping had left to chance. At tt and 0.5 V Q2 now
+   starts high instead of low, and the charge at phase 0 moved from 1.235
+   to 1.199 fC (1.8 ps), because the cycles after the start still settle
+   (7.20). The pumps still start after the first reference edge.
+
+7.20 Phase search of the detector-pump bench
+   The bench found the zero of the net charge a cycle with three
+   transients at each filter voltage (7.18), nine a run beside its twelve
+   .ac runs, and took 98 to 120 s of analysis a run without mismatch
+   here, and about 4 CPU minutes a run in the clean-clone run of 55ec9b5
+   (architecture, section 5). Sweeps of its transient over the phase
+   (design-time decks from the runs of 1bd3ef0) showed that the charge is
+   not linear to a picosecond near the phase where the UP and DN edges
+   meet. At ``fast_hot`` and 0.9 V its slope over steps of 50 ps ran from
+   13.6 to 30.7 aC/ps between −150 and +150 ps and from 18 to 21 aC/ps
+   outside, and at ``slow_cold`` and 0.9 V over steps of 25 ps from 5.4
+   to 24.7 aC/ps between 0 and 250 ps. A line through 0 and 200 ps put
+   the zero at −143.8 ps at ``fast_hot`` and 0.9 V, where the sweep gave
+   −85.9 ps, and at −71.2 ps at tt and 1.3 V, where the search gives
+   −50.1 ps. The last secant ran through the first point whenever that
+   lay on the other side of zero (7.18), so it spanned 19 to 144 ps here,
+   and at ``fast_hot`` and 0.9 V the bench read −97.8 ps against −92.3 ps
+   from the sweep with its skew.
+
+   The charge itself is good to about 0.1 fC at a reltol of 1e-4. At
+   ``slow_cold`` and 0.9 V the three-cycle charge read −96.0, −97.4,
+   +16.5, +131.0 and +237.3 aC from 140 to 160 ps in steps of 5 ps, and
+   at a reltol of 1e-5 −68.0, +24.6, +134.4, +229.7 and +328.5 aC, a zero
+   at 143.7 ps against about 149 ps. Any change of the phase points thus
+   moves an answer by a few ps. The cycles in the window also still
+   settle. At ``fast_hot``, 0.9 V and −90 ps a 1 µs run read +0.40,
+   +0.05, −0.16 and −0.27 fC in the first four cycles after the pumps
+   start, −0.34 fC in the sixth and −0.145 fC after fifty, and the
+   window's mean of cycles two to four, −0.128 fC, lies within 0.02 fC
+   (0.9 ps) of the settled charge there. The reltol and window rules of
+   7.6 are kept.
+
+   The search now starts each voltage at the zero of the voltage before
+   (0 ps at 0.5 V) and steps by the nominal 20 µA, then by secant through
+   the nearest measured points on either side of zero, or through the
+   last two while all lie on one side. A secant below 5 µA, which the
+   noise gives for points a few ps apart, yields to the nominal slope.
+   The zero stands once it lies within 10 ps of a measured point and
+   within 2 ns, where both pulses last. A search that has not ended after
+   six transients prints no figure, so its row fails. The offset adds the
+   skew measured at the nearest point, as before. One source now holds
+   ``cp``, ``fd`` and ``vctrl``, so its current is the net charge, and
+   the replica and hold-buffer figures moved to the hold bench (7.21).
+
+   The following table compares the offsets without mismatch (``signoff
+   sim signoff/detector.toml pdcp --corner C --samples 0``, before on
+   1bd3ef0 and after on 864b55a), with the transients each search took.
+
+   ===========  ======  =========  =========  ===========
+   Corner       Filter  Before     After      Transients
+   ===========  ======  =========  =========  ===========
+   tt           0.5 V   −67.2 ps   −65.0 ps   3, 2
+   tt           0.9 V   −18.0 ps   −16.8 ps   3, 3
+   tt           1.3 V   −56.3 ps   −56.0 ps   3, 3
+   slow_cold    0.5 V   −61.4 ps   −62.4 ps   3, 2
+   slow_cold    0.9 V   138.5 ps   140.4 ps   3, 3
+   slow_cold    1.3 V   113.5 ps   115.1 ps   3, 2
+   fast_hot     0.5 V   −85.5 ps   −84.4 ps   3, 2
+   fast_hot     0.9 V   −97.8 ps   −91.7 ps   3, 2
+   fast_hot     1.3 V   −100.7 ps  −98.2 ps   3, 2
+   ===========  ======  =========  =========  ===========
+
+   Eight of the nine agree within 3 ps, and the differences come from the
+   flip-flops' start (1.8 ps at tt and 0.5 V, 7.19), from the noise when
+   the points move, and from the old last secant across the bend. The 6.1 ps
+   at ``fast_hot`` and 0.9 V is the last: the new search ends on
+   points 11 ps apart and reads 0.6 ps from the sweep.
+
+   Run side by side at ``slow_cold`` without mismatch, on a machine
+   loaded to about 7.6, the bench of 1bd3ef0 took 188.6 s of analysis
+   (3.2 CPU minutes for the ``signoff sim`` process) and this one 62.7 s
+   (1.2 minutes). Alone, at a load of about 3.5, it took 67.4, 64.4 and
+   50.6 s of analysis at tt, ``slow_cold`` and ``fast_hot`` (77, 74 and
+   58 s for the process), against 116.4, 120.3 and 98.1 s before. The
+   analysis times are the sum of the three that the log prints, one for
+   each filter voltage, because ``reset`` restarts the count.
+
+   With the 20 mismatch samples at ``slow_cold`` (``signoff sim
+   signoff/detector.toml pdcp --corner slow_cold --out build/sc20 -j 2``
+   on 864b55a) no operating point needed gmin stepping and no sample was
+   voided. The searches took 6 to 9 transients and 57 to 106 s of
+   analysis a sample, two at a time at a load of 7 to 9. The following
+   table gives each sample's offsets.
+
+   ======  ==========  ==========  ==========  ==========  ==========
+   Sample  0.5 V       0.9 V       1.3 V       Figure      Transients
+   ======  ==========  ==========  ==========  ==========  ==========
+   1       78.8 ps     78.2 ps     145.7 ps    145.7 ps    6
+   2       −173.0 ps   125.1 ps    −155.5 ps   173.0 ps    6
+   3       −136.1 ps   137.7 ps    −51.4 ps    137.7 ps    8
+   4       −48.4 ps    65.7 ps     109.1 ps    109.1 ps    9
+   5       −49.2 ps    212.6 ps    272.3 ps    272.3 ps    8
+   6       35.5 ps     90.3 ps     221.8 ps    221.8 ps    9
+   7       −246.9 ps   82.7 ps     −82.3 ps    246.9 ps    7
+   8       −142.2 ps   66.4 ps     73.4 ps     142.2 ps    6
+   9       −139.6 ps   −138.3 ps   −262.6 ps   262.6 ps    6
+   10      −51.4 ps    211.8 ps    115.9 ps    211.8 ps    8
+   11      −119.7 ps   −88.0 ps    −141.7 ps   141.7 ps    8
+   12      −33.4 ps    83.4 ps     132.3 ps    132.3 ps    7
+   13      −25.0 ps    234.2 ps    100.2 ps    234.2 ps    9
+   14      −12.1 ps    174.0 ps    299.2 ps    299.2 ps    8
+   15      −189.8 ps   60.1 ps     −51.5 ps    189.8 ps    9
+   16      116.4 ps    196.5 ps    324.0 ps    324.0 ps    6
+   17      −199.0 ps   −60.9 ps    −102.9 ps   199.0 ps    8
+   18      75.3 ps     146.0 ps    299.2 ps    299.2 ps    7
+   19      −194.9 ps   142.6 ps    133.1 ps    194.9 ps    6
+   20      −141.0 ps   215.2 ps    51.7 ps     215.2 ps    7
+   ======  ==========  ==========  ==========  ==========  ==========
+
+   Sample 16 misses the 300 ps of ``static_phase_low_supply`` at 1.3 V.
+   A sweep of that sample there (300 to 345 ps in steps of 15 ps) puts
+   the zero at 328.4 ps, 321.7 ps with its skew, against 324.0 ps from
+   the search. The bench of 1bd3ef0 read 313.8 ps for that sample (a
+   design-time deck with its seed), and 184.4 ps at 0.9 V against
+   196.5 ps now: its last secant ran through
+   the first point whenever that lay on the other side of zero, here
+   from 0 to 356 ps.
+
+7.21 Hold bench
+   The replica loop's and the hold buffer's .ac runs left the
+   detector-pump bench for ``benches/hold.spice``, bench ``hold`` of the
+   loop's configuration, so the detector's configuration runs the static
+   phase alone. Its rows ``replica_margin``, ``hold_bandwidth`` and
+   ``hold_peaking`` read ``hold.replica_pm_deg``, ``hold.hold_bw_mhz`` and
+   ``hold.hold_peak_db``. The deck is the old .ac part, with the clocks
+   held at their levels before a reference edge, pumping and in standby
+   at 0.5, 0.9 and 1.3 V, and with a starting solution as in 7.19 from
+   its own ``slow_cold`` runs, in which the nets that pumping and
+   standby rest differently follow a mode parameter. Its operating points
+   needed no gmin stepping at tt, ``slow``, ``slow_cold`` and
+   ``fast_hot``, and still do at ``fast``.
+
+   The following table gives its figures from ``signoff sim
+   signoff/bundl.toml hold --corner C`` on 864b55a, with the CPU time of
+   that process, extraction included.
+
+   ===========  ==============  ==============  ============  ======
+   Corner       Replica margin  Hold bandwidth  Hold peaking  CPU
+   ===========  ==============  ==============  ============  ======
+   tt           72.78°          36.49 MHz       0.129 dB      26 s
+   slow         75.30°          26.42 MHz       0.118 dB      27 s
+   fast         70.30°          51.38 MHz       0.269 dB      93 s
+   slow_cold    76.76°          26.33 MHz       0.046 dB      21 s
+   fast_hot     80.76°          44.40 MHz       0.773 dB      26 s
+   ===========  ==============  ==============  ============  ======
+
+   The detector-pump bench of 1bd3ef0 in the same configuration
+   (``--samples 0``) gave 72.77°, 36.49 MHz and 0.129 dB at tt and
+   76.76°, 26.33 MHz and 0.047 dB at ``slow_cold``, in 126 and 135 s of
+   CPU. The worst are 70.3° at ``fast``, 26.3 MHz at ``slow_cold`` and
+   0.77 dB at ``fast_hot``, as in the clean-clone run of 55ec9b5.
+
 8 Logic
 -------
 
