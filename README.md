@@ -11,13 +11,12 @@ It is a dual-loop ring PLL: a 50 MHz reference drives a linear phase detector
 merged with its V/I converter and a sampling frequency detector side by side.
 The phase detector's pump feeds a third-order passive filter through R1, and
 the frequency detector's pump, four times stronger, feeds the top plate of C1
-directly. In the loop model and the behavioural loop the frequency
-detector pumps for the first four reference cycles of each cycle slip, with
-the sign of the side by which the phase left the detector's window, and for
-one cycle in eight while the phase dwells next to that side. The transistor
-detector still pumps in every cycle of a slip: three drawn circuits of the
-new detector followed it on transistors, but each made the sign-off run too
-long and was taken back out (design notes, sections 5.15, 5.18 and 5.19). The filter's output tunes a three-stage current-starved
+directly. The frequency detector pumps for four reference cycles of each
+cycle slip, with the sign of the side by which the phase left the
+detector's window, and for one cycle in eight while the phase dwells next
+to that side. That rule is written once, as `bundl_fd_gate` in the logic,
+which drives the detector's `fd_en`, and the transistor detector, the
+model, the logic bench and the behavioural loop all take it from there. The filter's output tunes a three-stage current-starved
 ring with a 3-bit band bank, and a divide-by-16 of TSPC stages and a latch stage returns
 quadrature clocks to the detectors. The control logic on the reference clock
 starts the core, searches the band, detects lock and runs standby. The
@@ -29,7 +28,7 @@ yet, and `signoff/pending` lists them with every other open item.
 ```
 ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬─ C1 ──┬── C2, R2 C3 ──> vctrl ──> ring ──┬──> outbuf ──> clk_out
          └──> FD + pump (80 uA) ──> fd ──hold───────┘ (top plate)           band[2:0]     │
-                  ^   q2 q3 to logic                                                        │
+                  ^   q1 q2 q3 to logic, fd_en from it                                      │
                   └──── div_i, div_q <──── divide by 16 (TSPC x3, latch) <──────────────────┘──> Gray counter (logic)
 ```
 
@@ -145,7 +144,7 @@ and Verilator where the machine lacks them.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Netlists the schematics, runs the ring and loop benches at the typical corner side by side, writes `doc/plots/tuning_curves.png` and `doc/plots/lock_transient.png`, and prints the table of what is met and open at that corner, whatever the verdict |
+| `make lock` | Netlists the schematics, draws the detector's layout, runs the ring and loop benches at the typical corner side by side, writes `doc/plots/tuning_curves.png` and `doc/plots/lock_transient.png`, and prints the table of what is met and open at that corner, whatever the verdict |
 | `make test` | What CI runs: the detector's layout from its script, the pytest suite of the measurement and model code beside `signoff run` of `signoff/bundl.toml`, `signoff run` of every other configuration in `signoff/` once that run reaches its faults or ends, each whole, then their logs and the list of open items |
 
 `make layout` writes `build/layout/detector.gds` from `layout/detector.tcl`
@@ -155,8 +154,11 @@ with Magic, and `make layout-plot` renders it to
 of the ranges (`doc/crossings.rst`), `make startup-sweep` starts the ring
 from its stopped state over the ranges (about 45 minutes with four jobs),
 `make pullin` compares the model's pull-in through the frequency detector
-with the transistor detector and filter from 1.5% off at tt (about 30
-minutes on two cores), and `make behav` runs the behavioural loop of
+with the transistor bias, detector and filter around the fitted ring, with
+the logic's FD gate co-simulated from its SystemVerilog through
+`d_cosim`, from 1.5% and 4% below and above 800 MHz at tt and 4% below
+and above at `slow` and `fast` (about 30 CPU minutes a start, eight
+starts), and `make behav` runs the behavioural loop of
 `benches/loop_behav.spice`, which needs only ngspice. All Python
 packages named here were served by the registry, so none was replaced.
 
@@ -178,10 +180,10 @@ failing item is listed in `signoff/pending`.
 | `xschem/` | Leaf cells: bias, vco, divider, detector, filter, outbuf |
 | `layout/` | `detector.tcl`, the Magic script that draws the detector, and `render.py`, which plots its GDS |
 | `spice/` | `bundl_core.spice`, the hand-written core with estimated wire loads, the settling run's core with the fitted ring and divider, and the behavioural blocks |
-| `rtl/` | `bundl_ctrl`, with its Gray counter and reference-loss watch in the `div_i` domain |
+| `rtl/` | `bundl_ctrl`, with its Gray counter, reference-loss watch in the `div_i` domain and the FD gate `bundl_fd_gate`, and the gate's wrapper for `d_cosim` |
 | `model/` | The real-number model of the analog core and its two model benches |
 | `tb/` | The logic bench around the model (Verilator) and the reset test (Icarus) |
-| `benches/` | The ring, start-up, detector-pump and behavioural-loop decks, the start-up sweep, and the crossings and pull-in configurations |
+| `benches/` | The ring, start-up, detector-pump, hold and behavioural-loop decks, the start-up sweep, and the crossings and pull-in configurations |
 | `bundl/` | Measurement code, the core's deck text and block measurements shared by the loop, model, pump and pull-in benches, the loop equations and the logic bench's runner |
 | `tests/` | pytest tests, their own cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
