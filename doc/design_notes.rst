@@ -2432,6 +2432,44 @@ stated.
    at a time at each corner, about three to four CPU hours, and its bench
    time-out is 120 minutes a corner.
 
+8.14 Pull-in on transistors with the gate, against the model
+   ``make pullin``'s starts were run one at a time, each as ``signoff sim
+   benches/pullin.toml pullin --corner C -D starts=S`` with 300 reference
+   cycles, on a fresh clone of c03ccd6 (tt 1.5% below and above, tt 4%
+   above, ``slow`` 4% below), and tt 4% below on c27e7e6, whose deck is
+   the same. Each transistor run took 28.9 to 31.1 CPU minutes, and each
+   start's whole bench about 32, four or five of them side by side with
+   other work on the machine. The figures are in the following table.
+   Slips and FD cycles are counted as the logic counts them, and the
+   settled cycle is the first from which the phase stays in the lock band
+   with Q2 high for the rest of the hold.
+
+   ========  =======  =====================  =====================
+   Corner    Start    Transistors            Model
+                      slips, FD, settled     slips, FD, settled
+   ========  =======  =====================  =====================
+   tt        −4%      2, 4 up, 125           2, 4 up, 129
+   tt        −1.5%    1, 1 down, 153         1, none, 45
+   tt        +1.5%    1, 1 down, 89          1, 1 down, 95
+   tt        +4%      2, 1 down, 133         2, 4 down, 140
+   slow      −4%      2, 6 up, 172           2, 4 up, 49
+   ========  =======  =====================  =====================
+
+   Two starts meet the goal of the model within ten cycles of the
+   transistors, and three of the transistor runs settle later than the
+   128 cycles of the pull-in row. At tt from 1.5% below the transistor FD
+   pumped one cycle down, against the frequency error, in the last cycle
+   before the phase came back into the window, where the model pumped
+   none. From 4% above it pumped one cycle where the gate asked for four,
+   and at ``slow`` from 4% below six where it asked for four. The gate's
+   ``fd_en`` comes through the co-simulation's bridge and the detector's
+   retiming flop, so a cycle in which Q2 returns next to the edge that
+   retimes ``fd_en`` can pump with a sign that Q3 took a cycle later than
+   the model's. The cause is not found yet, and the comparison stays open
+   (``pullin_agreement``). The starts 4% above at ``slow`` and 4% below
+   and above at ``fast`` were started beside the clean-clone CI run and
+   had not ended when this note was written.
+
 9 Model
 -------
 
