@@ -2460,12 +2460,11 @@ stated.
    128 cycles of the pull-in row. At tt from 1.5% below the transistor FD
    pumped one cycle down, against the frequency error, in the last cycle
    before the phase came back into the window, where the model pumped
-   none. From 4% above it pumped one cycle where the gate asked for four,
-   and at ``slow`` from 4% below six where it asked for four. The gate's
-   ``fd_en`` comes through the co-simulation's bridge and the detector's
-   retiming flop, so a cycle in which Q2 returns next to the edge that
-   retimes ``fd_en`` can pump with a sign that Q3 took a cycle later than
-   the model's. The cause is not found yet, and the comparison stays open
+   none. From 4% above it pumped one FD cycle against the model's four,
+   and at ``slow`` from 4% below six against four. The runs' waveforms of
+   ``fd_en``, Q2 and Q3 were not read yet, so it is not known whether the
+   gate asked for those cycles or the detector pumped them on its own. The
+   comparison stays open
    (``pullin_agreement``). The starts 4% above at ``slow`` and 4% below
    and above at ``fast`` were started beside the clean-clone CI run and
    had not ended when this note was written.
