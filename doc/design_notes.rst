@@ -2461,10 +2461,19 @@ stated.
    pumped one cycle down, against the frequency error, in the last cycle
    before the phase came back into the window, where the model pumped
    none. From 4% above it pumped one FD cycle against the model's four,
-   and at ``slow`` from 4% below six against four. The runs' waveforms of
-   ``fd_en``, Q2 and Q3 were not read yet, so it is not known whether the
-   gate asked for those cycles or the detector pumped them on its own. The
-   comparison stays open
+   and at ``slow`` from 4% below six against four. The waveforms of
+   ``fd_en``, Q2 and Q3 of the first two starts, read afterwards, show
+   that the gate asked for every FD cycle the transistors pumped. From
+   1.5% below, Q2 was high for the two cycles after the divider's
+   release and low from the third to the twentieth, Q3 was low (down)
+   throughout, and ``fd_en`` rose once, in the nineteenth cycle, as a
+   dwell pulse with Q3's sign. That slip began with the pumps, so it got
+   no burst, but the dwell count still ran. From 4% above, the second slip's
+   burst was cut to one cycle because Q2 came back high after two
+   samples, where the model's slip lasted long enough for four. So the
+   detector follows the gate, and the model and the transistors part in
+   the phase's path outside the window and in Q3's sign at the release.
+   The ``slow`` start was not read. The comparison stays open
    (``pullin_agreement``). The starts 4% above at ``slow`` and 4% below
    and above at ``fast`` were started beside the clean-clone CI run and
    had not ended when this note was written.
