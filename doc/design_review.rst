@@ -565,10 +565,15 @@ covering run not yet made in this project reads "not run yet".
        pumps only while Q2 is low and the retimed gate is high. The model
        takes ``fd_en`` and keeps no copy of the rule (architecture,
        section 2.1).
-     - ``make pullin``, the transistor bias, detector and filter with the
-       logic's gate co-simulated against the model, from 1.5% and 4% off
-       on both sides at tt and 4% at ``slow`` and ``fast``: not run yet.
-       ``logic_bench`` and ``pullin_worst`` on the gate: not run yet.
+     - ``make pullin``'s starts, the transistor bias, detector and filter
+       with the logic's gate co-simulated against the model: five of the
+       eight starts were run, and two agree within ten cycles (design
+       notes, section 8.14). The comparison stays open as
+       ``pullin_agreement``. The detector's FD on transistors against
+       the gate: the check decks of design notes, section 5.22.
+       ``logic_bench`` and ``pullin_worst`` on the gate: the logic bench
+       on 0c463ad, 170 cases with no failure besides the listed miss
+       ``ref_step_early``, worst pull-in 103 cycles (section 8.12).
    * - B2
      - The mismatch samples run at tt only. On the extracted detector
        ``slow_cold`` read up to 313.8 ps and ``fast_hot`` up to 290 ps,
@@ -581,8 +586,10 @@ covering run not yet made in this project reads "not run yet".
        to DN current), for which the detector's devices are sized from
        their areas (architecture, section 5).
      - ``static_phase`` and ``static_phase_low_supply`` in the
-       ``detector`` configuration: not run yet. The project's copy of the
-       detector's limits does not hold the second row yet.
+       ``detector`` configuration. The 20 samples at ``slow_cold`` read up
+       to 324.0 ps in a design-time run (design notes, section 7.20), so
+       the second row stays in ``signoff/pending`` with the attempts of
+       section 5.20; the resizing to the budget is not landed.
    * - B3
      - ``slow_cold`` sample 13 was voided by an ngspice error in the
        detector-pump bench's standby operating point (``out of range for
@@ -591,8 +598,9 @@ covering run not yet made in this project reads "not run yet".
      - serious
      - A starting solution for the standby operating points.
      - ``static_phase_low_supply`` at ``slow_cold``, in which any voided
-       sample fails the row: not run yet. ``pdcp_standby_op`` stays in
-       ``signoff/pending`` until then.
+       sample fails the row. The bench's starting solution (design notes,
+       section 7.19) ran all 20 samples there with no ngspice error and no
+       gmin stepping in a design-time run.
    * - B4
      - ``agree_settle`` rose from 5 to 7% on the schematic detector to
        17.8% at tt and 18.3% at ``slow`` on the extracted one, near its
@@ -601,8 +609,10 @@ covering run not yet made in this project reads "not run yet".
      - serious
      - What the extraction adds that the block measurements miss is
        found and measured into the model.
-     - ``agree_settle`` at every corner, with 10% as the project's aim:
-       not run yet.
+     - ``agree_settle`` at every corner, with 10% as the project's aim.
+       The cause is under study (the PD's charge beyond the pump currents
+       times the pulse widths, measured over the phase) and is not in the
+       model yet, so the aim stays open as ``agree_settle_aim``.
    * - B5
      - The bias block's ``xm5`` (``pfet_01v8``, W 0.42 µm, L 20 µm) lay in
        a model bin whose Pclm is negative at ss, a fatal BSIM check that
@@ -632,7 +642,9 @@ covering run not yet made in this project reads "not run yet".
      - A fifth line of 50 ps (1 fC) for switch charge, and each PD
        stack's inner nodes rest on the OTA-held node while the stack is
        off (architecture, section 5).
-     - ``static_phase_low_supply``: not run yet.
+     - ``static_phase_low_supply``, which stays in ``signoff/pending``.
+       The charge that each closing shares with ``cp`` on the drawn
+       detector is not measured yet.
    * - B8
      - The plan gave the detector-pump bench 1 minute a sample against
        about 4 measured. With 60 runs in the detector's configuration, 24
@@ -643,8 +655,10 @@ covering run not yet made in this project reads "not run yet".
        static phase search, and the budget is restated from measured
        times: 60 minutes of wall time with every part built, aiming at 30
        (architecture, section 5).
-     - The README's stage and bench times for the run it names: not run
-       yet with these changes.
+     - The detector-pump bench took 1.1 to 1.3 CPU minutes a run
+       (design notes, section 7.20), with the replica and hold-buffer
+       figures in a hold bench of their own (section 7.21), and the
+       README states the wall time of the clean-clone run it names.
    * - B9
      - The pull-in comparison ran at tt only, where four FD cycles move the
        ring by 4.8%, against 2.8% at ``slow`` and 7.6% at ``fast``, and a
@@ -653,8 +667,10 @@ covering run not yet made in this project reads "not run yet".
      - Starts from 1.5% and 4% off on both sides at tt and from 4% off at
        ``slow`` and ``fast``, each with the phase outside the window
        (architecture, section 6).
-     - ``make pullin``, recorded in the design notes against the model:
-       not run yet.
+     - ``make pullin``, recorded in the design notes against the model
+       (section 8.14): tt from 1.5% and 4% below and above and ``slow``
+       from 4% below were run; ``slow`` 4% above and ``fast`` had not
+       ended when the notes were written.
    * - B10
      - In lock Q3 holds the sign of the lock position's Q1. A 7 ns step of
        the reference's phase takes Q2 low on the other side, and four FD
@@ -664,9 +680,12 @@ covering run not yet made in this project reads "not run yet".
      - A burst starts only when the first sample outside the window lies
        in the quadrant next to the side that Q3 names, with Q1 the inverse
        of Q3 (architecture, section 2.1).
-     - ``logic_bench`` cases with a 7 ns step of the reference's phase in
-       lock in both directions, in which no FD cycle pumps against the
-       phase error: not run yet.
+     - ``logic_bench`` cases ``ref_step_late`` and ``ref_step_early``, in
+       which no FD cycle pumps against the phase error. The late step
+       passes. The early step lands beside the side Q3 names, bursts as a
+       slip would and takes the ring to 844.8 MHz with ``clk_out`` live,
+       so it is a listed miss (``ref_step_early`` in
+       ``signoff/pending``, design notes, section 8.12).
    * - (also seen)
      - With the reference 3% fast (51.5 MHz) at ``slow_cold``, the search
        chose band 0 by its count at ``vmid``, whose floor of 828 MHz lies
