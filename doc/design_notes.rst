@@ -2435,11 +2435,11 @@ stated.
 8.14 Pull-in on transistors with the gate, against the model
    ``make pullin``'s starts were run one at a time, each as ``signoff sim
    benches/pullin.toml pullin --corner C -D starts=S`` with 300 reference
-   cycles, on a fresh clone of c03ccd6 (tt 1.5% below and above, tt 4%
-   above, ``slow`` 4% below), and tt 4% below on c27e7e6, whose deck is
-   the same. Each transistor run took 28.9 to 31.1 CPU minutes, and each
-   start's whole bench about 32, four or five of them side by side with
-   other work on the machine. The figures are in the following table.
+   cycles, on a fresh clone of c03ccd6 (seven starts), and tt 4% below on
+   c27e7e6, whose deck is the same. Each transistor run took 23.2 to 31.1
+   CPU minutes, and each start's whole bench about 2 more, four to six of
+   them side by side with other work on the machine, so the eight starts
+   of ``make pullin`` take about four CPU hours. The figures are in the following table.
    Slips and FD cycles are counted as the logic counts them, and the
    settled cycle is the first from which the phase stays in the lock band
    with Q2 high for the rest of the hold.
@@ -2453,11 +2453,15 @@ stated.
    tt        +1.5%    1, 1 down, 89          1, 1 down, 95
    tt        +4%      2, 1 down, 133         2, 4 down, 140
    slow      −4%      2, 6 up, 172           2, 4 up, 49
+   slow      +4%      2, 5 down, 140         2, 5 down, 130
+   fast      −4%      2, 4 up, 133           1, none, 119
+   fast      +4%      1, 1 down, 112         1, none, 112
    ========  =======  =====================  =====================
 
-   Two starts meet the goal of the model within ten cycles of the
-   transistors, and three of the transistor runs settle later than the
-   128 cycles of the pull-in row. At tt from 1.5% below the transistor FD
+   Four starts meet the goal of the model within ten cycles of the
+   transistors (tt 4% below and 1.5% above, ``slow`` 4% above, ``fast``
+   4% above), and five of the transistor runs settle later than the 128
+   cycles of the pull-in row, at most 172 cycles. At tt from 1.5% below the transistor FD
    pumped one cycle down, against the frequency error, in the last cycle
    before the phase came back into the window, where the model pumped
    none. From 4% above it pumped one FD cycle against the model's four,
@@ -2474,9 +2478,8 @@ stated.
    detector follows the gate, and the model and the transistors part in
    the phase's path outside the window and in Q3's sign at the release.
    The ``slow`` start was not read. The comparison stays open
-   (``pullin_agreement``). The starts 4% above at ``slow`` and 4% below
-   and above at ``fast`` were started beside the clean-clone CI run and
-   had not ended when this note was written.
+   (``pullin_agreement``). The last three starts ran beside a clean-clone
+   CI run at the lowest priority.
 
 9 Model
 -------

@@ -566,8 +566,8 @@ covering run not yet made in this project reads "not run yet".
        takes ``fd_en`` and keeps no copy of the rule (architecture,
        section 2.1).
      - ``make pullin``'s starts, the transistor bias, detector and filter
-       with the logic's gate co-simulated against the model: five of the
-       eight starts were run, and two agree within ten cycles (design
+       with the logic's gate co-simulated against the model: all eight
+       starts were run, and four agree within ten cycles (design
        notes, section 8.14). The comparison stays open as
        ``pullin_agreement``. The detector's FD on transistors against
        the gate: the check decks of design notes, section 5.22.
@@ -668,9 +668,8 @@ covering run not yet made in this project reads "not run yet".
        ``slow`` and ``fast``, each with the phase outside the window
        (architecture, section 6).
      - ``make pullin``, recorded in the design notes against the model
-       (section 8.14): tt from 1.5% and 4% below and above and ``slow``
-       from 4% below were run; ``slow`` 4% above and ``fast`` had not
-       ended when the notes were written.
+       (section 8.14): all eight starts were run, and four agree within ten
+       cycles.
    * - B10
      - In lock Q3 holds the sign of the lock position's Q1. A 7 ns step of
        the reference's phase takes Q2 low on the other side, and four FD
