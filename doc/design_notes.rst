@@ -2129,6 +2129,17 @@ stated.
    ``settle.raw``, fails the target with that message and no traceback.
    ``make lock`` itself was not run.
 
+7.23 Pending row of a row that was met
+   The clean-clone run of ``.ci/run`` on e3205f9 failed the ``detector``
+   configuration although both of its rows were met (``static_phase``
+   273.8 ps at tt, ``static_phase_low_supply`` 295.9 ps at ``fast_hot``,
+   sample 13), because ``signoff/pending`` still listed
+   ``static_phase_low_supply`` from a design-time run of 20 samples at
+   ``slow_cold`` on the detector before its FD was gated (324.0 ps, 7.20).
+   signoff fails a pending row under which nothing fails. The row was
+   taken out of ``signoff/pending``, and the run was stopped in the
+   ``bundl`` configuration's faults and made again.
+
 8 Logic
 -------
 
