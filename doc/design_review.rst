@@ -624,7 +624,7 @@ covering run not yet made in this project reads "not run yet".
      - The bias cell at ss outside signoff with the check on, and the
        start-up bench at ``slow_cold``, pump and model benches at
        ``slow`` and ring bench at tt, on 422f358 (design notes, section
-       1.6). The loop bench at ss: not run yet.
+       1.6). The loop bench at ss: the clean-clone run of fbce9a9.
    * - B6
      - The review table still said "pending" for parts built since: the
        pump and loop gain rows, the logic bench, the static phase and

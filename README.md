@@ -34,76 +34,78 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 
 ## 1 Results
 
-The `bundl` figures below come from the clean-clone run of `.ci/run` on
-commit 55ec9b5 (a fresh clone of main with the shared documents beside it,
-an empty `HOME`, and no other work on the machine). It passed in 26.3
-minutes of wall time, with SIGNOFF OPEN for `bundl` and only the items of
-`signoff/pending` open. Its `detector` configuration failed the
-`static_phase` row only because that bench still held the transistor bias
-and filter, which have no layout. Commit 2450af0 changed the `detector`
-configuration alone, to judge the extracted detector with behavioural bias
-and filter (design notes 5.21); its `static_phase` figure in the table
-comes from a design-time `signoff run signoff/detector.toml` on a fresh
-clone of 2450af0, which ended SIGNOFF PASS for `detector` (DRC, LVS, extraction, its spec
-row and its fault), its spec checks taking 1220 s.
+The figures below come from the clean-clone run of `.ci/run` on commit
+fbce9a9 (a fresh clone of main with a read-only copy of the shared documents
+beside it and an empty `HOME`), which passed in 34.8 minutes of wall
+time. Both configurations ended SIGNOFF OPEN, with only the items of
+`signoff/pending` open: the `bundl` configuration's spec checks took 1290 s
+and the `detector` configuration's 498 s. An earlier run on e3205f9
+gave the same `bundl` rows and met both rows of the `detector`
+configuration, but failed it on a pending row under which nothing failed
+(design notes 7.23).
 
 The detector is drawn (section 1.1) and extracted with capacitance only,
 and every bench that holds it simulates the extracted netlist: the loop,
-model, pump and detector-pump benches. The ring, divider, filter, bias and
-output buffer are simulated from their schematics with junction areas,
-and the estimated loads of `spice/bundl_core.spice` now stand only for
-the wiring between blocks. The table gives each row's worst value over
-the corners where it runs.
+model, pump, detector-pump and hold benches. The ring, divider, filter,
+bias and output buffer are simulated from their schematics with junction
+areas, and the estimated loads of `spice/bundl_core.spice` stand only for
+the wiring between blocks. The table gives each row's worst value over the
+corners where it runs. The `static_phase` rows run 20 mismatch samples at
+tt, and `static_phase_low_supply` 20 at `slow_cold` and at `fast_hot`.
 
-| Row | Limit | Worst value | Corner | Source | Run |
+| Row | Limit | Worst value | Where | Source | Run |
 |---|---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.7 MHz | tt | schematic, ring bench | 55ec9b5 |
-| band_overlap | ≥ 20% | 49.1% | slow_cold | schematic, ring bench | 55ec9b5 |
-| ref_spur | ≤ −35 dBc | −56.3 dBc | slow_cold | extracted detector, transistor run | 55ec9b5 |
-| det_jitter | ≤ 15 ps | 9.92 ps | slow_cold | extracted detector, transistor run | 55ec9b5 |
-| static_phase (bundl) | ≤ 300 ps | 277.7 ps | tt, sample 14 of 20 | extracted detector with the transistor bias and filter, detector-pump bench | 55ec9b5 |
-| static_phase (detector) | ≤ 300 ps | 252.8 ps | tt, sample 7 of 20 | extracted detector alone, detector-pump bench | 2450af0 |
-| phase_margin | ≥ 50° | 57.6° | slow_cold | model on block benches of the extracted detector | 55ec9b5 |
-| loop_bw | 1.2 to 3 MHz | 1.54 MHz | fast_hot | model on block benches of the extracted detector | 55ec9b5 |
-| relock | ≤ 200 ps | 64.8 ps | `slow`, 125 °C | model on block benches of the extracted detector | 55ec9b5 |
-| cold_lock (stretch) | ≤ 20 µs | 9.52 µs | `slow` | model with `bundl_ctrl` | 55ec9b5 |
-| power | ≤ 20 mW | 5.34 mW | tt | extracted detector, transistor run | 55ec9b5 |
-| agree_peak | ≤ 20% | 1.99% | fast | model against settling run on the extracted detector | 55ec9b5 |
-| agree_settle | ≤ 20% | 18.3% | `slow` | model against settling run on the extracted detector | 55ec9b5 |
-| lock_typical | ≤ 50 ps | 7.30 ps | tt | extracted detector, settling run | 55ec9b5 |
-| lock_corners | ≤ 50 ps | 10.5 ps | `slow` | extracted detector, settling run | 55ec9b5 |
-| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 55ec9b5 |
-| logic_bench | 0 | 0 failures in 168 cases | RTL | logic bench | 55ec9b5 |
-| logic_reset | 0 | 0 unknown bits | RTL | reset test | 55ec9b5 |
-| replica_margin (own row) | ≥ 60° | 70.3° | fast | extracted detector, detector-pump bench | 55ec9b5 |
-| hold_bandwidth (own row) | ≥ 15 MHz | 26.3 MHz | slow_cold | extracted detector, detector-pump bench | 55ec9b5 |
-| hold_peaking (own row) | ≤ 3 dB | 0.77 dB | fast_hot | extracted detector, detector-pump bench | 55ec9b5 |
-| pump_match (own row) | ≤ 1.2% | 0.59% | slow_cold | extracted detector, pump bench | 55ec9b5 |
-| ring_start (own row) | ≥ 100 MHz | 360.7 MHz | slow_cold, 1.71 V | schematic, start-up bench | 55ec9b5 |
-| pullin_worst (own row) | ≤ 128 cycles | 100 cycles | every corner's parameters, one run at tt | model with `bundl_ctrl` | 55ec9b5 |
+| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | fbce9a9 |
+| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | fbce9a9 |
+| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | fbce9a9 |
+| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | fbce9a9 |
+| static_phase | ≤ 300 ps | 257.1 ps | tt sample 12 | extracted detector with the transistor bias and filter, detector-pump bench | fbce9a9 |
+| static_phase | ≤ 300 ps | 273.8 ps | tt sample 13 | extracted detector alone, detector-pump bench | fbce9a9 |
+| static_phase_low_supply | ≤ 300 ps | 295.9 ps | fast_hot sample 13 | extracted detector alone, detector-pump bench | fbce9a9 |
+| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | fbce9a9 |
+| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | fbce9a9 |
+| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | fbce9a9 |
+| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | fbce9a9 |
+| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | fbce9a9 |
+| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | fbce9a9 |
+| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | fbce9a9 |
+| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | fbce9a9 |
+| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | fbce9a9 |
+| fd_silent | 0 | 0 | all five | extracted detector, transistor run | fbce9a9 |
+| logic_bench | 0 | 0 | tt | logic bench, RTL | fbce9a9 |
+| logic_reset | 0 | 0 | tt | reset test, RTL | fbce9a9 |
+| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | fbce9a9 |
+| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | fbce9a9 |
+| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | fbce9a9 |
+| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | fbce9a9 |
+| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | fbce9a9 |
+| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | fbce9a9 |
 
-The rows of the noise budget, the post-divider and the logic's flow are not
-built yet and are listed in `signoff/pending`, with the project's own open
-items. Two figures are close to their limits on the extracted detector:
-`agree_settle` at `slow` (18.3%, against 6.6% on the schematic detector)
-and `static_phase` at tt. The `static_phase` row runs its mismatch samples
-at tt only. At `slow_cold`, in a design-time run with the transistor bias,
-3 of 20 samples read over 300 ps (worst 387.5 ps) after the DN path's
-second switches were moved to standard VT, which took it from 16 of 20
-(design notes 5.20); that corner stays an open item of its own.
+The rows of the noise budget, the post-divider and the logic's flow are
+not built yet and are listed in `signoff/pending`, with the project's own
+open items. Two figures are close to their limits: `agree_settle` at tt
+(19.7%, against the project's aim of 10%) and `static_phase_low_supply`
+(295.9 ps at fast_hot sample 13). The logic bench runs one case, `ref_step_early`, as a listed
+miss that its `logic_bench` row does not count, with its reason printed
+and kept in `signoff/pending`.
 
-The loop bench took 25.5 to 30.6 CPU minutes a corner in the run of
-55ec9b5, against 18.9 to 20.9 on the schematic detector, over the plan's
-aim of 25 (tt 26.9, `slow` 25.5, `fast` 30.6, `slow_cold` 30.5, `fast_hot`
-26.0), and its window slope read 3.19 to 5.08 ps a cycle.
+The detector-pump bench took about 1.2 CPU minutes a run, against about 4
+in its earlier form (design notes 7.20), and the loop bench 18.7 to 20.4 CPU minutes a corner (tt 18.8, `slow` 19.5,
+`fast` 20.4, `slow_cold` 18.7, `fast_hot` 19.2). The reference spur at
+`slow_cold` (−56.4 dBc) stays short of the project's aim of −65 dBc.
 
 ### 1.1 Detector layout
 
 `layout/detector.tcl` draws the detector in Magic from explicit
 coordinates, with the kit's cells for the frequency detector's logic, and
 writes `build/layout/detector.gds`. The cell is 243.5 by 271.0 µm
-(65 988 µm²), and its extraction holds 5173 fF of wiring capacitance, 1.9 pF of
-it between the MIM array's plates on `x` and `fd` beside their 40 pF. In the run above it passed signoff's
+(65 988 µm²). In the clean-clone run of 55ec9b5 its extraction held
+5173 fF of wiring capacitance, 1.9 pF of it between the MIM array's plates
+on `x` and `fd` beside their 40 pF. The frequency detector's kit-cell row
+was extended 16.1 µm to the left for the retiming flip-flop of `fd_en`,
+Q3's flip-flop with enable and the `q1` buffer, in free space beside the
+buffer columns, and `fd_en` and `q1` are pins on the left edge (design
+notes 10.4). In the run above it passed signoff's
 DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the
 planted layout fault, a missing via2 on the UP source rows' drain tracks,
 was caught by LVS.
@@ -111,7 +113,7 @@ was caught by LVS.
 ![Detector layout](doc/plots/detector_layout.png)
 
 The plot was made by `layout/render.py` (`make layout-plot`) from the GDS
-of commit 55ec9b5, the same as that of 2450af0. The MIM array lies at the bottom, with `fd` on metal3
+of commit c09a6fa, the same as that of the run above. The MIM array lies at the bottom, with `fd` on metal3
 and metal5 and `x` on the metal4 plate between them. Above it the PD pump
 (left) and the replica OTA with the hold buffer (right) face each other
 across a channel that carries `cp`, `hold`, `x`, `vbp` and `ib_pump`, and
@@ -127,13 +129,11 @@ divided clocks stay between the buffers and the PD switches, so `cp` and
 ![Lock transient](doc/plots/lock_transient.png)
 
 Both plots were made by `bundl/plots.py` from the run of `make lock` on a
-fresh clone of commit 2f0f767 at the typical corner, with the ring and
-filter of the run above and the detector's schematic as it was before it
-was drawn. It was not made again on the extracted detector. That run took 22.1 minutes of wall
-time with three other simulations on the machine, its loop bench 22.2 CPU
-minutes, and met every loop row at tt (for example `lock_wander_ps =
-4.4045`). The tuning curves did not change. The lock transient shows the
-loop model's response to the same step beside the settling run.
+fresh clone of commit f470607 at the typical corner, with the gated FD in
+the extracted detector. It took 17.8 minutes of wall time, with helpers'
+simulations on the machine, and met every row at tt (for example
+`lock_wander_ps = 7.2142`, `agree_settle` 19.7%). The lock transient shows
+the loop model's response to the same step beside the settling run.
 
 ## 2 Commands
 
