@@ -2339,7 +2339,7 @@ stated.
    beside the side that Q3 names (Q1 the inverse of Q3). The logic bench
    has two cases, ``ref_step_late`` and ``ref_step_early``, that step the
    reference's phase by 7 ns in lock, later and earlier, with automatic
-   recalibration off. Each counts the model's FD cycles against the lead
+   recalibration off. Each counts the model's FD cycles against the offset
    of ``div_i`` on its reference edge and fails on any that pumps up with
    ``div_i`` ahead or down with it behind. At tt the model locks with
    ``div_i`` 2 ps late, so Q3 holds up. Around the model of 1bd3ef0 with
