@@ -5,7 +5,7 @@
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias vco divider detector filter outbuf
-NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+NETLISTS   := $(CELLS:%=build/xschem/%.spice) build/xschem/divider_cell.spice
 CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 CONFIG     := signoff/bundl.toml
@@ -31,6 +31,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; rm -f $@; exit 1; }
+
+# The divider as a subcircuit, for the detector's own configuration, which
+# holds no divider cell but times its clocks with the divider
+build/xschem/divider_cell.spice: build/xschem/divider.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt divider ' $@ && grep -q '^\.ends' $@ || { echo "$@ holds no subcircuit divider"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------
 # Layout from its Magic script

@@ -1,4 +1,4 @@
-BUNDL detector-pump bench, static phase offset at three filter voltages
+BUNDL detector-pump bench, static phase offset over the filter's range
 * ----------------------------------------------------------------------
 * pdcp.spice    Detector static phase offset with the filter held
 * ----------------------------------------------------------------------
@@ -14,14 +14,26 @@ Vdd      vdd        0          {vdd}
 Vss      vss        0          0
 
 * Reference and divided clocks
-* The control section moves the divided clocks for each phase. div_q
-* starts high, so the first reference edge leaves Q2 high as in lock.
+* The control section moves the divided clocks for each phase and puts
+* div_q's fall where the divider puts it after div_i's rise at this
+* corner. div_q starts high, so the first reference edge leaves Q2 high
+* as in lock.
 Vref     ref_src    vss        PULSE(0 {vdd} 2n 200p 200p 9.8n 20n)
 Rref     ref_src    ref        500
 Vdivi    divi_src   vss        PULSE(0 {vdd} 2.06n 80p 80p 9.92n 20n)
 Rdivi    divi_src   div_i      300
 Vdivq    divq_src   vss        PULSE({vdd} 0 7.06n 80p 80p 9.92n 20n)
 Rdivq    divq_src   div_q      300
+
+* Divider for the quadrature
+* The feedback divider on its own 800 MHz clock, read once before the
+* phase search and then stopped; its outputs carry the detector's input
+* load.
+Vck      ck         vss        PULSE(0 {vdd} 1n 40p 40p 585p 1.25n)
+Vdrst    drst       vss        PULSE({vdd} 0 0.5n 50p 50p 1 2)
+xdivb    vdd vss ck drst divb_i divb_q                               divider
+Cdivb_i  divb_i     vss        {10f*wire + 10f}
+Cdivb_q  divb_q     vss        {10f*wire + 10f}
 
 * Pump enable
 * Low up to the first reference edge, so the FD pump never starts from
@@ -103,9 +115,11 @@ Cw_ibo   ib_ota     vss        {10f*wire}
 * but its slope moves by up to half near the phase where the UP and DN
 * edges meet, so a line through two distant points misses the zero by
 * tens of ps. Each voltage starts at the zero of the voltage before and
-* steps by the nominal 20 uA, then by secant through the nearest points
-* on either side of zero. The zero stands once it lies within 10 ps of a
-* measured point and within 2 ns, after at most six transients.
+* steps by the last slope found (the nominal 20 uA at the first), then by
+* secant through the nearest points on either side of zero. The zero
+* stands once it lies within 2 ns and within 10 ps of a measured point,
+* or 25 ps where points on both sides bracket it, after at most six
+* transients.
 .control
 set num_threads=1
 
@@ -114,12 +128,37 @@ set vsup = "$&supply"
 set guess = 0
 set offset_worst = 0
 set searched = 1
+set slope_start = 20e-6
 
-foreach vfilt 0.5 0.9 1.3
+* Quadrature
+* Time from div_i's rise to div_q's fall at the divider's outputs, from
+* the first rise after reset, with the detector's clocks and pumps held
+* still; the second rise read the same to 1 ps at tt. For the search the
+* divider's clock is then held low and its reset high, after each reset,
+* with no period left in the clock, whose edges would still set the time
+* steps. Each reset brings the detector's sources back.
+alter @vref[pulse] = [ 0 0 2n 200p 200p 1 2 ]
+alter @vdivi[pulse] = [ 0 0 2n 80p 80p 1 2 ]
+alter @vdivq[pulse] = [ $vsup $vsup 2n 80p 80p 1 2 ]
+alter @vpump[pulse] = [ 0 0 4n 200p 200p 1 2 ]
+tran 10p 30n 0 50p
+let half = $vsup/2
+meas tran quad_i when v(divb_i)=half rise=1
+set quad_start = "$&quad_i"
+meas tran quad_q when v(divb_q)=half fall=1 td=$quad_start
+let quad = quad_q - quad_i
+set quad = "$&quad"
+let quad_ns = quad*1e9
+echo "divider quadrature: div_q falls $&quad_ns ns after div_i rises"
+destroy all
+
+foreach vfilt 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
 
 * Filter voltage, which also moves the starting solution
   alterparam vfilt = $vfilt
   reset
+  alter @vck[pulse] = [ 0 0 1n 40p 40p 1 2 ]
+  alter @vdrst[pulse] = [ $vsup $vsup 0.5n 50p 50p 1 2 ]
 
   set have_neg = 0
   set have_pos = 0
@@ -128,25 +167,25 @@ foreach vfilt 0.5 0.9 1.3
 
   foreach point 1 2 3 4 5 6
     let delay_i = 2.06e-9 + $phase
-    let delay_q = 7.06e-9 + $phase
+    let delay_q = 2.06e-9 + $phase + $quad
     set delay_i = "$&delay_i"
     set delay_q = "$&delay_q"
     alter @vdivi[pulse] = [ 0 $vsup $delay_i 80p 80p 9.92n 20n ]
     alter @vdivq[pulse] = [ $vsup 0 $delay_q 80p 80p 9.92n 20n ]
-    tran 20p 95n 0 1n
+    tran 20p 75n 0 1n
 
 * ----------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------
-* Net charge over three whole cycles from 12 ns after a reference edge,
+* Net charge over two whole cycles from 12 ns after a reference edge,
 * read from integ() at the ends because meas integ misreads it.
     let held = integ(i(vctrl))
     meas tran held_start find held at=34n
-    meas tran held_end find held at=94n
+    meas tran held_end find held at=74n
     let half = $vsup/2
     meas tran ref_rise when v(ref)=half rise=4
     meas tran div_rise when v(div_i)=half rise=4
-    let per_cycle = (held_end - held_start)/3
+    let per_cycle = (held_end - held_start)/2
     let skew = div_rise - ref_rise - $phase
     set charge = "$&per_cycle"
     set skew = "$&skew"
@@ -185,7 +224,7 @@ foreach vfilt 0.5 0.9 1.3
 * Next zero
 * The charge is good to about 0.1 fC, so points a few ps apart can give
 * a flat secant. The nominal slope stands in below a quarter of it.
-    let slope = 20e-6
+    let slope = $slope_start
     let base_phase = $phase
     let base_charge = $charge
     if $point > 1
@@ -227,8 +266,14 @@ foreach vfilt 0.5 0.9 1.3
     if outside > 2e-9
       break
     end
+    let near = 10e-12
+    if $have_neg = 1
+      if $have_pos = 1
+        let near = 25e-12
+      end
+    end
     if $point > 1
-      if gap <= 10e-12
+      if gap <= near
         set found = 1
         break
       end
@@ -236,23 +281,17 @@ foreach vfilt 0.5 0.9 1.3
   end
 
 * Figures
-  if $vfilt = 0.5
-    set figure = phase_offset_0v5_ps
-  end
-  if $vfilt = 0.9
-    set figure = phase_offset_0v9_ps
-  end
-  if $vfilt = 1.3
-    set figure = phase_offset_1v3_ps
-  end
   if $found = 1
     let offset = ($phase + $skew_near)*1e12
     let size = abs(offset)
     if size > $offset_worst
       set offset_worst = "$&size"
     end
-    echo "$figure = $&offset"
+    echo "static phase at $vfilt V: $&offset ps"
     set guess = $phase
+    if slope >= 5e-6
+      set slope_start = "$&slope"
+    end
   else
     echo "phase search at $vfilt V ended at $phase s without a zero"
     set searched = 0

@@ -99,8 +99,10 @@ bandwidth and margin. ``ss_low_rc`` has the least cover margin, because its
 band tunes only ×1.25 over 0.5 to 1.3 V.
 
 The following table gives the detector-pump bench's figures at the
-crossings, without mismatch. The margin, the bandwidth and the peaking are
-the worst of the pumping and standby modes and of the three voltages.
+crossings, without mismatch, from the schematic runs named above, when the
+bench read three voltages and also held the replica loop and the hold
+buffer. The margin, the bandwidth and the peaking are the worst of the
+pumping and standby modes and of the three voltages.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +131,32 @@ the worst of the pumping and standby modes and of the three voltages.
      - 79.4
      - 0.25
      - 52.3, 0.6
+
+The detector-pump bench now reads 0.5 to 1.3 V in steps of 0.1 V with
+div_q placed by the divider's own quadrature (design notes, section 7.24).
+Run on the extracted detector with the transistor bias and filter,
+without mismatch (``signoff sim benches/crossings.toml pdcp --corner
+ss_low_rc,ff_high_rc,ff_hot --samples 0``, folder ``build/crossings_pdcp``,
+on 0f1f8c0 with that bench), it gave the following figures. The row's
+300 ps holds at the three crossings; at ``slow_cold`` it does not (design
+notes, section 5.23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Quadrature (ns)
+     - Worst offset (ps)
+     - At
+   * - ``ss_low_rc``
+     - 4.67
+     - 76.7
+     - 1.3 V
+   * - ``ff_high_rc``
+     - 4.81
+     - 85.8
+     - 0.5 V
+   * - ``ff_hot``
+     - 4.84
+     - 103.9
+     - 1.0 V

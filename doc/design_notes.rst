@@ -1330,6 +1330,78 @@ stated.
    and the settling time it compares is 20 ns longer than on the unchanged
    detector.
 
+5.23 Static phase at slow_cold between the bench's filter voltages
+   The detector-pump bench read the static phase at 0.5, 0.9 and 1.3 V
+   only, with div_q falling exactly 5 ns after div_i rises. At
+   ``slow_cold`` the offset peaks between those points. With the filter
+   in steps of 0.1 V and the divider's own quadrature (7.24), the bench
+   in the loop's configuration (transistor bias and filter, extracted
+   detector, no mismatch, ``signoff sim signoff/bundl.toml pdcp --corner
+   slow_cold --samples 0`` on 0f1f8c0 with the new bench) read -85.6,
+   -122.7, +4.3, -3.3, +113.3, +345.8, +399.1 and +337.8 ps from 0.5 to
+   1.2 V, and the detector's own configuration (behavioural bias and
+   filter) +371.8 ps at 1.1 V, against the row's 300 ps before any
+   mismatch. In the detector's own configuration tt read 19 to 69 ps and
+   ``fast_hot`` 88 to 102 ps over the same steps.
+
+   The cause was found on copies of the extracted netlist at
+   ``slow_cold``, 1.0 V and zero phase, with the net charge a cycle into
+   the held filter as the measure (-4.35 fC, about 50 ps a femtocoulomb
+   at the pump's 20 uA, and about half the nominal slope there):
+
+   - Nearly all of it (-4.3 fC) enters in the 5 ns after div_q's fall,
+     which ends both pulses.
+   - Taking out the wiring capacitance of the six switch clocks left
+     -1.41 fC, of ``dq4`` and ``dqn`` alone -0.58 fC, and of only the
+     7.5 fF between ``dq4`` and ``dqn`` -2.08 fC. Taking out that of
+     ``cp``, ``tp`` and ``tn``, ``hold``, ``uh`` and ``dh`` or the replica
+     nets moved it by less than 0.5 fC, and that of ``sp`` and ``sn`` left
+     -2.57 fC.
+   - At the end of the pulses ``dq4`` crosses 1.28 V 125 ps after ``dqn``
+     crosses 0.5 V, and 38 ps after it without the wiring of ``dq4`` and
+     ``dqn``.
+
+   At ss, -40 °C and 1.71 V, with ``cp`` near 1.0 to 1.2 V, the UP
+   stack's source switches (``sp`` near 1.4 V) conduct through their PMOS
+   alone and the DN stack's (``sn`` near 0.63 V) through their NMOS
+   alone. So the UP current leaves ``tp`` when ``dqn`` rises, and the DN
+   current leaves ``tn`` only as ``dq4`` falls, one heavily loaded
+   inverter later: the DN pair makes before it breaks while the UP pair
+   breaks before it makes, and the DN pulse ends later. The drawn bus
+   pair, with 7.5 fF between the two clocks and 10 fF to the rails on top
+   of 24 switch gates each, stretches that inverter's delay. At the
+   pulses' start ``din`` leads ``di4`` and ``refn`` leads ``ref4`` in the
+   same way, which likely adds to it. At lower filter voltages, where
+   both halves of the UP switches conduct, the bench stayed within 125 ps
+   from 0.5 to 0.8 V.
+
+   Three changes were tried on copies of the extracted netlist (none was
+   drawn), with the net charge at 1.0 V and zero phase:
+
+   1. Both pulses made at the ``cp``/``hold`` pair by ``ref`` and ``div_i``
+      each ANDed with ``div_q`` (stage 2 of the ref and div_i buffers a
+      NOR with ``dqn``), the source switches always on and the ``uh`` and
+      ``dh`` paths off: -4.1 fC, presumably because the same split of
+      halves then sits between ``refn`` and ``di4`` at both edges.
+   2. Stage 4 of the div_q buffer twice as wide: -3.6 fC; stages 3 and 4
+      twice and three times as wide: -3.1 and -2.7 fC.
+   3. The NMOS of the DN source switch on ``dq2``, one stage before
+      ``dqn``: +0.5 fC at 1.0 V, but the zero phase at 0.5 to 0.9 V,
+      estimated from two phases a voltage with the divider's quadrature,
+      moved to -263 to -354 ps, where the UP switches' NMOS conducts too;
+      with half its fingers on ``dq2`` -2.9 fC at 1.0 V.
+
+   Other single changes did not help either: the UP switches' PMOS at
+   standard VT (-5.0 fC), a cross-coupled inverter pair between ``dq4``
+   and ``dqn`` (-5.0 fC), the ``uh`` and ``dh`` hold switches always on
+   (-4.3 fC). The mend the cause asks for is switch clocks whose true and
+   inverse edges cross together in all three buffer columns (for
+   instance the true output through a pass gate matched to the inverse's
+   inverter, from the same node), drawn, extracted and run over the
+   corners and the 20 samples. It is not built, and
+   ``static_phase_low_supply`` stays in ``signoff/pending`` with its
+   figure.
+
 6 Behavioural loop
 ------------------
 
@@ -2139,6 +2211,32 @@ stated.
    signoff fails a pending row under which nothing fails. The row was
    taken out of ``signoff/pending``, and the run was stopped in the
    ``bundl`` configuration's faults and made again.
+
+7.24 Filter steps and quadrature of the detector-pump bench
+   The bench now reads the static phase at 0.5 to 1.3 V in steps of
+   0.1 V and reports the worst, since at ``slow_cold`` the offset peaked
+   between the old points (5.23). div_q's fall follows div_i's rise by
+   the divider's own quadrature at the run's corner and sample: the
+   divider's schematic, on its own 800 MHz clock and loaded like the
+   detector's inputs, runs once before the search with the detector's
+   sources held still, and the time from div_i's first rise after reset
+   to div_q's next fall places div_q for every phase. It read 4.58 ns at
+   ``slow_cold``, 4.75 ns at tt and 4.81 ns at ``fast_hot``. The
+   detector's own configuration has no divider cell, so ``make netlists``
+   writes ``build/xschem/divider_cell.spice``, the divider's netlist as a
+   subcircuit, and that configuration includes it.
+
+   To keep the run short each transient ends at 75 ns and the charge is
+   read over two cycles instead of three, each voltage steps by the last
+   slope found, and a zero bracketed by points on both sides stands
+   within 25 ps of the nearest. Left in the deck, the stopped divider's
+   clock still set time points at each of its edges, which more than
+   doubled the time steps of a transient (1983 accepted at ``slow_cold``,
+   against 803 with no period in the clock and 781 with no divider), so
+   the clock is left with no period for the search. A run took 2.9 CPU
+   minutes at ``fast_hot``, and 3.4 at tt and about 5 at ``slow_cold``
+   with a longer divider run before the search, against about 1.2 with
+   three voltages.
 
 8 Logic
 -------

@@ -586,10 +586,9 @@ covering run not yet made in this project reads "not run yet".
        to DN current), for which the detector's devices are sized from
        their areas (architecture, section 5).
      - ``static_phase`` and ``static_phase_low_supply`` in the
-       ``detector`` configuration. The 20 samples at ``slow_cold`` read up
-       to 324.0 ps in a design-time run (design notes, section 7.20), so
-       the second row stays in ``signoff/pending`` with the attempts of
-       section 5.20; the resizing to the budget is not landed.
+       ``detector`` configuration. The second row is unmet at
+       ``slow_cold`` (finding C1) and stays in ``signoff/pending``; the
+       resizing to the budget is not landed.
    * - B3
      - ``slow_cold`` sample 13 was voided by an ngspice error in the
        detector-pump bench's standby operating point (``out of range for
@@ -694,3 +693,22 @@ covering run not yet made in this project reads "not run yet".
      - None: the reference lies outside the specification.
      - The review's cold starts of the logic around the model. The
        project has no case for it.
+
+7 Finding on the static phase between the bench's points
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``slow_cold``: about 400 ps at 1.0 to 1.2 V, between the bench's
+       three voltages.
+     - serious
+     - Bench in 0.1 V steps with the divider's quadrature; mend not built.
+     - ``static_phase_low_supply``, pending (design notes, section 5.23).

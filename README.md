@@ -51,7 +51,9 @@ bias and output buffer are simulated from their schematics with junction
 areas, and the estimated loads of `spice/bundl_core.spice` stand only for
 the wiring between blocks. The table gives each row's worst value over the
 corners where it runs. The `static_phase` rows run 20 mismatch samples at
-tt, and `static_phase_low_supply` 20 at `slow_cold` and at `fast_hot`.
+tt, and `static_phase_low_supply` 20 at `slow_cold` and at `fast_hot`,
+each the worst over 0.5 to 1.3 V in steps of 0.1 V with div_q placed by
+the divider's own quadrature (design notes 7.24).
 
 | Row | Limit | Worst value | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -83,9 +85,14 @@ tt, and `static_phase_low_supply` 20 at `slow_cold` and at `fast_hot`.
 
 The rows of the noise budget, the post-divider and the logic's flow are
 not built yet and are listed in `signoff/pending`, with the project's own
-open items. Two figures are close to their limits: `agree_settle` at tt
-(19.7%, against the project's aim of 10%) and `static_phase_low_supply`
-(295.9 ps at fast_hot sample 13). The logic bench runs one case, `ref_step_early`, as a listed
+open items. `static_phase_low_supply` is not met: at `slow_cold` the
+offset peaks at 1.0 to 1.2 V, between the bench's former three voltages,
+at about 370 to 400 ps without mismatch, because the UP and DN switches
+there conduct through opposite halves that their clocks drive one loaded
+inverter apart (design notes 5.23). The detector's own `static_phase`
+misses by one sample of 20 at tt (306.6 ps at 0.5 V in a design-time
+run). Both stay in `signoff/pending`. `agree_settle` at tt is close to its
+limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
 
