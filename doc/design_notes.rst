@@ -1345,9 +1345,10 @@ stated.
    ``fast_hot`` 88 to 102 ps over the same steps.
 
    The cause was found on copies of the extracted netlist at
-   ``slow_cold``, 1.0 V and zero phase, with the net charge a cycle into
-   the held filter as the measure (-4.35 fC, about 50 ps a femtocoulomb
-   at the pump's 20 uA, and about half the nominal slope there):
+   ``slow_cold``, 1.0 V and zero phase, with div_q falling 5 ns after
+   div_i rises and the net charge a cycle into the held filter as the
+   measure (-4.35 fC; at the pump's 20 uA a femtocoulomb is 50 ps, and
+   here the charge's slope over the phase is about half that current):
 
    - Nearly all of it (-4.3 fC) enters in the 5 ns after div_q's fall,
      which ends both pulses.
@@ -1355,7 +1356,7 @@ stated.
      -1.41 fC, of ``dq4`` and ``dqn`` alone -0.58 fC, and of only the
      7.5 fF between ``dq4`` and ``dqn`` -2.08 fC. Taking out that of
      ``cp``, ``tp`` and ``tn``, ``hold``, ``uh`` and ``dh`` or the replica
-     nets moved it by less than 0.5 fC, and that of ``sp`` and ``sn`` left
+     nets moved it by 0.5 fC or less, and that of ``sp`` and ``sn`` left
      -2.57 fC.
    - At the end of the pulses ``dq4`` crosses 1.28 V 125 ps after ``dqn``
      crosses 0.5 V, and 38 ps after it without the wiring of ``dq4`` and
@@ -1366,10 +1367,11 @@ stated.
    alone and the DN stack's (``sn`` near 0.63 V) through their NMOS
    alone. So the UP current leaves ``tp`` when ``dqn`` rises, and the DN
    current leaves ``tn`` only as ``dq4`` falls, one heavily loaded
-   inverter later: the DN pair makes before it breaks while the UP pair
-   breaks before it makes, and the DN pulse ends later. The drawn bus
-   pair, with 7.5 fF between the two clocks and 10 fF to the rails on top
-   of 24 switch gates each, stretches that inverter's delay. At the
+   inverter later: by the halves' thresholds the DN pair makes before it
+   breaks while the UP pair breaks before it makes, and the DN pulse ends
+   later. The drawn pair, with 7.5 fF between the two clocks and 10 fF to
+   the rails on top of 24 switch gates each, stretches that inverter's
+   delay. At the
    pulses' start ``din`` leads ``di4`` and ``refn`` leads ``ref4`` in the
    same way, which likely adds to it. At lower filter voltages, where
    both halves of the UP switches conduct, the bench stayed within 125 ps
@@ -1398,9 +1400,18 @@ stated.
    inverse edges cross together in all three buffer columns (for
    instance the true output through a pass gate matched to the inverse's
    inverter, from the same node), drawn, extracted and run over the
-   corners and the 20 samples. It is not built, and
+   corners and the 20 samples. Emulated on a copy of the extracted
+   netlist, with ``ref4``, ``di4`` and ``dq4`` driven by their last
+   inverter from the first stage's output through an always-on pass gate
+   (NMOS 0.42 um, PMOS 0.84 um) and the pumps enabled from the start, so
+   that the enable could be left out, it read -1.0 fC at 1.0 V against
+   -4.33 fC on the same deck; no other voltage or corner was run. It is
+   not built, and
    ``static_phase_low_supply`` stays in ``signoff/pending`` with its
-   figure.
+   figure. In the clean-clone run of 8781ec3, 18 of its 20 samples at
+   ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
+   300 ps, and the detector's own ``static_phase`` missed by one sample of
+   20 at tt (306.6 ps at 0.5 V).
 
 6 Behavioural loop
 ------------------
