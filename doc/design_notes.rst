@@ -1411,7 +1411,14 @@ stated.
    figure. In the clean-clone run of 8781ec3, 18 of its 20 samples at
    ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
    300 ps, and the detector's own ``static_phase`` missed by one sample of
-   20 at tt (306.6 ps at 0.5 V).
+   20 at tt (306.6 ps at 0.5 V). The worst, 823.0 ps at 0.6 V in
+   ``slow_cold`` sample 7, lies alone between 126.9 and 194.3 ps at 0.5
+   and 0.7 V. That sample's deck, rerun with the filter at 0.6 V and
+   div_i 134 ps late, held -10.6 to -11.6 fC a cycle over six cycles, on
+   the line through the search's three points (-11.5, -2.9 and -0.1 fC at
+   134, 649 and 823 ps), so the search found the sample's offset and not
+   a passing state. With div_q low ``sp`` rested at 0.71 V there against
+   1.16 V at 0.7 V; the cause was not traced further.
 
 6 Behavioural loop
 ------------------

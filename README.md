@@ -92,9 +92,12 @@ inverter apart (design notes 5.23). The detector's own `static_phase`
 misses by one sample of 20 at tt (306.6 ps at 0.5 V). In the run above
 18 of the 20 samples at `slow_cold` and one of 20 at `fast_hot` (330.2 ps)
 read over 300 ps. The worst, 823.0 ps at 0.6 V in `slow_cold` sample 7,
-stands alone between 126.9 and 194.3 ps at its neighbouring voltages,
-which suggests that the search found a second zero there; it was not
-looked into. Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
+stands alone between 126.9 and 194.3 ps at its neighbouring voltages. A
+rerun of that sample at 0.6 V and the search's first phase held −10.6 to
+−11.6 fC a cycle over six cycles, on the line through the search's
+points, so it is that sample's offset there and not a fault of the
+search; its cause is not traced (design notes 5.23). Both rows stay in
+`signoff/pending`. `agree_settle` at tt is close to its
 limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
