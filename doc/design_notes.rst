@@ -1405,8 +1405,13 @@ stated.
    inverter from the first stage's output through an always-on pass gate
    (NMOS 0.42 um, PMOS 0.84 um) and the pumps enabled from the start, so
    that the enable could be left out, it read -1.0 fC at 1.0 V against
-   -4.33 fC on the same deck; no other voltage or corner was run. It is
-   not built, and
+   -4.33 fC on the same deck. Over 0.5 to 1.3 V, with the zero phase
+   estimated from two phases a voltage and the divider's quadrature (no
+   correction for the skew at the pins), the emulation spanned -124 to
+   +174 ps at ``slow_cold`` against -126 to +674 ps without it, but at tt
+   +4 to +145 ps against -82 to -14 ps, largest at 0.5 V: the pass gate,
+   sized by guess, does not match the inverter at tt, and its size is
+   part of the work. It is not built, and
    ``static_phase_low_supply`` stays in ``signoff/pending`` with its
    figure. In the clean-clone run of 8781ec3, 18 of its 20 samples at
    ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
