@@ -117,9 +117,8 @@ Cw_ibo   ib_ota     vss        {10f*wire}
 * tens of ps. Each voltage starts at the zero of the voltage before and
 * steps by the last slope found (the nominal 20 uA at the first), then by
 * secant through the nearest points on either side of zero. The zero
-* stands once it lies within 2 ns and within 10 ps of a measured point,
-* or 25 ps where points on both sides bracket it, after at most six
-* transients.
+* stands once it lies within 10 ps of a measured point and within 2 ns,
+* after at most six transients.
 .control
 set num_threads=1
 
@@ -167,7 +166,7 @@ foreach vfilt 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
 
   foreach point 1 2 3 4 5 6
     let delay_i = 2.06e-9 + $phase
-    let delay_q = 2.06e-9 + $phase + $quad
+    let delay_q = delay_i + $quad
     set delay_i = "$&delay_i"
     set delay_q = "$&delay_q"
     alter @vdivi[pulse] = [ 0 $vsup $delay_i 80p 80p 9.92n 20n ]
@@ -266,14 +265,8 @@ foreach vfilt 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
     if outside > 2e-9
       break
     end
-    let near = 10e-12
-    if $have_neg = 1
-      if $have_pos = 1
-        let near = 25e-12
-      end
-    end
     if $point > 1
-      if gap <= near
+      if gap <= 10e-12
         set found = 1
         break
       end

@@ -137,7 +137,7 @@ div_q placed by the divider's own quadrature (design notes, section 7.24).
 Run on the extracted detector with the transistor bias and filter,
 without mismatch (``signoff sim benches/crossings.toml pdcp --corner
 ss_low_rc,ff_high_rc,ff_hot --samples 0``, folder ``build/crossings_pdcp``,
-on 0f1f8c0 with that bench), it gave the following figures. The row's
+with the bench of 8781ec3), it gave the following figures. The row's
 300 ps holds at the three crossings; at ``slow_cold`` it does not (design
 notes, section 5.23).
 

@@ -1337,9 +1337,9 @@ stated.
    in steps of 0.1 V and the divider's own quadrature (7.24), the bench
    in the loop's configuration (transistor bias and filter, extracted
    detector, no mismatch, ``signoff sim signoff/bundl.toml pdcp --corner
-   slow_cold --samples 0`` on 0f1f8c0 with the new bench) read -85.6,
-   -122.7, +4.3, -3.3, +113.3, +345.8, +399.1 and +337.8 ps from 0.5 to
-   1.2 V, and the detector's own configuration (behavioural bias and
+   slow_cold --samples 0`` on the tree that became 8781ec3, with a
+   longer divider run) read -85.6, -122.7, +4.3, -3.3, +113.3, +345.8,
+   +399.1 and +337.8 ps from 0.5 to 1.2 V, and the detector's own configuration (behavioural bias and
    filter) +371.8 ps at 1.1 V, against the row's 300 ps before any
    mismatch. In the detector's own configuration tt read 19 to 69 ps and
    ``fast_hot`` 88 to 102 ps over the same steps.
@@ -2250,9 +2250,15 @@ stated.
    subcircuit, and that configuration includes it.
 
    To keep the run short each transient ends at 75 ns and the charge is
-   read over two cycles instead of three, each voltage steps by the last
-   slope found, and a zero bracketed by points on both sides stands
-   within 25 ps of the nearest. Left in the deck, the stopped divider's
+   read over two cycles instead of three (for tt sample 14 at 0.5 V,
+   with div_q at 5 ns and outside signoff's start-up file, the two read
+   162.0 and 157.7 ps), and each voltage steps by the
+   last slope found. The clean-clone run of 8781ec3 also let a zero that
+   points on both sides bracketed stand within 25 ps of the nearest
+   point, not 10 ps. Rerun at ``slow_cold`` without mismatch, that saved
+   one transient of 23 and moved the figures by up to 4.9 ps (374.3
+   against 379.3 ps at 1.1 V), so the 10 ps bound is back. Left in the
+   deck, the stopped divider's
    clock still set time points at each of its edges, which more than
    doubled the time steps of a transient (1983 accepted at ``slow_cold``,
    against 803 with no period in the clock and 781 with no divider), so
