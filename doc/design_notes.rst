@@ -1413,7 +1413,7 @@ stated.
    sized by guess, does not match the inverter at tt, and its size is
    part of the work. It is not built, and
    ``static_phase_low_supply`` stays in ``signoff/pending`` with its
-   figure. In the clean-clone run of 8781ec3, 18 of its 20 samples at
+   figure. In the clean-clone run of 44f7980, 17 of its 20 samples at
    ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
    300 ps, and the detector's own ``static_phase`` missed by one sample of
    20 at tt (306.6 ps at 0.5 V). The worst, 823.0 ps at 0.6 V in

@@ -35,11 +35,11 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-8781ec3 (a fresh clone of main with a read-only copy of the shared documents
-beside it and an empty `HOME`), which passed in 64.7 minutes of wall
+44f7980 (a fresh clone of main with a read-only copy of the shared documents
+beside it and an empty `HOME`), which passed in 57.0 minutes of wall
 time. Both configurations ended SIGNOFF OPEN, with only the items of
-`signoff/pending` open: the `bundl` configuration's spec checks took 1672 s
-and the `detector` configuration's 2193 s. In the `detector` configuration
+`signoff/pending` open: the `bundl` configuration's spec checks took 1567 s
+and the `detector` configuration's 1839 s. In the `detector` configuration
 DRC, LVS, extraction and the layout fault passed, and both static phase
 rows are unmet.
 
@@ -56,31 +56,31 @@ the divider's own quadrature (design notes 7.24).
 
 | Row | Limit | Worst value | Where | Source | Run |
 |---|---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 8781ec3 |
-| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 8781ec3 |
-| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 8781ec3 |
-| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 8781ec3 |
-| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 8781ec3 |
-| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 8781ec3 |
-| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 8781ec3 |
-| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 8781ec3 |
-| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 8781ec3 |
-| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 8781ec3 |
-| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 8781ec3 |
-| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 8781ec3 |
-| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 8781ec3 |
-| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 8781ec3 |
-| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 8781ec3 |
-| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 8781ec3 |
-| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 8781ec3 |
-| logic_bench | 0 | 0 | tt | logic bench, RTL | 8781ec3 |
-| logic_reset | 0 | 0 | tt | reset test, RTL | 8781ec3 |
-| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 8781ec3 |
-| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 8781ec3 |
-| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 8781ec3 |
-| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 8781ec3 |
-| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 8781ec3 |
-| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 8781ec3 |
+| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 44f7980 |
+| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 44f7980 |
+| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 44f7980 |
+| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 44f7980 |
+| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 44f7980 |
+| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 44f7980 |
+| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 44f7980 |
+| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 44f7980 |
+| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 44f7980 |
+| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 44f7980 |
+| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 44f7980 |
+| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 44f7980 |
+| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 44f7980 |
+| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 44f7980 |
+| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 44f7980 |
+| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 44f7980 |
+| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 44f7980 |
+| logic_bench | 0 | 0 | tt | logic bench, RTL | 44f7980 |
+| logic_reset | 0 | 0 | tt | reset test, RTL | 44f7980 |
+| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 44f7980 |
+| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 44f7980 |
+| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 44f7980 |
+| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 44f7980 |
+| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 44f7980 |
+| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 44f7980 |
 
 The rows of the noise budget, the post-divider and the logic's flow are
 not built yet and are listed in `signoff/pending`, with the project's own
@@ -90,7 +90,7 @@ at about 370 to 400 ps without mismatch, because the UP and DN switches
 there conduct through opposite halves that their clocks drive one loaded
 inverter apart (design notes 5.23). The detector's own `static_phase`
 misses by one sample of 20 at tt (306.6 ps at 0.5 V). In the run above
-18 of the 20 samples at `slow_cold` and one of 20 at `fast_hot` (330.2 ps)
+17 of the 20 samples at `slow_cold` and one of 20 at `fast_hot` (330.2 ps)
 read over 300 ps. The worst, 823.0 ps at 0.6 V in `slow_cold` sample 7,
 stands alone between 126.9 and 194.3 ps at its neighbouring voltages. A
 rerun of that sample at 0.6 V and the search's first phase held −10.6 to
@@ -102,12 +102,12 @@ limit (19.7%, against the project's aim of 10%). The logic bench runs one case, 
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
 
-The detector-pump bench took 2.6 to 7.6 minutes of wall time a run in
-the run above, on a machine that CI kept full (`fast_hot` 2.6 to 3.4, tt
-3.7 to 7.6, `slow_cold` 3.8 to 6.8), against about 1.2 CPU minutes with
-its former three voltages (design notes 7.24), and the loop bench 18.0 to
-19.5 CPU minutes a corner (tt 18.3, `slow` 18.0, `fast` 19.5, `slow_cold`
-19.4, `fast_hot` 18.4). The reference spur at `slow_cold` (−56.4 dBc)
+The detector-pump bench took 2.5 to 6.5 minutes of wall time a run in
+the run above, on a machine that CI kept full (`fast_hot` 2.5 to 3.2, tt
+2.8 to 6.4, `slow_cold` 3.6 to 6.5), against about 1.2 CPU minutes with
+its former three voltages (design notes 7.24), and the loop bench 16.5 to
+18.9 CPU minutes a corner (tt 17.2, `slow` 16.5, `fast` 18.9, `slow_cold`
+17.9, `fast_hot` 16.5). The reference spur at `slow_cold` (−56.4 dBc)
 stays short of the project's aim of −65 dBc.
 
 ### 1.1 Detector layout
