@@ -48,7 +48,11 @@ and every bench that holds it simulates the extracted netlist: the loop,
 model, pump, detector-pump and hold benches. The ring, divider, filter,
 bias and output buffer are simulated from their schematics with junction
 areas, and the estimated loads of `spice/bundl_core.spice` stand only for
-the wiring between blocks. The table gives each row's worst value over the
+the wiring between blocks. In every bench that holds `clk_out`, it drives
+four `sky130_fd_sc_hd__clkbuf_16` inputs and 200 fF of wire, and this is
+the stated load of the specification (the behavioural loop stands for it
+with 230 fF). `loop_bw` is the closed-loop −3 dB bandwidth of output phase
+over reference phase. The table gives each row's worst value over the
 corners where it runs. The `static_phase` rows run 20 mismatch samples at
 tt, and `static_phase_low_supply` 20 at `slow_cold` and at `fast_hot`,
 each the worst over 0.5 to 1.3 V in steps of 0.1 V with div_q placed by
