@@ -1411,9 +1411,8 @@ stated.
    +174 ps at ``slow_cold`` against -126 to +674 ps without it, but at tt
    +4 to +145 ps against -82 to -14 ps, largest at 0.5 V: the pass gate,
    sized by guess, does not match the inverter at tt, and its size is
-   part of the work. It is not built, and
-   ``static_phase_low_supply`` stays in ``signoff/pending`` with its
-   figure. In the clean-clone run of 44f7980, 17 of its 20 samples at
+   part of the work. It is built as 5.24 describes. In the clean-clone
+   run of 44f7980, before it, 17 of its 20 samples at
    ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
    300 ps, and the detector's own ``static_phase`` missed by one sample of
    20 at tt (306.6 ps at 0.5 V). The worst, 823.0 ps at 0.6 V in
@@ -1424,6 +1423,88 @@ stated.
    134, 649 and 823 ps), so the search found the sample's offset and not
    a passing state. With div_q low ``sp`` rested at 0.71 V there against
    1.16 V at 0.7 V; the cause was not traced further.
+
+5.24 Switch clocks aligned by a pass gate
+   The mend of 5.23 is drawn. In each of the three buffer columns stage 4
+   now takes stage 1's output through a pass gate (NMOS 1 µm on ``enp``,
+   PMOS 1 µm on ``enb``, both 0.15 µm long) instead of stage 3's, so the
+   inverse clock (``refn``, ``din``, ``dqn``) comes through stages 2 and
+   3 and the true one (``ref4``, ``di4``, ``dq4``) through the pass gate
+   and stage 4, each two steps after stage 1. A 1 µm PMOS on ``enp``
+   pulls stage 4's input high in standby, when the pass gate is off, so
+   ``dq4`` stays low beside ``dqn`` high as before; ``ref4`` and ``di4``
+   are then low too, which moves no charge, since the source switches
+   are off. The pass gates sit in a new slot under stage 4 (layout 1.1),
+   stage 1's output comes down to them on metal4 and their output goes up
+   to stage 4 on metal3.
+
+   Sizing, on copies of the extraction before the pass gate was drawn
+   (pass gate and pull-up added as devices, stage 4's gate moved to it),
+   detector alone, no mismatch, worst over 0.5 to 1.3 V:
+
+   - the pass gate in the div_q column only moved ``fast_hot`` to -36 to
+     -179 ps, so all three columns have it;
+   - in all three, NMOS and PMOS 0.42 and 0.84 µm left ``slow_cold`` at
+     +269 ps (1.2 V), 0.7 and 1.4 µm read -163 to +85 ps there and up to
+     +111 ps at tt and ``fast_hot``; 1 and 1 µm and 1 and 2 µm came out
+     alike.
+
+   Drawn, on the tree of this change (``signoff sim
+   signoff/detector.toml pdcp --corner C --samples 0``), against the same
+   deck before it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (ps, 0.5 to 1.3 V)
+        - Pass gate 1 and 1 µm
+        - Pass gate 1 and 2 µm
+      * - ``slow_cold``
+        - -123 to +379
+        - -120 to +187
+        - -178 to +60
+      * - tt
+        - -70 to -19
+        - -33 to +80
+        - -46 to +100
+      * - ``fast_hot``
+        - -102 to -88
+        - -59 to +75
+        - -53 to +100
+
+   The 1 µm PMOS is kept: its worst is 9 ps above the 2 µm one's at
+   ``slow_cold`` and 20 to 25 ps below it at tt and ``fast_hot``, where
+   the mismatch samples of ``static_phase`` run.
+
+   With mismatch, 20 samples a corner on the same tree (design-time runs
+   with ``--samples 20``):
+
+   - ``slow_cold``: 11 of 20 read over 300 ps (17 of 20 before), the
+     worst 618.9 ps at 0.6 V in sample 18 (823.0 ps before). Ten of the
+     eleven miss at 0.6 or 0.8 V, most at that voltage alone, with the
+     offset well away from both neighbours, and one at 1.2 V: sample 18 read 112.8, 618.9 and
+     131.7 ps at 0.5, 0.6 and 0.7 V, and the search's first point at
+     0.6 V, 120 ps, held -8.9 fC a cycle where 0.5 V's zero lay. Such a
+     step of 6 to 10 fC a cycle is about what ``sp`` or ``sn`` would
+     carry with a rest level some 0.4 V away from the filter's (5.23);
+     that is a candidate and was not checked, and the cause is not
+     traced.
+   - ``fast_hot``: all 20 within the row, the worst 247.6 ps at 0.5 V in
+     sample 5 (330.2 ps before, in the clean-clone run of 44f7980).
+   - tt, the detector's own ``static_phase``: all 20 within the row, the
+     worst 269.6 ps at 0.5 V in sample 5 (306.6 ps before); with the
+     transistor bias and filter (``signoff/bundl.toml``) 179.9 ps in
+     sample 4 (275.0 ps before).
+
+   The loop bench at tt on the same tree (``signoff sim
+   signoff/bundl.toml loop --corner tt --samples 0``) read
+   ``agree_settle`` 5.04% (19.7% before), ``ref_spur`` -65.5 dBc,
+   ``det_jitter`` 7.11 ps, ``power`` 5.35 mW and the lock window's slope
+   +5.19 ps a cycle.
+
+   ``static_phase_low_supply`` stays in ``signoff/pending`` with these
+   figures.
 
 6 Behavioural loop
 ------------------
