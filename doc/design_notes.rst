@@ -1411,8 +1411,9 @@ stated.
    +174 ps at ``slow_cold`` against -126 to +674 ps without it, but at tt
    +4 to +145 ps against -82 to -14 ps, largest at 0.5 V: the pass gate,
    sized by guess, does not match the inverter at tt, and its size is
-   part of the work. It is built as 5.24 describes. In the clean-clone
-   run of 44f7980, before it, 17 of its 20 samples at
+   part of the work. It was drawn and taken back (5.24), and
+   ``static_phase_low_supply`` stays in ``signoff/pending`` with its
+   figure. In the clean-clone run of 44f7980, 17 of its 20 samples at
    ``slow_cold`` and one of 20 at ``fast_hot`` (330.2 ps) read over
    300 ps, and the detector's own ``static_phase`` missed by one sample of
    20 at tt (306.6 ps at 0.5 V). The worst, 823.0 ps at 0.6 V in
@@ -1424,32 +1425,33 @@ stated.
    a passing state. With div_q low ``sp`` rested at 0.71 V there against
    1.16 V at 0.7 V; the cause was not traced further.
 
-5.24 Switch clocks aligned by a pass gate
-   The mend of 5.23 is drawn. In each of the three buffer columns stage 4
-   now takes stage 1's output through a pass gate (NMOS 1 µm on ``enp``,
+5.24 Switch clocks aligned by a pass gate, drawn and taken back
+   The mend of 5.23 was drawn in commit 5db2c0d and taken back, because
+   the loop bench then missed two rows that the detector without it
+   meets. In each of the three buffer columns stage 4
+   took stage 1's output through a pass gate (NMOS 1 µm on ``enp``,
    PMOS 1 µm on ``enb``, both 0.15 µm long) instead of stage 3's, so the
-   inverse clock (``refn``, ``din``, ``dqn``) comes through stages 2 and
+   inverse clock (``refn``, ``din``, ``dqn``) came through stages 2 and
    3 and the true one (``ref4``, ``di4``, ``dq4``) through the pass gate
    and stage 4, each two steps after stage 1. A 1 µm PMOS on ``enp``
-   pulls stage 4's input high in standby, when the pass gate is off, so
-   ``dq4`` stays low beside ``dqn`` high as before; ``ref4`` and ``di4``
-   are then low too, which moves no charge, since the source switches
-   are off. The pass gates sit in a new slot under stage 4 (layout 1.1),
-   stage 1's output comes down to them on metal4 and their output goes up
-   to stage 4 on metal3.
+   pulled stage 4's input high in standby, when the pass gate is off, so
+   ``dq4`` stayed low beside ``dqn`` high. The pass gates sat in a new
+   slot under stage 4, 2.6 µm lower than the buffers reach now, with
+   stage 1's output down to them on metal4 and their output up to stage
+   4 on metal3; DRC and LVS passed.
 
    Sizing, on copies of the extraction before the pass gate was drawn
    (pass gate and pull-up added as devices, stage 4's gate moved to it),
    detector alone, no mismatch, worst over 0.5 to 1.3 V:
 
    - the pass gate in the div_q column only moved ``fast_hot`` to -36 to
-     -179 ps, so all three columns have it;
+     -179 ps, so all three columns had it;
    - in all three, NMOS and PMOS 0.42 and 0.84 µm left ``slow_cold`` at
      +269 ps (1.2 V), 0.7 and 1.4 µm read -163 to +85 ps there and up to
      +111 ps at tt and ``fast_hot``; 1 and 1 µm and 1 and 2 µm came out
      alike.
 
-   Drawn, on the tree of this change (``signoff sim
+   Drawn, on the tree of commit 5db2c0d (``signoff sim
    signoff/detector.toml pdcp --corner C --samples 0``), against the same
    deck before it:
 
@@ -1473,7 +1475,7 @@ stated.
         - -59 to +75
         - -53 to +100
 
-   The 1 µm PMOS is kept: its worst is 9 ps above the 2 µm one's at
+   The 1 µm PMOS was chosen: its worst is 9 ps above the 2 µm one's at
    ``slow_cold`` and 20 to 25 ps below it at tt and ``fast_hot``, where
    the mismatch samples of ``static_phase`` run.
 
@@ -1501,10 +1503,56 @@ stated.
    signoff/bundl.toml loop --corner tt --samples 0``) read
    ``agree_settle`` 5.04% (19.7% before), ``ref_spur`` -65.5 dBc,
    ``det_jitter`` 7.11 ps, ``power`` 5.35 mW and the lock window's slope
-   +5.19 ps a cycle.
+   +5.19 ps a cycle. The clean-clone run of 5db2c0d, stopped once the
+   ``bundl`` configuration's spec checks had ended (1564 s), then read
+   over the five corners:
 
-   ``static_phase_low_supply`` stays in ``signoff/pending`` with these
-   figures.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``det_jitter`` (ps)
+        - ``agree_settle`` (%)
+        - ``ref_spur`` (dBc)
+        - Window slope (ps a cycle)
+      * - tt
+        - 7.11
+        - 5.04
+        - -65.5
+        - +5.19
+      * - ``slow``
+        - 7.11
+        - 32.8 (transistors 0.667 µs, model 0.886 µs)
+        - -76.0
+        - +5.84
+      * - ``slow_cold``
+        - 19.07
+        - 1.60
+        - -65.1
+        - +10.15
+      * - ``fast``
+        - 11.21
+        - 14.5
+        - -58.0
+        - +7.71
+      * - ``fast_hot``
+        - 9.17
+        - 11.6
+        - -63.6
+        - +6.92
+
+   ``det_jitter`` at ``slow_cold`` (19.07 ps against 15 ps; 10.22 ps
+   without the pass gates) and ``agree_settle`` at ``slow`` (32.8%
+   against 20%; the step's peak agreed to 0.18%, so the settling times
+   parted in the tail) missed. At ``slow_cold`` the lock window's phase
+   still moved 10.2 ps a cycle, which suggests that the peak-to-peak
+   there holds a drift of the locked phase rather than ripple (the spur
+   read -65.1 dBc); that was not checked further. Landing the pass
+   gates would have traded two met rows for the static phase, so they
+   were taken back, and ``static_phase_low_supply`` and the detector's
+   own ``static_phase`` stay in ``signoff/pending``. Before they are
+   tried again, the loop's settling at ``slow`` and its locked drift at
+   ``slow_cold`` with them need their causes.
 
 6 Behavioural loop
 ------------------

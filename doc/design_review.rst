@@ -710,10 +710,11 @@ covering run not yet made in this project reads "not run yet".
      - ``slow_cold``: about 400 ps at 1.0 to 1.2 V, between the bench's
        three voltages.
      - serious
-     - Bench in 0.1 V steps with the divider's quadrature; switch
-       clocks aligned by a pass gate in each buffer column (design notes,
-       section 5.24), which brought ``slow_cold`` without mismatch to
-       -120 to +187 ps.
-     - ``static_phase_low_supply``, still pending: with mismatch 11 of
-       20 samples at ``slow_cold`` read over 300 ps in a design-time run
-       (design notes, sections 5.23 and 5.24).
+     - Bench in 0.1 V steps with the divider's quadrature. The mend,
+       switch clocks aligned by a pass gate in each buffer column, was
+       drawn and taken back: it brought ``slow_cold`` without mismatch to
+       -120 to +187 ps, but the loop bench then missed ``det_jitter`` at
+       ``slow_cold`` and ``agree_settle`` at ``slow`` (design notes,
+       section 5.24).
+     - ``static_phase_low_supply``, pending (design notes, sections 5.23
+       and 5.24).

@@ -125,11 +125,7 @@ on `x` and `fd` beside their 40 pF. The frequency detector's kit-cell row
 was extended 16.1 µm to the left for the retiming flip-flop of `fd_en`,
 Q3's flip-flop with enable and the `q1` buffer, in free space beside the
 buffer columns, and `fd_en` and `q1` are pins on the left edge (design
-notes 10.4). Each of the three buffer columns ends in a slot under stage 4
-that holds the pass gate from stage 1 to stage 4 and its standby pull-up,
-so that each switch clock and its inverse switch together (design notes
-5.24); the buffers reach 2.6 µm further down, into the channel above the
-PD pump, inside the same outline. In the run above it passed signoff's
+notes 10.4). In the run above it passed signoff's
 DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the
 planted layout fault, a missing via2 on the UP source rows' drain tracks,
 was caught by LVS.
@@ -137,7 +133,7 @@ was caught by LVS.
 ![Detector layout](doc/plots/detector_layout.png)
 
 The plot was made by `layout/render.py` (`make layout-plot`) from the GDS
-that `make layout` writes at the commit that drew the pass gates. The MIM array lies at the bottom, with `fd` on metal3
+of commit c09a6fa, the same as that of the run above. The MIM array lies at the bottom, with `fd` on metal3
 and metal5 and `x` on the metal4 plate between them. Above it the PD pump
 (left) and the replica OTA with the hold buffer (right) face each other
 across a channel that carries `cp`, `hold`, `x`, `vbp` and `ib_pump`, and
