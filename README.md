@@ -35,11 +35,11 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-44f7980 (a fresh clone of main with a read-only copy of the shared documents
-beside it and an empty `HOME`), which passed in 57.0 minutes of wall
+9023ee2 (a fresh clone of main with a read-only copy of the shared documents
+beside it and an empty `HOME`), which passed in 55.8 minutes of wall
 time. Both configurations ended SIGNOFF OPEN, with only the items of
-`signoff/pending` open: the `bundl` configuration's spec checks took 1567 s
-and the `detector` configuration's 1839 s. In the `detector` configuration
+`signoff/pending` open: the `bundl` configuration's spec checks took 1519 s
+and the `detector` configuration's 1821 s. In the `detector` configuration
 DRC, LVS, extraction and the layout fault passed, and both static phase
 rows are unmet.
 
@@ -60,31 +60,31 @@ the divider's own quadrature (design notes 7.24).
 
 | Row | Limit | Worst value | Where | Source | Run |
 |---|---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 44f7980 |
-| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 44f7980 |
-| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 44f7980 |
-| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 44f7980 |
-| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 44f7980 |
-| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 44f7980 |
-| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 44f7980 |
-| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 44f7980 |
-| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 44f7980 |
-| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 44f7980 |
-| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 44f7980 |
-| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 44f7980 |
-| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 44f7980 |
-| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 44f7980 |
-| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 44f7980 |
-| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 44f7980 |
-| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 44f7980 |
-| logic_bench | 0 | 0 | tt | logic bench, RTL | 44f7980 |
-| logic_reset | 0 | 0 | tt | reset test, RTL | 44f7980 |
-| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 44f7980 |
-| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 44f7980 |
-| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 44f7980 |
-| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 44f7980 |
-| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 44f7980 |
-| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 44f7980 |
+| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 9023ee2 |
+| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 9023ee2 |
+| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 9023ee2 |
+| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 9023ee2 |
+| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 9023ee2 |
+| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 9023ee2 |
+| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 9023ee2 |
+| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 9023ee2 |
+| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 9023ee2 |
+| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 9023ee2 |
+| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 9023ee2 |
+| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 9023ee2 |
+| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 9023ee2 |
+| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 9023ee2 |
+| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 9023ee2 |
+| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 9023ee2 |
+| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 9023ee2 |
+| logic_bench | 0 | 0 | tt | logic bench, RTL | 9023ee2 |
+| logic_reset | 0 | 0 | tt | reset test, RTL | 9023ee2 |
+| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 9023ee2 |
+| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 9023ee2 |
+| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 9023ee2 |
+| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 9023ee2 |
+| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 9023ee2 |
+| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 9023ee2 |
 
 The rows of the noise budget, the post-divider and the logic's flow are
 not built yet and are listed in `signoff/pending`, with the project's own
@@ -100,18 +100,25 @@ stands alone between 126.9 and 194.3 ps at its neighbouring voltages. A
 rerun of that sample at 0.6 V and the search's first phase held −10.6 to
 −11.6 fC a cycle over six cycles, on the line through the search's
 points, so it is that sample's offset there and not a fault of the
-search; its cause is not traced (design notes 5.23). Both rows stay in
-`signoff/pending`. `agree_settle` at tt is close to its
+search; its cause is not traced (design notes 5.23). Switch clocks
+aligned by a pass gate in each buffer column were drawn and taken back:
+they brought `slow_cold` without mismatch to −120 to +187 ps and met
+`static_phase` at tt (269.6 ps) in design-time runs, but the loop bench
+then missed `det_jitter` at `slow_cold` (19.07 ps) and `agree_settle` at
+`slow` (32.8%) in the clean-clone run of 5db2c0d, stopped after the
+`bundl` configuration's spec checks (design notes 5.24).
+Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
 limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
 
-The detector-pump bench took 2.5 to 6.5 minutes of wall time a run in
-the run above, on a machine that CI kept full (`fast_hot` 2.5 to 3.2, tt
-2.8 to 6.4, `slow_cold` 3.6 to 6.5), against about 1.2 CPU minutes with
-its former three voltages (design notes 7.24), and the loop bench 16.5 to
-18.9 CPU minutes a corner (tt 17.2, `slow` 16.5, `fast` 18.9, `slow_cold`
-17.9, `fast_hot` 16.5). The reference spur at `slow_cold` (−56.4 dBc)
+The detector-pump bench took about 2.7 to 6.8 minutes of wall time a run
+in the run above (from each run's deck to its last log line), on a
+machine that CI kept full (`fast_hot` 2.7 to 3.1, tt 2.8 to 5.1,
+`slow_cold` 4.0 to 6.8), against about 1.2 CPU minutes with its former
+three voltages (design notes 7.24), and the loop bench 18.0 to 20.2 CPU
+minutes a corner (tt 18.6, `slow` 18.0, `fast` 20.2, `slow_cold` 19.2,
+`fast_hot` 18.2). The reference spur at `slow_cold` (−56.4 dBc)
 stays short of the project's aim of −65 dBc.
 
 ### 1.1 Detector layout
