@@ -712,9 +712,6 @@ covering run not yet made in this project reads "not run yet".
      - serious
      - Bench in 0.1 V steps with the divider's quadrature. The mend,
        switch clocks aligned by a pass gate in each buffer column, was
-       drawn and taken back: it brought ``slow_cold`` without mismatch to
-       -120 to +187 ps, but the loop bench then missed ``det_jitter`` at
-       ``slow_cold`` and ``agree_settle`` at ``slow`` (design notes,
-       section 5.24).
+       drawn and taken back (design notes, section 5.24).
      - ``static_phase_low_supply``, pending (design notes, sections 5.23
        and 5.24).

@@ -101,13 +101,9 @@ rerun of that sample at 0.6 V and the search's first phase held −10.6 to
 −11.6 fC a cycle over six cycles, on the line through the search's
 points, so it is that sample's offset there and not a fault of the
 search; its cause is not traced (design notes 5.23). Switch clocks
-aligned by a pass gate in each buffer column were drawn and taken back:
-they brought `slow_cold` without mismatch to −120 to +187 ps and met
-`static_phase` at tt (269.6 ps) in design-time runs, but the loop bench
-then missed `det_jitter` at `slow_cold` (19.07 ps) and `agree_settle` at
-`slow` (32.8%) in the clean-clone run of 5db2c0d, stopped after the
-`bundl` configuration's spec checks (design notes 5.24).
-Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
+aligned by a pass gate in each buffer column were drawn and taken back,
+because the loop bench then missed two rows that are met without them
+(design notes 5.24). Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
 limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
