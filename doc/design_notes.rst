@@ -1554,6 +1554,101 @@ stated.
    tried again, the loop's settling at ``slow`` and its locked drift at
    ``slow_cold`` with them need their causes.
 
+5.25 Gap between the switch halves at ``slow_cold``, drawn with the pass gates and taken back
+   Of the samples of 5.23 and 5.24 that missed at one voltage alone,
+   ``slow_cold`` sample 18 of the pass-gate tree (commit 5db2c0d,
+   618.9 ps at 0.6 V) was traced on a copy, with div_i 120 ps late, div_q
+   placed by that sample's quadrature (4.64 ns) and the net charge a
+   cycle into the held filter read from 54 to 74 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter
+        - Charge a cycle
+        - ``sp`` over the cycle
+        - ``tp`` in the pulse, ``uh`` at rest
+      * - 0.5 V
+        - +0.02 fC
+        - 0.546 to 0.563 V
+        - 0.52 V, 0.51 V
+      * - 0.6 V
+        - -8.78 fC
+        - 0.71 to 0.88 V, still moving
+        - 0.63 V, 0.62 V
+      * - 0.7 V
+        - -0.22 fC
+        - 1.16 to 1.21 V
+        - 0.75 V, 0.745 V
+
+   At ss, -40 °C and 1.71 V the SVT N half of the UP div_q switches
+   (``MSU1``, ``MSU4``) stops passing 20 µA once its source nears
+   0.7 V, and the P half passes it only with ``sp`` near 1.2 V. Between
+   the two no half conducts, ``sp`` has no settled level, and a sample's
+   mismatch decides where that band falls; this is the candidate named in
+   5.24. Sample 7 of the landed detector (823.0 ps at 0.6 V, 5.23) rested
+   ``sp`` at 0.71 and 1.16 V at 0.6 and 0.7 V, the two levels of this
+   table; it was not traced further.
+
+   On copies of the extraction, with no mismatch, the N halves of all
+   four div_q switches and of the replica's two at LVT took the band out:
+   sample 18 read -175 to +53 ps (-121 to +619 ps before) and the nominal
+   pass-gate tree -133 to +140 ps at ``slow_cold``, -38 to +77 ps at tt
+   and -60 to +78 ps at ``fast_hot``. On a copy of the landed detector,
+   without the pass gates, four mixes of these flavours (the UP N halves
+   at LVT, with or without the DN ones, the UP reference and hold
+   switches' P halves at SVT, or both) left 1.0 to 1.2 V at 291 to
+   428 ps, so there the clocks' skew of 5.23 is the cause and the
+   flavours do not mend it. Moving the edges of div_i and div_q from 80
+   to 400 ps moved the static phase at 0.9 to 1.1 V by 77 to 100 ps, on
+   the landed detector and on the copy with pass gates and LVT N halves
+   alike, so the input edge rate does not set the pass gates apart.
+
+   The pass gates of 5.24 with the N halves at LVT were drawn (commit
+   ff8075c; DRC and LVS passed) and run on that tree:
+
+   - ``signoff sim signoff/detector.toml pdcp --corner slow_cold
+     --samples 20``: 7 of 20 samples over 300 ps (11 with the pass gates
+     alone, 17 on the landed detector), the worst 536.4 ps at 0.8 V in
+     sample 7. Six of the seven miss at 0.8 V. Sample 7 there, div_i
+     150 ps early, held ``tp`` at 1.05 V in the pulse and ``uh`` at
+     1.18 V at rest against 0.80 V on ``cp`` and ``hold``: the UP
+     reference and hold switches (N LVT, P HVT) leave the same kind of
+     band at ``tp`` and ``uh``. With their P halves at SVT, on copies of
+     three samples, sample 7 read -279 and -230 ps at 0.7 and 0.8 V,
+     sample 5 -211 ps at 0.9 V and sample 2 268 ps at 1.2 V: no mend.
+   - ``signoff sim signoff/bundl.toml loop --corner
+     tt,slow,slow_cold,fast,fast_hot --samples 0``: ``det_jitter``
+     18.50 ps at ``slow_cold`` (the lock window's phase moving 10.13 ps a
+     cycle) and ``agree_settle`` 32.7% at ``slow`` (transistors
+     0.667 µs, model 0.885 µs), the two rows that the pass gates missed in
+     5.24, so the band does not set them; the loop bench's other rows held, with ``ref_spur`` at worst
+     -56.3 dBc (``fast``), ``power`` 5.35 mW at tt and the settling
+     run's static error at ``slow_cold`` -18.6 ps (341.8 ps on the landed
+     detector).
+
+   After the step at ``slow`` the phase has a slow tail. Its overshoot,
+   as a share of the step, was 10.2% on the landed detector, 8.5% in the
+   model and 8.6% on this tree, and it came inside the 5% band after
+   about 54, 44 and 33 reference cycles (``settle.raw`` and
+   ``model_step.txt`` of the clean-clone run of 64ca3b0 and of this
+   tree's run). The peaks agree, and the tails part: on
+   this tree the tail decays faster than the model's. A detector whose
+   offset moves with the filter voltage would add such a term; that was
+   not checked.
+
+   The tree was taken back, as in 5.24, because it trades two met rows
+   for the static phase. This is the third recorded attempt at
+   ``static_phase_low_supply`` after the bench showed it (5.23 on copies,
+   5.24 and this note drawn), and the row stays in ``signoff/pending``,
+   unmet. Its landed figure is 823.0 ps (17 of 20 samples over 300 ps),
+   and the best drawn, this tree, 536.4 ps (7 of 20). What it needs, in
+   the order found: reference, hold and div_q switches with no band at
+   ss, -40 °C and 1.71 V where neither half passes the pump current;
+   switch clocks whose true and inverse edges cross together; and, with
+   those clocks, the causes of the lock window's drift at ``slow_cold``
+   and of the faster tail at ``slow``.
+
 6 Behavioural loop
 ------------------
 

@@ -708,10 +708,9 @@ covering run not yet made in this project reads "not run yet".
      - Covered by
    * - C1
      - ``slow_cold``: about 400 ps at 1.0 to 1.2 V, between the bench's
-       three voltages.
+       points.
      - serious
-     - Bench in 0.1 V steps with the divider's quadrature. The mend,
-       switch clocks aligned by a pass gate in each buffer column, was
-       drawn and taken back (design notes, section 5.24).
+     - Bench in 0.1 V steps with the divider's quadrature; three
+       attempts taken back.
      - ``static_phase_low_supply``, pending (design notes, sections 5.23
-       and 5.24).
+       to 5.25).

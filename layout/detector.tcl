@@ -123,24 +123,16 @@ set ::dig_column(gap_lane)    4.0
 set ::dig_column(left_lane)   2.07
 set ::dig_column(right_lane)  6.6
 set ::dig_column(output_lane) 7.2
-set ::dig_column(pass_in_lane)  3.0
-set ::dig_column(pass_out_lane) 3.35
-set ::dig_column(bottom)      -1.315
-set ::dig_column(pin)         -2.415
+set ::dig_column(bottom)      1.3
 set ::dig_column(top)         13.3
 set ::dig_column(pitch)       12.0
 
 # stage slots: diffusion y0, finger width
-set ::dig_slot(st) {-0.615 1.0}
 set ::dig_slot(s4) {2.0    1.0}
 set ::dig_slot(s3) {4.615  1.0}
 set ::dig_slot(s2) {7.23   1.0}
 set ::dig_slot(s1) {9.845  0.5}
 set ::dig_slot(sc) {11.96  0.5}
-
-# pass gate fingers, one slot width each
-set ::dig_pass(n_fingers) 1
-set ::dig_pass(p_fingers) 1
 
 # kit cell row origin
 # The row starts left of the buffer columns and ends where it ended before
@@ -211,48 +203,7 @@ proc dig_nor_stage {x} {
   return [list gy $gy dy $dy sy $sy n_cols [dict get $n_a cols] p_cols [dict get $p_c cols] enb $x_gate_b]
 }
 
-# pass gate slot, below stage 4
-# The pass gate hands stage 1's output to stage 4 in the time stage 2 takes,
-# so that stages 3 and 4 switch together. Its sources (a, from stage 1)
-# join on m1 below the row and its drains (t, to stage 4) on m2 across it,
-# with the pull-up's drain. Gates: n and pull-up on the enp line above,
-# p on the enb line between the drains and the gates.
-proc dig_pass_slot {x} {
-  global dig_column dig_pass
-  lassign $::dig_slot(st) y0 w
-  set x_n [expr {$x + $dig_column(n_edge) - [dig_length $dig_pass(n_fingers)]}]
-  set x_p [expr {$x + $dig_column(p_edge)}]
-  set x_u [expr {$x_p + [dig_length $dig_pass(p_fingers)] + 0.9}]
-  set n [mos n $x_n $y0 $w 0.15 $dig_pass(n_fingers)]
-  set p [mos p $x_p $y0 $w 0.15 $dig_pass(p_fingers)]
-  set u [mos p $x_u $y0 $w 0.15 1]
-  set n_cols [dict get $n cols]
-  set p_cols [dict get $p cols]
-  set u_cols [dict get $u cols]
-  set gy [dict get $n gy]
-  set dy [dict get $n dy]
-  # a: sources of both halves
-  R m1 [expr {[lindex $n_cols 0]-0.13}] [expr {$y0-0.52}] [expr {[lindex $p_cols end]+0.13}] [expr {$y0-0.2}]
-  # t: drains of both halves and of the pull-up
-  R m2 [expr {[lindex $n_cols 1]-0.16}] [expr {$dy-0.13}] [expr {[lindex $u_cols 1]+0.16}] [expr {$dy+0.13}]
-  # pull-up source to the rail
-  R m1 [lindex $u_cols end] [expr {$y0-0.52}] [expr {$x + 10.74}] [expr {$y0-0.2}]
-  # gate taps
-  set g_n [expr {($x_n + 0.29 + [lindex $n_cols end] - 0.145)/2.0}]
-  set g_p [expr {($x_p + 0.29 + [lindex $p_cols end] - 0.145)/2.0}]
-  set g_u [expr {[lindex $u_cols 0] + 0.22}]
-  set y_enp [expr {$gy + 0.6}]
-  set y_enb [expr {$dy + 0.435}]
-  foreach g [list $g_n $g_u] {
-    v12 $g $gy
-    W m2 0.2 $g $gy $g $y_enp
-  }
-  v12 $g_p $gy
-  W m2 0.2 $g_p $gy $g_p $y_enb
-  return [list a_y [expr {$y0-0.36}] t_y $dy g_n $g_n g_p $g_p y_enp $y_enp y_enb $y_enb]
-}
-
-# one buffer column, stages from top: C (tap-off), 1, 2, 3, 4, pass gate
+# one buffer column, stages from top: C (tap-off), 1, 2, 3, 4
 # kind r: stage 1 of four and two fingers; kind q: NOR stage 2, double stages 3 and 4
 proc dig_buffer_column {x kind} {
   global dig_column
@@ -280,7 +231,6 @@ proc dig_buffer_column {x kind} {
     set s1 [dig_stage $x s1 1 2]
   }
   set sc [dig_stage $x sc 1 2]
-  set st [dig_pass_slot $x]
 
   set x_gap    [expr {$x + $dig_column(gap_lane)}]
   set x_left   [expr {$x + $dig_column(left_lane)}]
@@ -297,20 +247,8 @@ proc dig_buffer_column {x kind} {
   # stages 2 to 3 to 4
   W m2 0.2 $x_gap [dict get $s2 dy] $x_gap [dict get $s3 gy]
   v12 $x_gap [dict get $s3 gy]
-  # stage 1 down to the pass gate on m4, the pass gate up to stage 4 on m3
-  set x_a [expr {$x + $dig_column(pass_in_lane)}]
-  foreach y [list [dict get $s1 dy] [dict get $st a_y]] {
-    v23 $x_a $y
-    v34 $x_a $y
-    R m3 [expr {$x_a-0.4}] [expr {$y-0.165}] [expr {$x_a+0.4}] [expr {$y+0.165}]
-  }
-  W m4 0.3 $x_a [dict get $s1 dy] $x_a [dict get $st a_y]
-  v12 $x_a [dict get $st a_y]
-  set x_t [expr {$x + $dig_column(pass_out_lane)}]
-  v23 $x_t [dict get $st t_y]
-  W m3 0.3 $x_t [dict get $st t_y] $x_t [dict get $s4 gy]
-  v23 $x_t [dict get $s4 gy]
-  v12 $x_t [dict get $s4 gy]
+  W m2 0.2 $x_gap [dict get $s3 dy] $x_gap [dict get $s4 gy]
+  v12 $x_gap [dict get $s4 gy]
   # input landing
   R m1 [expr {$x + $dig_column(p_edge) + 0.8}] [expr {[dict get $s1 gy]-0.16}] [expr {$x_right+0.13}] [expr {[dict get $s1 gy]+0.16}]
   v12 $x_right [dict get $s1 gy]
@@ -319,10 +257,10 @@ proc dig_buffer_column {x kind} {
   # Straight m3 drops to the bottom pins, identical in the three columns, so
   # refn/din/dqn and ref4/di4/dq4 leave with equal length and neighbours.
   v23 $x_gap [dict get $s3 dy]
-  W m3 0.3 $x_gap [dict get $s3 dy] $x_gap $dig_column(pin)
+  W m3 0.3 $x_gap [dict get $s3 dy] $x_gap 0.2
   R m2 [lindex [dict get $s4 p_cols] 1] [expr {[dict get $s4 dy]-0.13}] [expr {$x_output+0.14}] [expr {[dict get $s4 dy]+0.13}]
   v23 $x_output [dict get $s4 dy]
-  W m3 0.3 $x_output [dict get $s4 dy] $x_output $dig_column(pin)
+  W m3 0.3 $x_output [dict get $s4 dy] $x_output 0.2
 
   # rails to the column buses
   set x_vss [expr {$x + 0.3}]
@@ -334,8 +272,7 @@ proc dig_buffer_column {x kind} {
   v12 $x_vdd 15.1
   v23 $x_vdd 15.1
 
-  set result [list gap $x_gap right $x_right output $x_output tap [dict get $sc dy] input [dict get $s1 gy] \
-                g_n [dict get $st g_n] g_p [dict get $st g_p] y_enp [dict get $st y_enp] y_enb [dict get $st y_enb]]
+  set result [list gap $x_gap right $x_right output $x_output tap [dict get $sc dy] input [dict get $s1 gy]]
   if {$kind eq "q"} { lappend result enb [dict get $s2 enb] enb_y [dict get $s2 gy] }
   return $result
 }
@@ -472,13 +409,8 @@ proc det_dig {} {
   }
 
   # enb and enp lanes
-  W m3 0.4 $lane_enb [dig_track_below 5] $lane_enb $::dig_column(pin)
-  W m3 0.4 $lane_enp [dig_track_below 7] $lane_enp $::dig_column(pin)
-  # pass gate enables across the three columns
-  W m2 0.2 [dict get $column_ref g_n] [dict get $column_ref y_enp] $lane_enp [dict get $column_ref y_enp]
-  v23 $lane_enp [dict get $column_ref y_enp]
-  W m2 0.2 [dict get $column_ref g_p] [dict get $column_ref y_enb] $lane_enb [dict get $column_ref y_enb]
-  v23 $lane_enb [dict get $column_ref y_enb]
+  W m3 0.4 $lane_enb [dig_track_below 5] $lane_enb 0.2
+  W m3 0.4 $lane_enp [dig_track_below 7] $lane_enp 0.2
   W m3 0.3 [dict get $column_q enb] [dict get $column_q enb_y] $lane_enb [dict get $column_q enb_y]
 
   # ---------------------------------------------------------------
@@ -562,15 +494,14 @@ proc det_dig {} {
   # ---------------------------------------------------------------
   # bottom pins
   # ---------------------------------------------------------------
-  set y_pin $::dig_column(pin)
   foreach column [list $column_ref $column_i $column_q] net3 {refn din dqn} net4 {ref4 di4 dq4} {
     set x_gap    [dict get $column gap]
     set x_output [dict get $column output]
-    dig_port $net3 [expr {$x_gap-0.2}]    [expr {$y_pin-0.2}] [expr {$x_gap+0.2}]    [expr {$y_pin+0.2}]
-    dig_port $net4 [expr {$x_output-0.2}] [expr {$y_pin-0.2}] [expr {$x_output+0.2}] [expr {$y_pin+0.2}]
+    dig_port $net3 [expr {$x_gap-0.2}]    0.0 [expr {$x_gap+0.2}]    0.4
+    dig_port $net4 [expr {$x_output-0.2}] 0.0 [expr {$x_output+0.2}] 0.4
   }
-  dig_port enb [expr {$lane_enb-0.2}] [expr {$y_pin-0.2}] [expr {$lane_enb+0.2}] [expr {$y_pin+0.2}]
-  dig_port enp [expr {$lane_enp-0.2}] [expr {$y_pin-0.2}] [expr {$lane_enp+0.2}] [expr {$y_pin+0.2}]
+  dig_port enb [expr {$lane_enb-0.2}] 0.0 [expr {$lane_enb+0.2}] 0.4
+  dig_port enp [expr {$lane_enp-0.2}] 0.0 [expr {$lane_enp+0.2}] 0.4
 
   # ---------------------------------------------------------------
   # supplies
@@ -928,19 +859,16 @@ proc det_pd {} {
   # Transmission gates: N kind, P kind, N gate, P gate, even net, odd net
   # The DN set is the mirror of the UP set about the axis between TG2 and
   # its mirror, so UP and DN clock feedthrough match; cp sits at the axis.
-  # The div_q switches' N halves are LVT: at ss and -40 C an SVT N half with
-  # its source near 0.7 V and the P half left a band of sp where neither
-  # conducted 20 uA.
   set up_set {
-    {nlvt p    dq4  dqn  sp  tp  }
-    {nlvt p    dqn  dq4  sp  uh  }
+    {n    p    dq4  dqn  sp  tp  }
+    {n    p    dqn  dq4  sp  uh  }
     {nlvt phvt dqn  dq4  uh  hold}
     {nlvt phvt refn ref4 tp  hold}
     {nlvt phvt ref4 refn tp  cp  }
   }
   set dn_set {
-    {nlvt p    dq4  dqn  sn  tn  }
-    {nlvt p    dqn  dq4  sn  dh  }
+    {n    p    dq4  dqn  sn  tn  }
+    {n    p    dqn  dq4  sn  dh  }
     {nlvt p    dqn  dq4  dh  hold}
     {nlvt p    din  di4  tn  hold}
     {nlvt p    di4  din  tn  cp  }
@@ -952,11 +880,11 @@ proc det_pd {} {
 
   # Replica switches, laid as TG1 and TG2 with one finger
   set replica_up {
-    {nlvt p    vdd vss rp  rp1}
+    {n    p    vdd vss rp  rp1}
     {nlvt phvt vdd vss rp1 x  }
   }
   set replica_dn {
-    {nlvt p    vdd vss rn  rn1}
+    {n    p    vdd vss rn  rn1}
     {nlvt p    vdd vss rn1 x  }
   }
   set replica_x0     97.6
@@ -1993,16 +1921,16 @@ proc det_top {} {
   # One track per net. Tracks stacked so that the two ends of every net
   # see the same kind of wire; refn/ref4 and din/di4 and dqn/dq4 pairs
   # differ by under 10 um.
-  top_jog 176.0  91.2 184.585  67.0 172.0
-  top_jog 176.7  79.2 184.585  75.8 172.0
-  top_jog 177.4  88.0 184.585  69.2 172.0
-  top_jog 178.1  64.0 184.585  73.6 172.0
-  top_jog 178.8  67.2 184.585  71.4 172.0
-  top_jog 179.5  76.0 184.585  78.0 172.0
+  top_jog 176.0  91.2 187.2  67.0 172.0
+  top_jog 176.7  79.2 187.2  75.8 172.0
+  top_jog 177.4  88.0 187.2  69.2 172.0
+  top_jog 178.1  64.0 187.2  73.6 172.0
+  top_jog 178.8  67.2 187.2  71.4 172.0
+  top_jog 179.5  76.0 187.2  78.0 172.0
 
   # standby enables to the OTA
-  top_jog 174.5  96.3 184.585 177.9 169.3
-  top_jog 175.2  98.3 184.585 180.4 169.3
+  top_jog 174.5  96.3 187.2 177.9 169.3
+  top_jog 175.2  98.3 187.2 180.4 169.3
 
   # ----------------------------------------------------------------
   # OTA to FD pump

@@ -96,14 +96,15 @@ inverter apart (design notes 5.23). The detector's own `static_phase`
 misses by one sample of 20 at tt (306.6 ps at 0.5 V). In the run above
 17 of the 20 samples at `slow_cold` and one of 20 at `fast_hot` (330.2 ps)
 read over 300 ps. The worst, 823.0 ps at 0.6 V in `slow_cold` sample 7,
-stands alone between 126.9 and 194.3 ps at its neighbouring voltages. A
-rerun of that sample at 0.6 V and the search's first phase held −10.6 to
-−11.6 fC a cycle over six cycles, on the line through the search's
-points, so it is that sample's offset there and not a fault of the
-search; its cause is not traced (design notes 5.23). Switch clocks
-aligned by a pass gate in each buffer column were drawn and taken back,
-because the loop bench then missed two rows that are met without them
-(design notes 5.24). Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
+stands alone between its neighbouring voltages: at ss, −40 °C and 1.71 V
+the UP div_q switches leave a band of `sp` where neither half passes the
+pump current, traced in a sample of the pass-gate tree, and this
+sample's rest levels of `sp` match it (design notes 5.25). Three attempts at this row were recorded and taken
+back; the two drawn, switch clocks aligned by a pass gate in each buffer
+column and the same with the div_q switches' N halves at LVT (7 of 20
+samples over 300 ps, worst 536.4 ps), made the loop bench miss
+`det_jitter` at `slow_cold` and `agree_settle` at `slow`, which are met
+without them (design notes 5.24 and 5.25). Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
 limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
