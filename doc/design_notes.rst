@@ -1550,9 +1550,9 @@ stated.
    read -65.1 dBc); that was not checked further. Landing the pass
    gates would have traded two met rows for the static phase, so they
    were taken back, and ``static_phase_low_supply`` and the detector's
-   own ``static_phase`` stay in ``signoff/pending``. Before they are
-   tried again, the loop's settling at ``slow`` and its locked drift at
-   ``slow_cold`` with them need their causes.
+   own ``static_phase`` stay in ``signoff/pending``. They were tried
+   again in 5.25 before those causes were found, and both rows missed
+   again.
 
 5.25 Gap between the switch halves at ``slow_cold``, drawn with the pass gates and taken back
    Of the samples of 5.23 and 5.24 that missed at one voltage alone,
@@ -1603,6 +1603,10 @@ stated.
    to 400 ps moved the static phase at 0.9 to 1.1 V by 77 to 100 ps, on
    the landed detector and on the copy with pass gates and LVT N halves
    alike, so the input edge rate does not set the pass gates apart.
+   Stage 4 fed from stage 1 by no pass gate, only re-wired on a copy (div_q
+   column with its standby gate, all three columns), read -301 to +163 ps
+   at ``slow_cold`` and up to +214 ps at tt without mismatch: the true
+   clock then leads the inverse by stage 2's delay, so it was not drawn.
 
    The pass gates of 5.24 with the N halves at LVT were drawn (commit
    ff8075c; DRC and LVS passed) and run on that tree:

@@ -35,11 +35,14 @@ ref_in ──┬──> PD + V/I (20 uA) ──> cp ──hold──> R1 ─┬�
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-9023ee2 (a fresh clone of main with a read-only copy of the shared documents
-beside it and an empty `HOME`), which passed in 55.8 minutes of wall
-time. Both configurations ended SIGNOFF OPEN, with only the items of
-`signoff/pending` open: the `bundl` configuration's spec checks took 1519 s
-and the `detector` configuration's 1821 s. In the `detector` configuration
+27579da (a fresh clone of main with a read-only copy of the shared documents
+beside it and an empty `HOME`), which passed in 81.6 minutes of wall
+time, over the project's aim of 60 minutes and under CI's limit of 120;
+the run of 64ca3b0, on the same circuit, took 60.6 minutes, and why this
+one took longer was not looked into. Both configurations ended SIGNOFF
+OPEN, with only the items of `signoff/pending` open: the `bundl`
+configuration's spec checks took 2508 s and the `detector`
+configuration's 2373 s. In the `detector` configuration
 DRC, LVS, extraction and the layout fault passed, and both static phase
 rows are unmet.
 
@@ -60,31 +63,31 @@ the divider's own quadrature (design notes 7.24).
 
 | Row | Limit | Worst value | Where | Source | Run |
 |---|---|---|---|---|---|
-| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 9023ee2 |
-| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 9023ee2 |
-| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 9023ee2 |
-| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 9023ee2 |
-| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 9023ee2 |
-| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 9023ee2 |
-| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 9023ee2 |
-| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 9023ee2 |
-| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 9023ee2 |
-| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 9023ee2 |
-| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 9023ee2 |
-| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 9023ee2 |
-| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 9023ee2 |
-| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 9023ee2 |
-| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 9023ee2 |
-| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 9023ee2 |
-| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 9023ee2 |
-| logic_bench | 0 | 0 | tt | logic bench, RTL | 9023ee2 |
-| logic_reset | 0 | 0 | tt | reset test, RTL | 9023ee2 |
-| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 9023ee2 |
-| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 9023ee2 |
-| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 9023ee2 |
-| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 9023ee2 |
-| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 9023ee2 |
-| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 9023ee2 |
+| band_cover | ≥ 0 MHz | 38.73 MHz | tt | schematic, ring bench | 27579da |
+| band_overlap | ≥ 20% | 49.1 % | slow_cold | schematic, ring bench | 27579da |
+| ref_spur | ≤ −35 dBc | -56.44 dBc | slow_cold | extracted detector, transistor run | 27579da |
+| det_jitter | ≤ 15 ps | 10.22 ps | slow_cold | extracted detector, transistor run | 27579da |
+| static_phase | ≤ 300 ps | 275.0 ps | tt sample 17 | extracted detector with the transistor bias and filter, detector-pump bench | 27579da |
+| static_phase | ≤ 300 ps | 306.6 ps, unmet | tt sample 14 | extracted detector alone, detector-pump bench | 27579da |
+| static_phase_low_supply | ≤ 300 ps | 823.0 ps, unmet | slow_cold sample 7 | extracted detector alone, detector-pump bench | 27579da |
+| phase_margin | ≥ 50° | 57.58 deg | slow_cold | model on block benches of the extracted detector | 27579da |
+| loop_bw | 1.2 to 3 MHz | 1.543 MHz | fast_hot | model on block benches of the extracted detector | 27579da |
+| relock | ≤ 200 ps | 65.37 ps | slow temp=125 | model on block benches of the extracted detector | 27579da |
+| cold_lock | ≤ 20 µs (stretch) | 9.598 µs | slow | model with `bundl_ctrl` | 27579da |
+| power | ≤ 20 mW | 5.348 mW | tt | extracted detector, transistor run | 27579da |
+| agree_peak | ≤ 20% | 1.938 % | fast | model against settling run on the extracted detector | 27579da |
+| agree_settle | ≤ 20% | 19.73 % | tt | model against settling run on the extracted detector | 27579da |
+| lock_typical | ≤ 50 ps | 7.214 ps | tt | extracted detector, settling run | 27579da |
+| lock_corners | ≤ 50 ps | 10.74 ps | slow | extracted detector, settling run | 27579da |
+| fd_silent | 0 | 0 | all five | extracted detector, transistor run | 27579da |
+| logic_bench | 0 | 0 | tt | logic bench, RTL | 27579da |
+| logic_reset | 0 | 0 | tt | reset test, RTL | 27579da |
+| replica_margin | ≥ 60° (own row) | 70.3 deg | fast | extracted detector, hold bench | 27579da |
+| hold_bandwidth | ≥ 15 MHz (own row) | 26.33 MHz | slow_cold | extracted detector, hold bench | 27579da |
+| hold_peaking | ≤ 3 dB (own row) | 0.7731 dB | fast_hot | extracted detector, hold bench | 27579da |
+| pump_match | ≤ 1.2% (own row) | 0.5259 % | slow_cold | extracted detector, pump bench | 27579da |
+| ring_start | ≥ 100 MHz (own row) | 360.7 MHz | slow_cold vdd=1.71 | schematic, start-up bench | 27579da |
+| pullin_worst | ≤ 128 cycles (own row) | 103 cycles | tt | model with `bundl_ctrl`, logic bench | 27579da |
 
 The rows of the noise budget, the post-divider and the logic's flow are
 not built yet and are listed in `signoff/pending`, with the project's own
