@@ -102,12 +102,9 @@ read over 300 ps. The worst, 823.0 ps at 0.6 V in `slow_cold` sample 7,
 stands alone between its neighbouring voltages: at ss, −40 °C and 1.71 V
 the UP div_q switches leave a band of `sp` where neither half passes the
 pump current, traced in a sample of the pass-gate tree, and this
-sample's rest levels of `sp` match it (design notes 5.25). Three attempts at this row were recorded and taken
-back; the two drawn, switch clocks aligned by a pass gate in each buffer
-column and the same with the div_q switches' N halves at LVT (7 of 20
-samples over 300 ps, worst 536.4 ps), made the loop bench miss
-`det_jitter` at `slow_cold` and `agree_settle` at `slow`, which are met
-without them (design notes 5.24 and 5.25). Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
+sample's rest levels of `sp` match it (design notes 5.25). Three
+recorded attempts at the row were taken back (design notes 5.23 to
+5.25). Both rows stay in `signoff/pending`. `agree_settle` at tt is close to its
 limit (19.7%, against the project's aim of 10%). The logic bench runs one case, `ref_step_early`, as a listed
 miss that its `logic_bench` row does not count, with its reason printed
 and kept in `signoff/pending`.
